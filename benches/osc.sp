@@ -1,0 +1,22 @@
+NINCOL oscillator at band 4, current code 7, vtune 0.6 V
+
+.include circuits/coil.spice
+.include circuits/nincol.spice
+.include benches/mixer_lo.spice
+.include benches/harness.spice
+.include benches/seeds.spice
+
+xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol
+xbench vcc iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon bp bn vt harness band=4 cur=7
+vvt vt 0 0.6
+
+.tran 0.5p 4n 0 0.5p
+
+.control
+save v(bp) v(bn) v(lop) v(lon) v(xbench.supply) i(v.xbench.vsupply)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat v(bp) v(bn) v(lop) v(lon) v(xbench.supply) i(v.xbench.vsupply)
+.endc
+.end

@@ -1,0 +1,24 @@
+NINCOL start-up from the enable edge, band 4, current code 7, vtune 0.6 V
+
+.include circuits/coil.spice
+.include circuits/nincol.spice
+.include benches/mixer_lo.spice
+.include benches/harness.spice
+.include benches/seeds.spice
+
+xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol
+xbench vcc iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon bp bn vt harness band=4 cur=7 ten=20p
+vvt vt 0 0.6
+
+* The HBTs heat for several of their few-ns thermal time constants after
+* the edge, so the final amplitude is read after 10 ns.
+.tran 0.5p 12n 0 0.5p
+
+.control
+save v(bp) v(bn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(bp) v(bn)
+.endc
+.end

@@ -1,0 +1,78 @@
+* Bias distribution from the bench reference current
+
+.subckt nincol_bias vcc gnd iref en vb vvar vbank vbuf vcas idet itail varbias=0.65
+
+* SUPPLY DECOUPLING
+* The series resistor damps the package inductance against the on-chip
+* capacitance at the enable step.
+xrdamp vcc vdec gnd rppd w=100u l=0.9u                ; 3 ohm
+xcdec0 vdec gnd cap_cmim w=100u l=90u
+xcdec1 vdec gnd cap_cmim w=100u l=90u
+xcdec2 vdec gnd cap_cmim w=100u l=90u
+xcdec3 vdec gnd cap_cmim w=100u l=90u
+
+* INPUT MIRROR
+xmin iref iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8   ; long for matching, Vgs near 0.52 V
+xmnz nz iref gnd gnd sg13_lv_nmos w=40.7u l=8u ng=8  ; makes up the current lost in the bench shunt
+xmnb gb iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8
+xmnc gc iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8
+xmnk vbank iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8
+
+* ZERO-TC PMOS RAIL
+xrnz pz nz gnd rppd w=1u l=11u                        ; keeps the sink under 1.25 V
+xmpz pz pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8
+xmdet idet pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8    ; 100 uA
+xmbuf vbuf pz vcc vcc sg13_lv_pmos w=80u l=2u ng=16   ; 200 uA
+xmw1 w1 pz vcc vcc sg13_lv_pmos w=20u l=2u ng=4       ; 50 uA
+xmzt itail pz vcc vcc sg13_lv_pmos w=12u l=2u ng=6    ; 30 uA zero-TC share of itail
+xmx nb pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA
+xmv vs pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA
+
+* PTAT SHARE OF ITAIL
+* Widlar pair from the 50 uA zero-TC current; delta-Vbe over xrw sets the
+* current, so its TC comes from the rppd film alone. The tail mirror loses
+* about 350 ppm/K to base current, so itail runs near +2230 ppm/K.
+xrw1 w1 wb gnd rppd w=1u l=22u                        ; keeps the PMOS under 1.25 V
+xqw1 wb wb gnd gnd npn13G2 Nx=1
+xqw2 pw wb we gnd npn13G2 Nx=10                       ; three of Nx 10 against Nx 1
+xqw3 pw wb we gnd npn13G2 Nx=10
+xqw4 pw wb we gnd npn13G2 Nx=10
+xrw we gnd gnd rppd w=2u l=18.68u                     ; 38 uA, sets itail
+xmpw pw pw vcc vcc sg13_lv_pmos w=16u l=2u ng=4
+xmwt itail pw vcc vcc sg13_lv_pmos w=108u l=2u ng=27  ; 6.75 times the Widlar current
+
+* BASE BIAS
+* A replica sets the shunt PMOS gate so that vb sits one resistor drop
+* under vcc; the shunt then holds vb against the base current.
+xrab vcc sb gnd rppd w=2u l=16.7u                     ; 0.22 V at 100 uA
+xmpb gb gb sb sb sg13_lv_pmos w=40u l=2u ng=8
+xrpb vcc vb gnd rppd w=4u l=16.7u                     ; half of xrab
+xmob ob gb vb vb sg13_lv_pmos w=80u l=2u ng=16        ; twice the replica
+xrob ob gnd gnd rppd w=1u l=13.2u                     ; holds the drain above 0.45 V
+xcvb vb vcc cap_cmim w=52u l=52u
+
+* CASCODE BIAS
+xrac vcc sc gnd rppd w=2u l=19u                       ; 0.25 V at 100 uA
+xmpc gc gc sc sc sg13_lv_pmos w=40u l=2u ng=8
+xrpc vcc vcas gnd rppd w=6u l=19u                     ; a third of xrac
+xmoc oc gc vcas vcas sg13_lv_pmos w=120u l=2u ng=24   ; three times the replica, for 100 uA of load
+xroc oc gnd gnd rppd w=1u l=8.7u                      ; holds the drain above 0.4 V
+xcvc vcas vcc cap_cmim w=52u l=52u
+
+* BAND-BANK OFF BIAS
+* vbank is a fixed fraction of vcc plus 55 mV from the 10 uA into the
+* divider, so the rppd tolerance moves it by a few millivolts only.
+xrkt vcc nk gnd rppd w=1u l=76u
+xrkb nk gnd gnd rppd w=1u l=29u
+xqkd nb nb nk gnd npn13G2 Nx=1                        ; 10 uA
+xqkf vcc nb vbank gnd npn13G2 Nx=10                   ; 100 uA idle, as xqkd per Nx
+xckb nb gnd cap_cmim w=20u l=20u
+xckv vbank gnd cap_cmim w=40u l=40u
+
+* VARACTOR GATE BIAS
+* varbias sets vvar through the 10.4 uA into xrv.
+xrvs vs va gnd rppd w=1u l=115u                       ; keeps the PMOS under 1.25 V
+xrv va gnd gnd rppd w=1u l={(varbias/10.4u-66)*1u/260}
+xrvf va vvar gnd rhigh w=1u l=147u                    ; 200 kohm
+xcvv vvar gnd cap_cmim w=90u l=90u                    ; 12 pF, pole near 60 kHz
+.ends nincol_bias

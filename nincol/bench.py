@@ -1,0 +1,41 @@
+"""Figures of the oscillator decks, from the waveforms they leave in the run folder."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .waveform import read_wrdata, window
+
+SETTLED = 2.5e-9  # start of the steady-state window
+
+
+def load(name):
+    return read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
+
+
+def osc():
+    wave = load("osc.dat")
+    t, bp, bn = wave["time"], wave["v(bp)"], wave["v(bn)"]
+    tank = bp - bn
+    lo = wave["v(lop)"] - wave["v(lon)"]
+    power = -wave["v(xbench.supply)"] * wave["i(v.xbench.vsupply)"]
+    ts, power = window(t, power, t_from=SETTLED)
+    print(f"f_ghz = {measure.frequency(t, tank, t_from=SETTLED) / 1e9:.4f}")
+    print(f"tank_vpk = {measure.amplitude(t, tank, t_from=SETTLED):.4f}")
+    print(f"cm_ratio = {measure.cm_ratio(t, bp, bn, t_from=SETTLED):.4f}")
+    print(f"lo_vpk = {measure.amplitude(t, lo, t_from=SETTLED):.4f}")
+    print(f"power_mw = {np.trapezoid(power, ts) / (ts[-1] - ts[0]) * 1e3:.3f}")
+
+
+def startup():
+    wave = load("startup.dat")
+    t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
+    edge = 20e-12
+    print(f"t90_ns = {measure.t90(t, tank, edge, 10e-9) * 1e9:.4f}")
+    print(f"final_vpk = {measure.amplitude(t, tank, t_from=10e-9):.4f}")
+
+
+if __name__ == "__main__":
+    {"osc": osc, "startup": startup}[sys.argv[1]]()

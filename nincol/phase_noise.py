@@ -1,0 +1,230 @@
+import math
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MIN_CYCLES, amplitude, frequency, rising_crossings
+from .waveform import check_waveform, read_wrdata, window
+
+BOLTZMANN = 1.380649e-23
+LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+
+
+# PHASE SHIFT AND SENSITIVITY
+
+def phase_shift(t, v_ref, v_pert, f0, t_from, t_pert=None):
+    """Phase of v_pert against v_ref in rad from rising zero crossings after t_from.
+
+    A later crossing is a negative shift (a lag). v_pert may sit on its own time base t_pert.
+    """
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"f0 must be a positive frequency, got {f0}")
+    t_pert = t if t_pert is None else t_pert
+    t_ref, v_ref = window(t, v_ref, t_from=t_from)
+    t_pert, v_pert = window(t_pert, v_pert, t_from=t_from)
+
+    # Both runs cross the same level, taken from the reference.
+    level = v_ref.mean()
+    half_span = 0.5 * (v_ref.max() - v_ref.min())
+    if half_span <= 0:
+        raise ValueError("reference is constant after t_from")
+    hysteresis = 0.05 * half_span
+    reference = rising_crossings(t_ref, v_ref - level, hysteresis)
+    perturbed = rising_crossings(t_pert, v_pert - level, hysteresis)
+    if min(reference.size, perturbed.size) < MIN_CYCLES + 1:
+        raise ValueError(f"need {MIN_CYCLES + 1} rising crossings after t_from in both runs")
+
+    # pair every reference crossing with the nearest perturbed one, dropping partners lost at the ends
+    period = 1.0 / f0
+    after = np.clip(np.searchsorted(perturbed, reference), 1, perturbed.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(perturbed[after] - reference) < np.abs(perturbed[before] - reference), after, before)
+    delays = perturbed[nearest] - reference
+    delays = delays[np.abs(delays) < 0.5 * period]
+    if delays.size < MIN_CYCLES:
+        raise ValueError(f"only {delays.size} crossings of the two runs pair up after t_from")
+    if np.max(np.abs(delays)) > 0.25 * period:
+        raise ValueError("crossings of the two runs are more than a quarter period apart")
+    return float(-2 * math.pi * f0 * delays.mean())
+
+
+def sensitivity(injections):
+    """(theta, s) sorted by theta from (theta, dphi, dq) triples, s = dphi / dq in rad/C."""
+    rows = np.asarray(injections, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] == 0:
+        raise ValueError("injections must be a non-empty list of (theta, dphi, dq)")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("injections contain NaN or infinity")
+    if np.any(rows[:, 2] == 0):
+        raise ValueError("an injection has zero charge")
+    rows = rows[np.argsort(rows[:, 0])]
+    return rows[:, 0], rows[:, 1] / rows[:, 2]
+
+
+# NOISE
+
+def _positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive, got {value}")
+
+
+def phase_noise_dbc(sensitivities, noise_psd, offset_hz):
+    """Estimate of L(offset) in dBc/Hz from s(theta) at equally spaced phases and white S_i in A^2/Hz."""
+    values = np.asarray(sensitivities, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("need sensitivities at two or more phases")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("sensitivities contain NaN or infinity")
+    _positive("noise_psd", noise_psd)
+    _positive("offset_hz", offset_hz)
+    rms_squared = np.mean(values ** 2)
+    if rms_squared == 0:
+        raise ValueError("all sensitivities are zero")
+    return float(10 * np.log10(rms_squared * noise_psd / (2 * (2 * math.pi * offset_hz) ** 2)))
+
+
+def fm_noise_dbc(kvco_hz_per_v, voltage_psd_v2_per_hz, offset_hz):
+    """Estimate of L(offset) in dBc/Hz from white tuning voltage noise through Kvco."""
+    if not math.isfinite(kvco_hz_per_v) or kvco_hz_per_v == 0:
+        raise ValueError(f"kvco must be finite and non-zero, got {kvco_hz_per_v}")
+    _positive("voltage_psd_v2_per_hz", voltage_psd_v2_per_hz)
+    _positive("offset_hz", offset_hz)
+    return float(10 * np.log10(kvco_hz_per_v ** 2 * voltage_psd_v2_per_hz / (2 * offset_hz ** 2)))
+
+
+def add_dbc(*levels):
+    """Sum of uncorrelated contributions given in dB."""
+    values = np.asarray(levels, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need one or more finite levels")
+    return float(10 * np.log10(np.sum(10 ** (values / 10))))
+
+
+def thermal_noise_psd(resistance, temperature_k=300.15):
+    """4kT/R in A^2/Hz."""
+    _positive("resistance", resistance)
+    _positive("temperature_k", temperature_k)
+    return 4 * BOLTZMANN * temperature_k / resistance
+
+
+# INJECTION RUNS
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class ImpulseSensitivity:
+    f0: float
+    amplitude: float
+    theta: np.ndarray
+    dphi: np.ndarray
+    charge: float
+
+    @property
+    def s(self):
+        return self.dphi / self.charge
+
+    @property
+    def s_rms(self):
+        return float(np.sqrt(np.mean(self.s ** 2)))
+
+    def phase_noise_dbc(self, noise_psd, offset_hz):
+        return phase_noise_dbc(self.s, noise_psd, offset_hz)
+
+    def summary(self, noise_psd, offset_hz=1e6):
+        level = self.phase_noise_dbc(noise_psd, offset_hz)
+        return (f"phase noise estimate (impulse sensitivity, {self.theta.size} injections): "
+                f"{level:.2f} dBc/Hz at {offset_hz:.4g} Hz, f0 {self.f0 / 1e9:.4f} GHz, "
+                f"amplitude {self.amplitude:.4f} V, rms sensitivity {self.s_rms:.4g} rad/C")
+
+
+def run_ngspice(deck_text, workdir, name, ngspice="ngspice", env=None, timeout=None):
+    """Run one deck with ngspice -b in workdir and return the log; any failure raises SimulationError."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, env=env, timeout=timeout,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"{ngspice}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
+    for line in result.stdout.splitlines():
+        if any(marker in line.lower() for marker in LOG_FAILURES):
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return result.stdout
+
+
+def _signal(path, signal):
+    names = [signal] if isinstance(signal, str) else list(signal)
+    data = read_wrdata(path, names)
+    if "time" not in data:
+        raise ValueError(f"{path}: not a transient (no time column)")
+    if len(names) == 1:
+        return check_waveform(data["time"], data[names[0]])
+    if len(names) != 2:
+        raise ValueError(f"signal must be one vector or a (p, n) pair, got {signal!r}")
+    return check_waveform(data["time"], data[names[0]] - data[names[1]])
+
+
+def _deck(template, inject_time, charge, output):
+    text = template
+    for field, value in (("{inject_time}", f"{inject_time:.9e}"), ("{charge}", f"{charge:.9e}"),
+                         ("{wrdata}", str(output))):
+        if field not in text:
+            raise ValueError(f"deck template has no {field} placeholder")
+        text = text.replace(field, value)
+    return text
+
+
+def run_injections(template, signal, charge, t_settle, t_measure, workdir, phases=10,
+                   ngspice="ngspice", env=None, timeout=None):
+    """Impulse sensitivity of an oscillator from one reference run and one charge injection per phase.
+
+    The template holds {inject_time}, {charge} and {wrdata}; it must write the time and the signal
+    vectors to {wrdata} with wr_singlescale and wr_vecnames. signal is a vector name or a (p, n)
+    pair. Injections start one cycle after t_settle, theta counted from a rising zero crossing of
+    the signal, and the phase is read from crossings after t_measure.
+    """
+    if not (math.isfinite(charge) and charge > 0):
+        raise ValueError(f"charge must be positive, got {charge}")
+    if phases < 4:
+        raise ValueError("need at least 4 phases")
+    if not t_measure > t_settle:
+        raise ValueError("t_measure must come after t_settle")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # reference
+    output = workdir / "reference.txt"
+    output.unlink(missing_ok=True)
+    run_ngspice(_deck(template, t_settle, 0.0, output), workdir, "reference", ngspice, env, timeout)
+    t_ref, v_ref = _signal(output, signal)
+    f0 = frequency(t_ref, v_ref, t_from=t_settle)
+    v0 = amplitude(t_ref, v_ref, t_from=t_settle)
+    t_window, v_window = window(t_ref, v_ref, t_from=t_settle)
+    crossings = rising_crossings(t_window, v_window - v_window.mean(), 0.05 * v0)
+    start = crossings[1]
+    if start + 2.0 / f0 >= t_measure:
+        raise ValueError("t_measure leaves less than one cycle after the last injection")
+
+    # injections
+    theta = 2 * math.pi * np.arange(phases) / phases
+    dphi = np.empty(phases)
+    for index, angle in enumerate(theta):
+        name = f"inject{index:02d}"
+        output = workdir / f"{name}.txt"
+        output.unlink(missing_ok=True)
+        inject_time = start + angle / (2 * math.pi * f0)
+        run_ngspice(_deck(template, inject_time, charge, output), workdir, name, ngspice, env, timeout)
+        t_pert, v_pert = _signal(output, signal)
+        dphi[index] = phase_shift(t_ref, v_ref, v_pert, f0, t_measure, t_pert=t_pert)
+    return ImpulseSensitivity(f0, v0, theta, dphi, charge)

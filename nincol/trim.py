@@ -1,0 +1,172 @@
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+# TESTER CONDITIONS
+TRIM_TEMP_C = 25.0
+TRIM_VDD_V = 1.8
+CODE_LEVEL_V = 1.2
+FREQ_CURRENT_CODE = 4  # current code held for every frequency reading
+CODES = tuple(range(8))
+VTUNE_ENDS = (0.0, 1.2)
+VTUNE_TOLERANCE = 1e-6
+TARGET_GHZ = 62.0
+
+# det - detref at 1.0 V differential peak, typical, 25 C, 62 GHz, from the
+# detector schematic driven by an ideal tank sine
+DETECTOR_THRESHOLD_V = 0.2383
+
+
+class TrimError(ValueError):
+    pass
+
+
+class CurrentChoice(NamedTuple):
+    code: int
+    reached: bool
+
+
+# READING
+
+def _read_table(path, header, value_name):
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: no such file")
+    try:
+        text = path.read_text(encoding="utf-8-sig")
+    except (OSError, UnicodeDecodeError) as error:
+        raise TrimError(f"{path}: cannot be read as text ({error})") from None
+    rows = [row for row in csv.reader(text.splitlines()) if any(field.strip() for field in row)]
+    if not rows:
+        raise TrimError(f"{path}: empty file")
+    found = [field.strip() for field in rows[0]]
+    if found != list(header):
+        raise TrimError(f"{path}: header must be '{','.join(header)}', found '{','.join(found)}'")
+    if len(rows) < 2:
+        raise TrimError(f"{path}: no readings after the header")
+
+    table = {}
+    for number, row in enumerate(rows[1:], start=2):
+        where = f"{path}:{number}"
+        if len(row) != 3:
+            raise TrimError(f"{where}: expected 3 fields, found {len(row)}")
+        code_text, vtune_text, value_text = (field.strip() for field in row)
+        try:
+            code = int(code_text)
+        except ValueError:
+            raise TrimError(f"{where}: {header[0]} code {code_text!r} is not an integer") from None
+        if code not in CODES:
+            raise TrimError(f"{where}: {header[0]} code {code} is outside 0 to 7")
+        vtune = _number(vtune_text, where, "vtune")
+        if not VTUNE_ENDS[0] - VTUNE_TOLERANCE <= vtune <= VTUNE_ENDS[1] + VTUNE_TOLERANCE:
+            raise TrimError(f"{where}: vtune {vtune} V is outside 0 to 1.2 V")
+        value = _number(value_text, where, value_name)
+        readings = table.setdefault(code, {})
+        if any(abs(vtune - other) <= VTUNE_TOLERANCE for other in readings):
+            raise TrimError(f"{where}: second reading for {header[0]} {code} at vtune {vtune} V")
+        readings[vtune] = value
+    _check_complete(table, path, header[0])
+    return table
+
+
+def _number(text, where, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{where}: {name} is {text!r}")
+    return value
+
+
+def _check_complete(table, source, kind):
+    for code in CODES:
+        readings = table.get(code)
+        if not readings:
+            raise TrimError(f"{source}: no readings for {kind} code {code}")
+        for end in VTUNE_ENDS:
+            if not any(abs(vtune - end) <= VTUNE_TOLERANCE for vtune in readings):
+                raise TrimError(f"{source}: no reading for {kind} code {code} at vtune {end} V")
+    extra = sorted(set(table) - set(CODES))
+    if extra:
+        raise TrimError(f"{source}: unknown {kind} codes {extra}")
+
+
+def read_band_table(path):
+    """Band table (band,vtune,f_ghz) as {band: {vtune: f_ghz}}."""
+    table = _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz")
+    for code, readings in table.items():
+        if min(readings.values()) <= 0:
+            raise TrimError(f"{path}: band code {code} has a frequency at or below 0 GHz")
+    return table
+
+
+def read_detector_table(path):
+    """Detector readings (cur,vtune,det_v) as {cur: {vtune: det_v}}."""
+    return _read_table(path, ("cur", "vtune", "det_v"), "det_v")
+
+
+# CHOICE
+
+def choose_band(table):
+    """Band code whose span centre lies closest to 62 GHz, the lower code on a tie."""
+    _check_complete(table, "band table", "band")
+    best, best_distance = None, None
+    for code in CODES:
+        readings = table[code].values()
+        distance = abs(0.5 * (min(readings) + max(readings)) - TARGET_GHZ)
+        if best is None or distance < best_distance:
+            best, best_distance = code, distance
+    return best
+
+
+def choose_current(table, threshold):
+    """Lowest current code whose lowest detector reading over vtune meets threshold, else code 7 unreached."""
+    if not math.isfinite(threshold):
+        raise TrimError(f"detector threshold {threshold} is not a number")
+    _check_complete(table, "detector table", "cur")
+    for code in CODES:
+        if min(table[code].values()) >= threshold:
+            return CurrentChoice(code, True)
+    return CurrentChoice(CODES[-1], False)
+
+
+def trim(band_path, detector_path, threshold):
+    """Read both tester files and return (band, CurrentChoice)."""
+    bands = read_band_table(band_path)
+    detector = read_detector_table(detector_path)
+    return choose_band(bands), choose_current(detector, threshold)
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m nincol.trim",
+        description="Production trim from the 25 C tester readings.")
+    parser.add_argument("bands", help="band table, CSV with header band,vtune,f_ghz")
+    parser.add_argument("detector", help="detector readings at the chosen band, CSV with header cur,vtune,det_v")
+    parser.add_argument("--threshold", type=float, default=DETECTOR_THRESHOLD_V,
+                        help=f"det - detref in V for 1.0 V differential peak (default {DETECTOR_THRESHOLD_V})")
+    arguments = parser.parse_args(argv)
+
+    try:
+        band, current = trim(arguments.bands, arguments.detector, arguments.threshold)
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 2
+
+    print(f"band = {band}")
+    print(f"cur = {current.code}")
+    if not current.reached:
+        print(f"trim: warning: no current code reaches the {arguments.threshold} V threshold, "
+              f"cur = {current.code} is the highest code", file=sys.stderr)
+        return 3
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

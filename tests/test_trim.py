@@ -1,0 +1,162 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nincol import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def band_of(name):
+    return trim.choose_band(trim.read_band_table(CASES / name))
+
+
+def current_of(name, threshold=0.25):
+    return trim.choose_current(trim.read_detector_table(CASES / name), threshold)
+
+
+def run_cli(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "nincol.trim", *map(str, arguments)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+# BAND CODE
+
+@pytest.mark.parametrize("name, code", [
+    ("bands_centred.csv", 4),
+    ("bands_shuffled.csv", 4),
+    ("bands_swapped.csv", 6),
+    ("bands_interior.csv", 4),
+    ("bands_falling.csv", 5),
+    ("bands_tie.csv", 2),
+    ("bands_tie_reversed.csv", 2),
+])
+def test_band_known_answers(name, code):
+    assert band_of(name) == code
+
+
+def test_band_ignores_row_order():
+    assert trim.read_band_table(CASES / "bands_shuffled.csv") == trim.read_band_table(CASES / "bands_centred.csv")
+
+
+def test_band_span_uses_every_reading():
+    table = trim.read_band_table(CASES / "bands_interior.csv")
+    ends_only = {code: {v: f for v, f in readings.items() if v in (0.0, 1.2)} for code, readings in table.items()}
+    assert trim.choose_band(ends_only) == 3
+    assert trim.choose_band(table) == 4
+
+
+def test_band_rejects_incomplete_table():
+    table = trim.read_band_table(CASES / "bands_centred.csv")
+    del table[7]
+    with pytest.raises(ValueError, match="code 7"):
+        trim.choose_band(table)
+
+
+# CURRENT CODE
+
+@pytest.mark.parametrize("name, code", [
+    ("detector_low_last.csv", 4),
+    ("detector_low_first.csv", 4),
+    ("detector_low_at_zero.csv", 4),
+    ("detector_interior.csv", 5),
+    ("detector_swapped.csv", 2),
+])
+def test_current_known_answers(name, code):
+    assert current_of(name) == (code, True)
+
+
+def test_current_threshold_is_inclusive():
+    assert current_of("detector_low_last.csv", 0.25) == (4, True)
+    assert current_of("detector_low_last.csv", 0.2501) == (5, True)
+    assert current_of("detector_low_last.csv", 0.1) == (0, True)
+
+
+def test_current_not_reached():
+    assert current_of("detector_unreached.csv") == (7, False)
+    assert current_of("detector_low_last.csv", 0.32) == (7, False)
+    assert current_of("detector_low_last.csv", 0.31) == (7, True)
+
+
+def test_current_rejects_bad_threshold():
+    with pytest.raises(ValueError):
+        current_of("detector_low_last.csv", float("nan"))
+
+
+# GARBLED FILES
+
+BAD_BANDS = [
+    "missing.csv", "empty.csv", "bands_header_only.csv", "bands_wrong_header.csv", "bands_no_header.csv",
+    "bands_text.csv", "bands_negative_code.csv", "bands_code_eight.csv", "bands_fractional_code.csv",
+    "bands_nan.csv", "bands_missing_code.csv", "bands_missing_end.csv", "bands_duplicate.csv",
+    "bands_vtune_range.csv", "bands_ragged.csv", "bands_truncated.csv", "bands_binary.csv",
+]
+BAD_DETECTOR = [
+    "missing.csv", "empty.csv", "detector_wrong_header.csv", "detector_text.csv", "detector_nan.csv",
+    "detector_negative_code.csv", "detector_missing_code.csv", "detector_missing_end.csv",
+    "detector_vtune_negative.csv",
+]
+
+
+@pytest.mark.parametrize("name", BAD_BANDS)
+def test_bad_band_file_fails(name):
+    with pytest.raises(trim.TrimError, match=name):
+        trim.read_band_table(CASES / name)
+
+
+@pytest.mark.parametrize("name", BAD_DETECTOR)
+def test_bad_detector_file_fails(name):
+    with pytest.raises(trim.TrimError, match=name):
+        trim.read_detector_table(CASES / name)
+
+
+# COMMAND
+
+def test_cli_prints_codes():
+    result = run_cli(CASES / "bands_swapped.csv", CASES / "detector_low_first.csv")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["band = 6", "cur = 4"]
+    assert result.stderr == ""
+
+
+def test_cli_threshold_option():
+    result = run_cli(CASES / "bands_centred.csv", CASES / "detector_low_last.csv", "--threshold", "0.28")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["band = 4", "cur = 6"]
+
+
+def test_cli_default_threshold_is_module_constant():
+    default = run_cli(CASES / "bands_centred.csv", CASES / "detector_interior.csv")
+    explicit = run_cli(CASES / "bands_centred.csv", CASES / "detector_interior.csv",
+                       "--threshold", repr(trim.DETECTOR_THRESHOLD_V))
+    assert default.returncode == explicit.returncode
+    assert default.stdout == explicit.stdout
+    assert default.stdout.splitlines()[0] == "band = 4"
+
+
+def test_cli_warns_when_not_reached():
+    result = run_cli(CASES / "bands_centred.csv", CASES / "detector_unreached.csv")
+    assert result.returncode == 3
+    assert result.stdout.splitlines() == ["band = 4", "cur = 7"]
+    assert "warning" in result.stderr
+
+
+@pytest.mark.parametrize("bands, detector", [(name, "detector_low_last.csv") for name in BAD_BANDS]
+                         + [("bands_centred.csv", name) for name in BAD_DETECTOR])
+def test_cli_fails_on_bad_file(bands, detector):
+    result = run_cli(CASES / bands, CASES / detector)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1 and message[0].startswith("trim: error:")
+
+
+def test_cli_rejects_non_numeric_threshold():
+    result = run_cli(CASES / "bands_centred.csv", CASES / "detector_low_last.csv", "--threshold", "high")
+    assert result.returncode == 2
+    assert result.stdout == ""
