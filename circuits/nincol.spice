@@ -12,8 +12,8 @@ xbuffer vcc gnd bp bn vbuf vcas en lop lon nincol_buffer
 xdetector vcc gnd bp bn idet det detref nincol_detector
 
 * BASE COILS
-xlbp bp cm coil l=40p                  ; tank inductance, 61 GHz at band 4
-xlbn bn cm coil l=40p
+xlbp bp cm coil l=39p                  ; tank inductance, 61 GHz at band 4
+xlbn bn cm coil l=39p
 xrcm cm vb gnd rppd w=2u l=0.8u        ; Rcm 104 ohm, damps the common mode only
 
 * EMITTER COILS

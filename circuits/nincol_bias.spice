@@ -22,7 +22,7 @@ xmnk vbank iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8
 xrnz pz nz gnd rppd w=1u l=11u                        ; keeps the sink under 1.25 V
 xmpz pz pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8
 xmdet idet pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8    ; 100 uA
-xmbuf vbuf pz vcc vcc sg13_lv_pmos w=80u l=2u ng=16   ; 200 uA
+xmbuf vbuf pz vcc vcc sg13_lv_pmos w=95u l=2u ng=19   ; 240 uA
 xmw1 w1 pz vcc vcc sg13_lv_pmos w=20u l=2u ng=4       ; 50 uA
 xmzt itail pz vcc vcc sg13_lv_pmos w=12u l=2u ng=6    ; 30 uA zero-TC share of itail
 xmx nb pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and a second review
+of the plan added four cases. Each line gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, and where the first cut stands. Status figures
+are from schematic runs of ``signoff run signoff/nincol.toml`` unless another run is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With a zero-TC tail the trimmed amplitude leaves 0.9 to 1.25 V, because the coil
+       resistance rises 11% from 25 to 85 C and Rp moves by 1.23 across a 6.5 GHz code span.
+     - high
+     - Tail TC of about +1900 ppm/K from a delta-Vbe over one rppd plus a zero-TC share, a tail
+       term that falls 15% over vtune, and a trim that reads the detector at the vtune of least
+       amplitude.
+     - amp_low, amp_high (trimmed bench, vtune 0 to 1.2 V, 0 and 85 C, both supplies)
+     - Tail TC +1850 ppm/K (tail block DC runs). The amplitude still rises about 25% from vtune
+       0 to 1.2 V at band 0, so amp_high is missed at some points and stays pending.
+   * - 2
+     - vvar and the varactor gate resistors tune the VCO at the full Kvco, and their noise
+       alone exceeds the phase-noise row.
+     - high
+     - vvar from 200 kohm of rhigh into 12 pF (pole at 60 kHz), gate resistors of 2.6 kohm.
+     - pn bench, which prints the tuning-path share and the peak Kvco
+     - The tuning path dominates the estimate at typical (share within 1 dB of the total), so
+       the 6 dB budget is missed and listed. pn_worst is met at typical.
+   * - 3
+     - The LO load resonance moves with the mixer's HBT capacitance over process, so with a
+       loaded Q of 5 to 10 the LO swing falls to 0.25 to 0.47 V at the span ends.
+     - high
+     - LL de-Q'd by 190 ohm of rppd to a loaded Q of 2.3, buffer at 6.5 mA, LO target 0.7 V.
+     - lo_swing (trimmed bench, every corner, both temperatures and supplies)
+     - See the results table of the README.
+   * - 4
+     - The common_mode row cannot fail with a symmetric netlist seeded differentially, and a
+       common-mode oscillation near 135 GHz is never looked at.
+     - medium
+     - Independent noise seeds on bp and bn, cm_ratio taken as the largest common-mode line that
+       is not an even harmonic of f0, and a design sweep of the impedance into the tied bases.
+     - common_mode (osc bench, every corner); ``make cmz``
+     - cm_ratio is 0.0001 at typical. The sweep with Rcm at its least finds Re(Zcm) of about
+       -2 ohm near 60 GHz with -13.5 ohm of reactance, so the sweep's criterion is not met and
+       the item is pending.
+   * - 5
+     - Off band-bank switches see most of the tank swing, and nodes pulled to an inverted code
+       forward-bias or overstress the switch.
+     - medium
+     - Switch nodes at 0 V when on and at vbank (0.55 V) through rppd when off, with a small
+       pull-down per bit.
+     - volts_lv (volts bench, code 7, band 0 and 7, 1.89 V, every corner)
+     - See the results table of the README.
+   * - 6
+     - The enable step rings the package with the on-chip decoupling and lands on the core
+       Vce when vb is decoupled to ground.
+     - medium
+     - 54 pF of cap_cmim behind 3 ohm of rppd in nincol_bias, vb decoupled to vcc.
+     - volts_hbt (volts bench starts at the enable edge), startup
+     - See the results table of the README.
+   * - 7
+     - The model cannot fail model_agreement when it is scored on the runs it was fitted from,
+       and it misses the buffer and detector loading when fitted from the core alone.
+     - medium
+     - Fit from the tank with its loads at codes 0, 3 and 7 and vtune 0, 0.6 and 1.2 V, scored
+       on all codes at vtune 0, 0.3, 0.9 and 1.2 V.
+     - model_agreement
+     - The model is not built yet and the row is pending.
+   * - 8
+     - A binary DAC from 6 to 10 mA has a 9.5% first step, so the trim can land outside the
+       amplitude window.
+     - medium
+     - Tail of I0 + k dI with dI about 5% of I0.
+     - amp rows at every corner, trimmed bench prints the chosen codes
+     - Code 7 over code 0 is 1.355 at typical (tail and bias DC run).
+   * - 9
+     - The run-time table counted each bench once on the schematic and ignored the repeated
+       trims.
+     - medium
+     - Band table reads both vtune ends in one transient per code, frequency reads start near
+       the final amplitude, benches share no results.
+     - CPU seconds recorded in the run-time note; CI time of every landing
+     - See the run-time note.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A
+     - A trimmed bench that trims again at each point's supply picks other codes at 1.71 and
+       1.89 V and hides supply errors.
+     - high
+     - The bench trims at 25 C, 1.8 V and 1.2 V code level whatever the point's conditions,
+       then holds those codes.
+     - trim_low, trim_high, amp_low, amp_high, lo_swing
+     - Fixed in the trimmed bench.
+   * - B
+     - A tail TC from the ratio of two resistor films varies with both films' tolerances,
+       which the DAC cannot trim and the corners (films moved together) never show.
+     - high
+     - The TC comes from a delta-Vbe across one rppd resistor with a zero-TC share mirrored
+       from iref.
+     - A trimmed run with the films skewed in opposite directions
+     - The circuit is fixed. The skewed-film run needs model sections that the kit does not
+       have and is pending.
+   * - C
+     - Amplitude is judged only at the vtune ends but can dip in between, where the varactor
+       Q is lowest.
+     - medium
+     - The trimmed rows read vtune 0, 0.3, 0.6, 0.9 and 1.2 V. The trim reads its detector at
+       0, 0.6 and 1.2 V and counts the lowest reading of each code.
+     - amp_low, amp_high, lo_swing
+     - The rows are fixed. The trim's detector skips 0.3 and 0.9 V to keep its run time; on
+       the first cut the amplitude rises with vtune, so its lowest point is vtune 0.
+   * - D
+     - The band code is chosen at an unstated current code and the span budget has no room for
+       the frequency shift of the later current code.
+     - medium
+     - Frequency readings use current code 4 on the tester and the bench; the trimmed rows read
+       frequency at the final codes.
+     - trim_low, trim_high
+     - The current code is fixed. The span budget is not raised yet; code spans at 25 C run
+       from 6.3 GHz (code 0) to 4.3 GHz (code 7).

@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was
+made. Figures are from schematic runs at the typical corner unless stated.
+
+Core did not start at 62 GHz
+----------------------------
+
+The first core (C1 of 14 fF, C2 of 30 fF, Nx 8, 7 mA) oscillated at 88 GHz and, once the tank was
+scaled down in frequency, showed only -1.5 mS of negative conductance per side at 62 GHz, less
+than the 5 mS loss of a Q = 10 base coil. The cause is the Colpitts optimum: the conductance peaks
+where the series loss equals the reactance of C1 and C2 in series, which wants C1 + C2 near
+gm/w. C1 was raised to 75 fF and C2 to 98 fF with LE at 20 pH, which gives about -10 mS per side
+(ac sweep of the core at 62 GHz).
+
+Band bank had a Q of 2 to 5
+---------------------------
+
+The first bank used MIMs of 50 to 80 fF with switches sized for a 3:1 on/off ratio. With a
+switch on-resistance of 670 ohm um, the series resistance was comparable to the MIM reactance,
+so the on-state Q was 2 to 5 and band 7 did not start. The MIMs were made smaller than the
+switch resistance can spoil (18 to 37 fF) and the switches wider (15, 30 and 60 um), which gives
+a Q of about 10 for a step of 18 fF per side on the MSB.
+
+Tank amplitude was 0.4 V at 7 mA
+--------------------------------
+
+With 40 pH base coils of Q = 10, the differential tank resistance is about 200 ohm once the
+varactor and bank losses are added, so the plan's 6 to 8 mA tail gave 0.4 to 0.7 V differential
+peak. The tail was raised to I0 = 12.4 mA and code 7 = 16.8 mA (tail block scaled, itail raised
+from 100 to 300 uA so that base current stays a small part of the reference). Supply power at
+code 7 is 45 mW at typical, inside the 80 mW limit. The plan's budget of 6 to 8 mA for the core
+tail no longer holds, and the review table says so.
+
+Tail ratio fell with code
+-------------------------
+
+After scaling the tail to 13 mA from a 100 uA reference, the code 7 to code 0 ratio was 1.305
+instead of 1.35, because the output base current was up to 60% of the reference. The reference
+was raised to 300 uA (bias mirror ratio times three, reference transistor Nx 3), which restores
+1.355.
+
+Varactor gate beyond 1.32 V
+---------------------------
+
+The volts bench at typical and 1.89 V found 1.365 V from gate to bulk on the varactors at band
+0, vtune 1.2 V, because the gate bias of 0.8 V adds to almost the whole tank swing. The gate
+bias was lowered to 0.65 V (varbias of nincol_bias), which gives 1.28 V at the fast corner. The
+tuning curve moved down by about 0.6 GHz.
+
+Tail logic at the pin level
+---------------------------
+
+The tail's switch drivers ran from a rail at 0.66 of vcc, which put a NAND drain 1.315 V from
+bulk in transient at 1.89 V. The rail was lowered to 0.62 of vcc.
+
+Tail headroom at the slow corner
+--------------------------------
+
+At the slow corner the tail node sat at 0.39 to 0.47 V, under the 0.55 V the tail was designed
+for, because the 400 pH LEE coils drop 0.11 V at 7 mA per side (R of 15.6 ohm for Q = 10). LEE
+was cut to 250 pH, which still keeps the emitter network capacitive above 32 GHz and gives
+about 35 mV more headroom and about 5% more amplitude.
+
+Start-up dip at the slow corner
+-------------------------------
+
+At the slow corner the tank reaches 0.88 V within 0.9 ns of the enable edge, then falls to
+0.72 V at 1.5 ns and only recovers to its final 0.86 V over several nanoseconds, so t90 is
+2.5 ns against the 2 ns limit. The dip stays with an ideal tail current source, with an ideal
+supply, without the buffer or without the detector, with the core self-heating turned off and
+with 1 kohm varactor gate resistors (runs of the startup deck at the slow corner with one change
+each). Its cause is not found yet, so the startup row stays pending.
+
+Noise seeds held the time step
+------------------------------
+
+Gaussian trrandom seeds with a 1 ps step add a breakpoint every picosecond for the whole run,
+which held the step near 0.2 ps and doubled the run time of the osc deck. The seeds are now a
+PWL of 1 ns made by benches/seeds.py, after which the step is set by the circuit alone.
+
+Frequency reads from noise took 2 ns
+------------------------------------
+
+Starting every frequency read from noise costs about 2 ns of growth. The trim, band, pushing and
+phase-noise runs now start enabled, with a 80 fC differential kick at 1 ps, and read frequency
+from 0.3 ns on. The osc and startup decks still start from noise, so that both modes of the tank
+get the chance to grow.

@@ -1,0 +1,92 @@
+# NINCOL
+
+NINCOL is a 57 to 64 GHz voltage-controlled oscillator hard macro in IHP SG13G2 for the FMCW radar
+of a contactless breathing and heart-rate monitor. It runs from 1.8 V (1.71 to 1.89 V) over 0 to
+85 C. The core is a differential common-collector Colpitts pair on npn13G2 with inductive emitter
+degeneration, biased at the current density of minimum NFmin. It is tuned by AC-coupled sg13_lv
+MOS varactors and a 3-bit cap_cmim band bank, fed by a tail mirror with a 3-bit current DAC, and
+drives a mixer LO port through a CE-CB cascode buffer. A peak detector brings the tank amplitude
+to a DC pin, and a Python production trim picks the band and current codes on the tester.
+
+```
+  vcc ─┬──────────────────┬───────────────────────────┬───────────────┐
+       │                  │                           │               │
+   bias block          LB x2 ── Rcm ── vb          LL x2           detector ── det, detref
+   (from iref)            │                           │               │
+       │            bp, bn (tank) ─────────────────► buffer ─► lop, lon (mixer LO port)
+       │                  │
+       │        core: Q1, Q2, C1, C2, varactors ◄── vtune
+       │              band bank ◄── band[2:0]
+       │                  │
+       │   emp, emn ── LE x2 ── xp, xn ── LEE x2 ── tail
+       │                                              │
+       └──── itail ───────────────────────────► tail DAC ◄── cur[2:0], en
+```
+
+The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit outside the core.
+`circuits/nincol.spice` connects the five blocks and the coils.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), from `signoff run signoff/nincol.toml`
+of this commit. Rows that are not met are listed in `signoff/pending` with their best figure.
+
+RESULTS_TABLE
+
+## Commands
+
+| What | Command |
+|---|---|
+| Main job: the oscillator at the typical corner, printing its figures | `make run` |
+| Tests: Python tests, `signoff run signoff/nincol.toml`, then the pending list | `make test` |
+| NFmin of the CE-CB cascode at 62 GHz against Jc | `make nfmin` |
+| Common-mode impedance into the tied bases | `make cmz` |
+| Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
+
+`make test` is what CI runs (`.ci/run` installs numpy and pytest first).
+
+## Tools
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy (pytest
+for the tests, matplotlib only for `make nfmin`), and `signoff`, the sign-off command of this
+workplace. `signoff run` runs every bench at the typical, slow and fast corners and judges each
+figure against the locked limits in `signoff/nincol.limits.toml`. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vcc, gnd | supply | 1.71 to 1.89 V | |
+| iref | input | 100 uA into the pin | bias reference |
+| en | input | 0 / 1.2 V | enables the tail and the buffer |
+| band[2:0] | input | 0 / 1.2 V | band code, binary |
+| cur[2:0] | input | 0 / 1.2 V | tail current code, binary |
+| vtune | input | 0 to 1.2 V | fine tuning |
+| lop, lon | output | differential | LO to a mixer's switching quad |
+| det, detref | output | DC | tank amplitude and its replica |
+| bp, bn | probe | | tank nodes, for benches only |
+
+## Trim
+
+The tester measures at 25 C, 1.8 V and 1.2 V code level. It reads the frequency of every band code
+at vtune 0 and 1.2 V with the current code held at 4, and the trim picks the band code whose span
+is centred closest to 62 GHz. The tester then reads det - detref for every current code at that
+band code, at vtune 0, 0.6 and 1.2 V, and the trim picks the lowest current code whose lowest
+reading reaches the detector voltage of 1.0 V differential peak (0.2383 V). Both files are CSV
+(`band,vtune,f_ghz` and `cur,vtune,det_v`); a missing, empty, garbled or incomplete file stops
+the trim with a message and no codes. The trimmed bench runs this same code at 25 C and then
+holds the codes at each corner's temperature and supply.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits | one block a file, the coil model and the top netlist |
+| benches | decks, the bench harness, the mixer LO port and the noise seeds |
+| nincol | the trim, the measurements and the command benches (Python) |
+| design | design sweeps run by make |
+| signoff | the locked limits, the configuration and the pending list |
+| tests | Python tests, their inputs (tests/cases) and the planted faults |
+| doc | design notes, the review table, the run-time note and figures |
