@@ -67,11 +67,27 @@ Start-up dip at the slow corner
 -------------------------------
 
 At the slow corner the tank reaches 0.88 V within 0.9 ns of the enable edge, then falls to
-0.72 V at 1.5 ns and only recovers to its final 0.86 V over several nanoseconds, so t90 is
-2.5 ns against the 2 ns limit. The dip stays with an ideal tail current source, with an ideal
+0.72 V at 1.5 ns and only recovers to its final 0.86 V over several nanoseconds, so t90 was
+2.5 ns against the 2 ns limit, and 3.7 ns once the band bank was widened. The dip stays with an ideal tail current source, with an ideal
 supply, without the buffer or without the detector, with the core self-heating turned off and
 with 1 kohm varactor gate resistors (runs of the startup deck at the slow corner with one change
 each). Its cause is not found yet, so the startup row stays pending.
+
+Band low end lost after the LEE change
+--------------------------------------
+
+Cutting LEE to 250 pH moved every frequency up by about 0.7 GHz, and the band table at typical
+started at 57.45 GHz, above the 57 GHz limit. The bank MIMs were enlarged by 30% in area with
+the switches widened to match (MSB step about 23 fF a side), and the base coils were set to
+39 pH. The band table now runs from 55.8 to 65.0 GHz at typical.
+
+More tail current failed the device-voltage row
+-----------------------------------------------
+
+Raising I0 by 15% (to put the typical trim mid-range in the DAC) drove the core Vce to 1.63 V
+and a varactor drain-gate pair to 1.327 V at the fast corner, 1.89 V, code 7. The tail was set
+back to I0 = 12.4 mA, so the trim still lands on code 7 at typical, and the amplitude rows at
+the slow corner stay pending.
 
 Noise seeds held the time step
 ------------------------------

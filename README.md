@@ -28,10 +28,36 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff run signoff/nincol.toml`
-of this commit. Rows that are not met are listed in `signoff/pending` with their best figure.
+All figures are from the schematic (no block is drawn yet), from a whole `signoff run
+signoff/nincol.toml` of this design. Rows that are not met are listed in `signoff/pending` with
+their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure (worst) | Where | Status |
+|---|---|---|---|---|
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 61.31 GHz | tt | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.683 V | slow | met |
+| common_mode, cm_ratio | at most 0.2 | 0.0005 | slow | met |
+| power at code 7 | at most 80 mW | 47.2 mW | tt | met |
+| band_low | at most 57 GHz | 55.76 GHz | tt | met |
+| band_high | at least 64 GHz | 65.01 GHz | tt | met |
+| band_gaps | at least 0 GHz | 3.28 GHz | tt | met |
+| trim_low | at most 60 GHz | 59.90 GHz | fast, 0 C, 1.71 V | met |
+| trim_high | at least 64 GHz | 62.35 GHz | slow, 85 C, 1.71 V | pending |
+| amp_low | at least 0.9 V | 0.085 V | fast, 85 C, 1.89 V | pending |
+| amp_high | at most 1.25 V | 1.303 V | tt, 0 C, 1.71 V | pending |
+| amp_mismatch_high | at most 1.25 V | 1.269 V | tt, sample 6 | pending |
+| lo_swing | at least 0.5 V | 0.077 V | fast, 85 C, 1.89 V | pending |
+| startup, t90 | at most 2 ns | 3.69 ns | slow | pending |
+| volts_lv | at most 1.32 V | 1.294 V | fast, 1.89 V | met |
+| volts_hbt | at most 1.6 V | 1.519 V | fast, 1.89 V | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -75.3 dBc/Hz | fast | pending |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -91.1 dBc/Hz | tt | met |
+| pushing (stretch) | at most 1 GHz/V | 0.11 GHz/V | tt | met |
+| model_agreement | at most 1.5% | no model yet | | pending |
+| core_area (reported) | | no layout yet | | |
+
+amp_mismatch_low (at least 0.9 V over six mismatch samples) is met. The phase-noise figures are
+estimates from impulse sensitivity and `.noise`, as the pn bench prints them.
 
 ## Commands
 
