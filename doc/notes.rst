@@ -30,7 +30,7 @@ With 40 pH base coils of Q = 10, the differential tank resistance is about 200 o
 varactor and bank losses are added, so the plan's 6 to 8 mA tail gave 0.4 to 0.7 V differential
 peak. The tail was raised to I0 = 12.4 mA and code 7 = 16.8 mA (tail block scaled, itail raised
 from 100 to 300 uA so that base current stays a small part of the reference). Supply power at
-code 7 is 45 mW at typical, inside the 80 mW limit. The plan's budget of 6 to 8 mA for the core
+code 7 is 47 mW at typical (osc bench in the CI run of commit 844f29b), inside the 80 mW limit. The plan's budget of 6 to 8 mA for the core
 tail no longer holds, and the review table says so.
 
 Tail ratio fell with code

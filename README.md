@@ -28,9 +28,10 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from a whole `signoff run
-signoff/nincol.toml` of this design. Rows that are not met are listed in `signoff/pending` with
-their reasons.
+All figures are from the schematic (no block is drawn yet), from the `signoff run
+signoff/nincol.toml` that `.ci/run` made on a clean clone of commit 844f29b (verdict SIGNOFF OPEN,
+60 minutes for the spec check on 8 cores). Rows that are not met are listed in `signoff/pending`
+with their reasons.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
@@ -56,8 +57,15 @@ their reasons.
 | model_agreement | at most 1.5% | no model yet | | pending |
 | core_area (reported) | | no layout yet | | |
 
-amp_mismatch_low (at least 0.9 V over six mismatch samples) is met. The phase-noise figures are
-estimates from impulse sensitivity and `.noise`, as the pn bench prints them.
+amp_mismatch_low (at least 0.9 V over six mismatch samples) is met with 1.022 V at least. The
+phase-noise figures are estimates from impulse sensitivity and `.noise`, as the pn bench prints
+them.
+
+![Band table at typical, schematic](doc/figures/band.png)
+
+The band table at typical and 25 C (band bench of the same run, schematic; drawn by
+`design/plot_band.py` from the bench's log). The shaded part is the 57 to 64 GHz of the
+specification.
 
 ## Commands
 
