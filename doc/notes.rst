@@ -46,9 +46,9 @@ Varactor gate beyond 1.32 V
 
 The volts bench at typical and 1.89 V found 1.365 V from gate to bulk on the varactors at band
 0, vtune 1.2 V, because the gate bias of 0.8 V adds to almost the whole tank swing. The gate
-bias was lowered to 0.65 V (varbias of nincol_bias), which gives 1.294 V at the fast corner (volts
-bench in the CI run of commit 844f29b). The
-tuning curve moved down by about 0.6 GHz.
+bias was lowered to 0.65 V (varbias of nincol_bias). The largest sg13_lv pair at the fast corner
+is then 1.294 V (volts bench in the CI run of commit 844f29b), and the tuning curve moved down
+by about 0.6 GHz.
 
 Tail logic at the pin level
 ---------------------------
