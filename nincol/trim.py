@@ -15,6 +15,18 @@ VTUNE_ENDS = (0.0, 1.2)
 VTUNE_TOLERANCE = 1e-6
 TARGET_GHZ = 62.0
 
+# READINGS A NINCOL CAN PRODUCE
+FREQUENCY_RANGE_GHZ = (40.0, 90.0)
+DETECTOR_RANGE_V = (0.0, 1.2)
+
+# COVERAGE AT 25 C
+# The chosen code must reach past 60 and 64 GHz by the drift allowance, so that the
+# one-sided shift to 0 or 85 C and to the trimmed current code still leaves 60 to 64 GHz.
+COVER_GHZ = (60.0, 64.0)
+DRIFT_ALLOWANCE_GHZ = 0.8
+COVER_LOW_GHZ = round(COVER_GHZ[0] - DRIFT_ALLOWANCE_GHZ, 9)
+COVER_HIGH_GHZ = round(COVER_GHZ[1] + DRIFT_ALLOWANCE_GHZ, 9)
+
 # det - detref at 1.0 V differential peak, typical, 25 C, 62 GHz, from the
 # detector schematic driven by an ideal tank sine
 DETECTOR_THRESHOLD_V = 0.2383
@@ -29,9 +41,15 @@ class CurrentChoice(NamedTuple):
     reached: bool
 
 
+class Trim(NamedTuple):
+    band: int
+    current: CurrentChoice
+    rejection: str | None  # None for a die that covers the band
+
+
 # READING
 
-def _read_table(path, header, value_name):
+def _read_table(path, header, value_name, value_range, unit, likely_cause):
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no such file")
@@ -64,6 +82,9 @@ def _read_table(path, header, value_name):
         if not VTUNE_ENDS[0] - VTUNE_TOLERANCE <= vtune <= VTUNE_ENDS[1] + VTUNE_TOLERANCE:
             raise TrimError(f"{where}: vtune {vtune} V is outside 0 to 1.2 V")
         value = _number(value_text, where, value_name)
+        if not value_range[0] <= value <= value_range[1]:
+            raise TrimError(f"{where}: {value_name} {value_text} is outside {value_range[0]:g} to "
+                            f"{value_range[1]:g} {unit}, which no NINCOL reads ({likely_cause})")
         readings = table.setdefault(code, {})
         if any(abs(vtune - other) <= VTUNE_TOLERANCE for other in readings):
             raise TrimError(f"{where}: second reading for {header[0]} {code} at vtune {vtune} V")
@@ -97,16 +118,14 @@ def _check_complete(table, source, kind):
 
 def read_band_table(path):
     """Band table (band,vtune,f_ghz) as {band: {vtune: f_ghz}}."""
-    table = _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz")
-    for code, readings in table.items():
-        if min(readings.values()) <= 0:
-            raise TrimError(f"{path}: band code {code} has a frequency at or below 0 GHz")
-    return table
+    return _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz", FREQUENCY_RANGE_GHZ, "GHz",
+                       "does the tester write Hz or MHz?")
 
 
 def read_detector_table(path):
     """Detector readings (cur,vtune,det_v) as {cur: {vtune: det_v}}."""
-    return _read_table(path, ("cur", "vtune", "det_v"), "det_v")
+    return _read_table(path, ("cur", "vtune", "det_v"), "det_v", DETECTOR_RANGE_V, "V",
+                       "does the tester write mV, or swap det and detref?")
 
 
 # CHOICE
@@ -123,6 +142,26 @@ def choose_band(table):
     return best
 
 
+def end_readings(table, band):
+    """Frequencies of a band code at vtune 0 and 1.2 V, lower first."""
+    readings = table[band]
+    ends = [value for end in VTUNE_ENDS for vtune, value in readings.items() if abs(vtune - end) <= VTUNE_TOLERANCE]
+    if len(ends) != len(VTUNE_ENDS):
+        raise TrimError(f"band table: band code {band} needs one reading at each vtune end")
+    return min(ends), max(ends)
+
+
+def rejection(table, band):
+    """Why a die must be rejected at the chosen band code, or None when the code covers the band."""
+    _check_complete(table, "band table", "band")
+    low, high = end_readings(table, band)
+    if low <= COVER_LOW_GHZ and high >= COVER_HIGH_GHZ:
+        return None
+    return (f"band code {band} reads {low:g} to {high:g} GHz at the vtune ends, but must reach "
+            f"{COVER_LOW_GHZ:g} and {COVER_HIGH_GHZ:g} GHz to keep {COVER_GHZ[0]:g} to {COVER_GHZ[1]:g} GHz "
+            f"with the {DRIFT_ALLOWANCE_GHZ:g} GHz drift allowance")
+
+
 def choose_current(table, threshold):
     """Lowest current code whose lowest detector reading over vtune meets threshold, else code 7 unreached."""
     if not math.isfinite(threshold):
@@ -135,10 +174,11 @@ def choose_current(table, threshold):
 
 
 def trim(band_path, detector_path, threshold):
-    """Read both tester files and return (band, CurrentChoice)."""
+    """Read both tester files and return the chosen codes with the rejection, if any."""
     bands = read_band_table(band_path)
     detector = read_detector_table(detector_path)
-    return choose_band(bands), choose_current(detector, threshold)
+    band = choose_band(bands)
+    return Trim(band, choose_current(detector, threshold), rejection(bands, band))
 
 
 # COMMAND
@@ -154,10 +194,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        band, current = trim(arguments.bands, arguments.detector, arguments.threshold)
+        band, current, reason = trim(arguments.bands, arguments.detector, arguments.threshold)
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2
+
+    if reason:
+        print(f"trim: die rejected: {reason}", file=sys.stderr)
+        return 4
 
     print(f"band = {band}")
     print(f"cur = {current.code}")

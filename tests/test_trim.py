@@ -58,6 +58,57 @@ def test_band_rejects_incomplete_table():
         trim.choose_band(table)
 
 
+# COVERAGE OF THE CHOSEN CODE
+
+def rejection_of(name):
+    table = trim.read_band_table(CASES / name)
+    return trim.rejection(table, trim.choose_band(table))
+
+
+@pytest.mark.parametrize("name", [
+    "bands_centred.csv", "bands_swapped.csv", "bands_interior.csv", "bands_falling.csv",
+    "bands_cover_low_edge.csv", "bands_cover_high_edge.csv", "bands_cover_both_edges.csv",
+])
+def test_coverage_accepted(name):
+    assert rejection_of(name) is None
+
+
+@pytest.mark.parametrize("name, ends", [
+    ("bands_cover_low_short.csv", "59.21 to 65.5"),
+    ("bands_cover_low_short_falling.csv", "59.21 to 65.5"),
+    ("bands_cover_high_short.csv", "58.5 to 64.79"),
+    ("bands_cover_high_short_falling.csv", "58.5 to 64.79"),
+    ("bands_tie.csv", "58.25 to 64.75"),
+])
+def test_coverage_rejected(name, ends):
+    message = rejection_of(name)
+    assert message.startswith("band code 4 reads " + ends) or message.startswith("band code 2 reads " + ends)
+    assert "59.2 and 64.8 GHz" in message
+
+
+def test_coverage_limits():
+    assert trim.COVER_LOW_GHZ == 59.2
+    assert trim.COVER_HIGH_GHZ == 64.8
+
+
+def test_rejection_keeps_band_choice():
+    for name in ("bands_cover_low_short.csv", "bands_cover_high_short.csv", "bands_cover_low_short_falling.csv"):
+        assert band_of(name) == 4
+
+
+def test_coverage_judges_the_chosen_code_alone():
+    table = trim.read_band_table(CASES / "bands_swapped.csv")
+    assert trim.rejection(table, 6) is None
+    assert trim.rejection(table, 4).startswith("band code 4 reads 60.5 to 67.5")
+
+
+def test_coverage_rejects_incomplete_table():
+    table = trim.read_band_table(CASES / "bands_centred.csv")
+    del table[4][1.2]
+    with pytest.raises(trim.TrimError, match="code 4"):
+        trim.rejection(table, 4)
+
+
 # CURRENT CODE
 
 @pytest.mark.parametrize("name, code", [
@@ -101,6 +152,16 @@ BAD_DETECTOR = [
     "detector_negative_code.csv", "detector_missing_code.csv", "detector_missing_end.csv",
     "detector_vtune_negative.csv",
 ]
+OUT_OF_RANGE = [
+    ("bands_hz_first.csv", "detector_low_last.csv", "Hz"),
+    ("bands_hz_last.csv", "detector_low_last.csv", "Hz"),
+    ("bands_below_range.csv", "detector_low_last.csv", "39.99"),
+    ("bands_above_range.csv", "detector_low_last.csv", "90.01"),
+    ("bands_centred.csv", "detector_mv_first.csv", "mV"),
+    ("bands_centred.csv", "detector_mv_last.csv", "mV"),
+    ("bands_centred.csv", "detector_negative_value.csv", "-0.23"),
+    ("bands_centred.csv", "detector_above_range.csv", "1.21"),
+]
 
 
 @pytest.mark.parametrize("name", BAD_BANDS)
@@ -113,6 +174,21 @@ def test_bad_band_file_fails(name):
 def test_bad_detector_file_fails(name):
     with pytest.raises(trim.TrimError, match=name):
         trim.read_detector_table(CASES / name)
+
+
+@pytest.mark.parametrize("bands, detector, hint", OUT_OF_RANGE)
+def test_reading_out_of_range_fails(bands, detector, hint):
+    with pytest.raises(trim.TrimError, match="no NINCOL reads") as error:
+        trim.read_band_table(CASES / bands)
+        trim.read_detector_table(CASES / detector)
+    assert hint in str(error.value)
+
+
+def test_range_ends_are_accepted():
+    bands = trim.read_band_table(CASES / "bands_range_ends.csv")
+    assert bands[0][0.0] == 40.0 and bands[7][1.2] == 90.0
+    detector = trim.read_detector_table(CASES / "detector_range_ends.csv")
+    assert detector[0][1.2] == 0.0 and detector[7][0.0] == 1.2
 
 
 # COMMAND
@@ -154,6 +230,41 @@ def test_cli_fails_on_bad_file(bands, detector):
     assert result.stdout == ""
     message = result.stderr.strip().splitlines()
     assert len(message) == 1 and message[0].startswith("trim: error:")
+
+
+@pytest.mark.parametrize("bands, detector, hint", OUT_OF_RANGE)
+def test_cli_fails_on_reading_out_of_range(bands, detector, hint):
+    result = run_cli(CASES / bands, CASES / detector)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1 and message[0].startswith("trim: error:") and hint in message[0]
+
+
+@pytest.mark.parametrize("bands, detector", [
+    ("bands_cover_low_short.csv", "detector_low_last.csv"),
+    ("bands_cover_high_short_falling.csv", "detector_low_last.csv"),
+    ("bands_cover_low_short.csv", "detector_unreached.csv"),
+])
+def test_cli_rejects_die(bands, detector):
+    result = run_cli(CASES / bands, CASES / detector)
+    assert result.returncode == 4
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1 and message[0].startswith("trim: die rejected: band code 4")
+
+
+@pytest.mark.parametrize("bands", ["bands_cover_low_edge.csv", "bands_cover_high_edge.csv"])
+def test_cli_accepts_die_at_the_edge(bands):
+    result = run_cli(CASES / bands, CASES / "detector_low_last.csv")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["band = 4", "cur = 4"]
+
+
+def test_cli_input_error_comes_before_rejection():
+    result = run_cli(CASES / "bands_cover_low_short.csv", CASES / "detector_mv_first.csv")
+    assert result.returncode == 2
+    assert result.stdout == ""
 
 
 def test_cli_rejects_non_numeric_threshold():
