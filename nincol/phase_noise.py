@@ -1,15 +1,14 @@
 import math
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .measure import MIN_CYCLES, amplitude, frequency, rising_crossings
+from .sim import run_ngspice
 from .waveform import check_waveform, read_wrdata, window
 
 BOLTZMANN = 1.380649e-23
-LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 
 
 # PHASE SHIFT AND SENSITIVITY
@@ -111,10 +110,6 @@ def thermal_noise_psd(resistance, temperature_k=300.15):
 
 # INJECTION RUNS
 
-class SimulationError(RuntimeError):
-    pass
-
-
 @dataclass
 class ImpulseSensitivity:
     f0: float
@@ -139,28 +134,6 @@ class ImpulseSensitivity:
         return (f"phase noise estimate (impulse sensitivity, {self.theta.size} injections): "
                 f"{level:.2f} dBc/Hz at {offset_hz:.4g} Hz, f0 {self.f0 / 1e9:.4f} GHz, "
                 f"amplitude {self.amplitude:.4f} V, rms sensitivity {self.s_rms:.4g} rad/C")
-
-
-def run_ngspice(deck_text, workdir, name, ngspice="ngspice", env=None, timeout=None):
-    """Run one deck with ngspice -b in workdir and return the log; any failure raises SimulationError."""
-    workdir = Path(workdir)
-    deck = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    deck.write_text(deck_text)
-    try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, env=env, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SimulationError(f"{ngspice}: not found") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
-    for line in result.stdout.splitlines():
-        if any(marker in line.lower() for marker in LOG_FAILURES):
-            raise SimulationError(f"{deck}: {line.strip()}")
-    return result.stdout
 
 
 def _signal(path, signal):

@@ -1,17 +1,49 @@
-"""Decks of the command benches: the corner's header, the cells under test and the harness."""
+"""ngspice runs and the decks of the command benches: the corner's header, the cells under test and the harness."""
 
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
-from .phase_noise import SimulationError, run_ngspice
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ("circuits/coil.spice", "circuits/nincol.spice", "benches/mixer_lo.spice",
            "benches/harness.spice", "benches/seeds.spice")
+LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 DUT = "xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol"
 
+
+# NGSPICE
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck_text, workdir, name, ngspice="ngspice", env=None, timeout=None):
+    """Run one deck with ngspice -b in workdir and return the log; any failure raises SimulationError."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, env=env, timeout=timeout,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"{ngspice}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
+    for line in result.stdout.splitlines():
+        if any(marker in line.lower() for marker in LOG_FAILURES):
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return result.stdout
+
+
+# CORNER
 
 class Corner:
     """The point that signoff runs the command at, read from its environment."""
@@ -61,3 +93,12 @@ def control(analysis, vectors, name, before=""):
     listed = " ".join(vectors)
     return (f"{analysis}\n.control\n{before}save {listed}\nrun\nset wr_singlescale\nset wr_vecnames\n"
             f"wrdata {name}.dat {listed}\n.endc")
+
+
+def run_bench(name, bench):
+    """Run a command bench; a failed simulation or an unreadable result exits with status 1."""
+    try:
+        bench()
+    except (SimulationError, ValueError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        raise SystemExit(1) from None

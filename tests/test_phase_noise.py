@@ -4,8 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
-from nincol.phase_noise import (BOLTZMANN, SimulationError, add_dbc, fm_noise_dbc, phase_noise_dbc,
+from nincol.phase_noise import (BOLTZMANN, add_dbc, fm_noise_dbc, phase_noise_dbc,
                                 phase_shift, run_injections, sensitivity, thermal_noise_psd)
+from nincol.sim import SimulationError
 
 F0 = 58.7e9
 KELVIN = 300.15  # ngspice default of 27 C

@@ -1,0 +1,79 @@
+import numpy as np
+
+from . import measure
+from .phase_noise import add_dbc, fm_noise_dbc, run_injections
+from .sim import Corner, control, run_bench
+from .tester import READ, SETTLE, STEP, bench_line, production_trim, staircase, windows
+from .waveform import window
+
+OFFSET = 1e6
+INJECTED = 1e-15        # against about 80 fC of tank charge
+PN_BAND, PN_VTUNE = 4, 0.6
+KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
+
+# Both varactor halves tune together, so the voltage that sets their capacitance is the mean
+# gate voltage against their source and drain at vtune.
+CONTROL = "bcontrol control 0 v = 0.5*(v(xdut.xcore.gp)+v(xdut.xcore.gn))-v(vtune)"
+
+
+def tuning_curve(corner, cur):
+    dwell = SETTLE + READ
+    first = 0.2e-9 + dwell
+    source, stop = staircase(KVCO_VTUNE, dwell, first)
+    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {source}",
+                      control(f".tran {STEP} {stop:.4g} 0 {STEP}", ["v(bp)", "v(bn)"], "tuning")])
+    wave = corner.run("tuning", corner.deck("tuning curve at band 4", body), ["v(bp)", "v(bn)"])
+    t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
+    return np.array([measure.frequency(*window(t, tank, t_from=start, t_to=end))
+                     for _, start, end in windows(KVCO_VTUNE, dwell, first, SETTLE)])
+
+
+def noise_density(corner, cur, output, source, frequency):
+    """Single-sided density at frequency: input-referred in A2/Hz, or at output in V2/Hz with source None."""
+    name = "noise_tank" if source == "iinj" else "noise_tuning"
+    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {PN_VTUNE}", "iinj bn bp dc 0 ac 1", CONTROL,
+                      f".noise {output} {source or 'iinj'} lin 2 {frequency:.6g} {frequency * 1.001:.6g}",
+                      ".control", "run", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata {name}.dat inoise_spectrum onoise_spectrum", ".endc"])
+    wave = corner.run(name, corner.deck(f"{name}, .noise at the operating point", body),
+                      ["inoise_spectrum", "onoise_spectrum"])
+    return float(wave["inoise_spectrum" if source else "onoise_spectrum"][0] ** 2)
+
+
+def injection_template(corner, cur):
+    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {PN_VTUNE}",
+                      ".param tinj={inject_time} qinj={charge} width=0.2p",
+                      "binj bn bp i = qinj/(width*2.5066283)*exp(-0.5*((time-tinj)/width)*((time-tinj)/width))",
+                      f".tran {STEP} 1.6n 0 {STEP}", ".control", "save v(bp) v(bn)", "run",
+                      "set wr_singlescale", "set wr_vecnames", "wrdata {wrdata} v(bp) v(bn)", ".endc"])
+    return corner.deck("impulse sensitivity at band 4, vtune 0.6 V", body)
+
+
+def pn():
+    corner = Corner()
+    _, cur = production_trim(corner)
+    isf = run_injections(injection_template(corner, cur), ("v(bp)", "v(bn)"), INJECTED, 0.5e-9, 1.2e-9,
+                         corner.folder / "isf", phases=10)
+    tank_noise = noise_density(corner, cur, "v(bp,bn)", "iinj", isf.f0)
+    device = isf.phase_noise_dbc(tank_noise, OFFSET)
+
+    curve = tuning_curve(corner, cur)
+    slopes = np.diff(curve) / np.diff(KVCO_VTUNE)
+    kvco_here = slopes[KVCO_VTUNE.index(0.55)]
+    control_noise = noise_density(corner, cur, "v(control)", None, OFFSET)
+    tuning = fm_noise_dbc(abs(kvco_here), control_noise, OFFSET)
+    total = add_dbc(device, tuning)
+
+    print(isf.summary(tank_noise, OFFSET))
+    print(f"tank noise, input-referred at f0 = {tank_noise:.4g} A2/Hz")
+    print(f"current_code = {cur}")
+    print(f"pn_devices_dbc = {device:.3f}")
+    print(f"pn_tuning_dbc = {tuning:.3f}")
+    print(f"tuning_share_db = {tuning - total:.3f}")
+    print(f"kvco_ghz_per_v = {kvco_here / 1e9:.4f}")
+    print(f"peak_kvco_ghz_per_v = {np.max(np.abs(slopes)) / 1e9:.4f}")
+    print(f"pn1m_dbc = {total:.3f}")
+
+
+if __name__ == "__main__":
+    run_bench("pn", pn)
