@@ -1,3 +1,5 @@
+from typing import NamedTuple
+
 import numpy as np
 
 from .waveform import check_waveform, resample, window
@@ -181,12 +183,59 @@ def max_pair_voltage(waveforms, devices):
     return lv_max, lv_worst, vce_max, vce_worst
 
 
+def max_forward_vbc(waveforms, devices, names):
+    """Largest base-collector voltage over the run of the named npn13G2 devices, with the device that reaches it."""
+    if not names:
+        raise ValueError("no devices named")
+    terminals = {device: pins for device, kind, pins in devices if kind == "hbt"}
+    worst, worst_device = None, None
+    for name in names:
+        if name not in terminals:
+            raise ValueError(f"{name} is not an npn13G2 of the netlist")
+        pins = terminals[name]
+        base = np.asarray(_node(waveforms, pins["b"], 0), dtype=float)
+        collector = np.asarray(_node(waveforms, pins["c"], base.size), dtype=float)
+        if base.ndim != 1 or base.size == 0 or base.shape != collector.shape:
+            raise ValueError(f"{name}: base and collector waveforms differ in length or are empty")
+        if not (np.all(np.isfinite(base)) and np.all(np.isfinite(collector))):
+            raise ValueError(f"{name}: base or collector waveform contains NaN or infinity")
+        value = float(np.max(base - collector))
+        if worst is None or value > worst:
+            worst, worst_device = value, name
+    return worst, worst_device
+
+
 # TUNING AND PUSHING
 
 def kvco(vtune, freq):
     """Slope in Hz/V between neighbouring tuning points, at their mid voltages."""
     vtune, freq = check_waveform(vtune, freq)
     return 0.5 * (vtune[:-1] + vtune[1:]), np.diff(freq) / np.diff(vtune)
+
+
+def peak_kvco(vtune, freq):
+    """Steepest slope between neighbouring tuning points, by magnitude and with its sign, and its mid voltage."""
+    middles, slopes = kvco(vtune, freq)
+    steepest = int(np.argmax(np.abs(slopes)))
+    return float(slopes[steepest]), float(middles[steepest])
+
+
+def one_sided_shift(reference, reading, ends):
+    """(down, up): the largest fall and the largest rise from reference to reading at the same vtune ends.
+
+    Both are given as {vtune: frequency}; a direction that no end moves in gives 0.
+    """
+    changes = []
+    for end in ends:
+        for name, values in (("reference", reference), ("reading", reading)):
+            if end not in values:
+                raise ValueError(f"{name} has no frequency at vtune {end} V")
+            if not np.isfinite(values[end]):
+                raise ValueError(f"{name} at vtune {end} V is {values[end]}")
+        changes.append(reading[end] - reference[end])
+    if not changes:
+        raise ValueError("no vtune ends given")
+    return max(0.0, -min(changes)), max(0.0, max(changes))
 
 
 def pushing(vdd_low, f_low, vdd_high, f_high):
@@ -220,3 +269,43 @@ def least_overlap(spans, low, high):
     if not overlaps:
         raise ValueError(f"no junction of adjacent codes lies within {low} to {high}")
     return min(overlaps)
+
+
+class CodeSpan(NamedTuple):
+    low: float
+    high: float
+    span: float
+    centre: float
+    kvco: float  # span over the vtune range
+
+
+def code_spans(table, vtune_range):
+    """{code: CodeSpan} from {code: {vtune: frequency}}, over every reading of each code."""
+    if not vtune_range > 0:
+        raise ValueError(f"vtune range must be positive, got {vtune_range}")
+    spans = {}
+    for code, readings in sorted(table.items()):
+        values = np.asarray(list(readings.values()), dtype=float)
+        if values.size < 2 or not np.all(np.isfinite(values)):
+            raise ValueError(f"code {code} needs two or more finite readings")
+        low, high = float(values.min()), float(values.max())
+        spans[code] = CodeSpan(low, high, high - low, 0.5 * (low + high), (high - low) / vtune_range)
+    if len(spans) < 2:
+        raise ValueError("need the readings of at least two codes")
+    return spans
+
+
+def largest_centre_step(spans):
+    """Largest gap between code centres that are neighbours in frequency."""
+    centres = sorted(span.centre for span in spans.values())
+    if len(centres) < 2:
+        raise ValueError("need the centres of at least two codes")
+    return float(np.max(np.diff(centres)))
+
+
+def nearest_centre(spans, target):
+    """(code, distance) of the code centre nearest target, the lower code on a tie."""
+    if not spans:
+        raise ValueError("no codes given")
+    code = min(sorted(spans), key=lambda code: abs(spans[code].centre - target))
+    return code, abs(spans[code].centre - target)

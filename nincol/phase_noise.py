@@ -101,6 +101,17 @@ def add_dbc(*levels):
     return float(10 * np.log10(np.sum(10 ** (values / 10))))
 
 
+def worst_dbc(estimates):
+    """(label, level) of the highest of {label: dBc/Hz}, the first label on a tie."""
+    if not estimates:
+        raise ValueError("no estimates given")
+    for label, level in estimates.items():
+        if not math.isfinite(level):
+            raise ValueError(f"estimate {label} is {level}")
+    label = max(estimates, key=lambda label: estimates[label])
+    return label, float(estimates[label])
+
+
 def thermal_noise_psd(resistance, temperature_k=300.15):
     """4kT/R in A^2/Hz."""
     _positive("resistance", resistance)

@@ -241,3 +241,169 @@ def test_least_overlap_rejects_bad_input():
         measure.least_overlap([(56.0, 60.0), (float("nan"), 62.0)], 57.0, 64.0)
     with pytest.raises(ValueError):
         measure.least_overlap([(40.0, 41.0), (41.5, 42.0)], 57.0, 64.0)
+
+
+# CORE BASE-COLLECTOR VOLTAGE
+
+CORE = ("xdut.xcore.xq1", "xdut.xcore.xq2")
+
+
+def core_and_waves(first_peak, second_peak):
+    t = np.linspace(0, 100e-12, 2001)
+    devices = [
+        ("xdut.xcore.xq1", "hbt", {"c": "vcc", "b": "bp", "e": "xdut.emp"}),
+        ("xdut.xcore.xq2", "hbt", {"c": "vcc", "b": "bn", "e": "xdut.emn"}),
+        ("xdut.xbuffer.xq1", "hbt", {"c": "lop", "b": "vcc", "e": "0"}),
+    ]
+    waves = {
+        "vcc": np.full(t.size, 1.8),
+        "bp": 1.0 + first_peak * np.sin(2 * np.pi * F0 * t),
+        "bn": 1.0 - second_peak * np.sin(2 * np.pi * F0 * t),
+        "lop": np.full(t.size, 0.2),  # 1.6 V forward, outside the core
+        "xdut.emp": np.full(t.size, 0.2),
+        "xdut.emn": np.full(t.size, 0.2),
+    }
+    return waves, devices
+
+
+@pytest.mark.parametrize("first, second, device", [(1.2, 1.0, CORE[0]), (1.0, 1.2, CORE[1])])
+def test_max_forward_vbc(first, second, device):
+    waves, devices = core_and_waves(first, second)
+    value, worst = measure.max_forward_vbc(waves, devices, CORE)
+    assert value == pytest.approx(0.4, abs=2e-3)
+    assert worst == device
+
+
+def test_max_forward_vbc_keeps_sign():
+    waves, devices = core_and_waves(0.5, 0.3)
+    value, _ = measure.max_forward_vbc(waves, devices, CORE)
+    assert value == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_max_forward_vbc_failures():
+    waves, devices = core_and_waves(1.2, 1.0)
+    with pytest.raises(ValueError, match="xq3"):
+        measure.max_forward_vbc(waves, devices, ("xdut.xcore.xq3",))
+    with pytest.raises(ValueError):
+        measure.max_forward_vbc(waves, devices, ())
+    missing = {node: wave for node, wave in waves.items() if node != "bn"}
+    with pytest.raises(ValueError, match="bn"):
+        measure.max_forward_vbc(missing, devices, CORE)
+    garbled = dict(waves, bp=np.where(np.arange(waves["bp"].size) == 7, np.nan, waves["bp"]))
+    with pytest.raises(ValueError, match="NaN"):
+        measure.max_forward_vbc(garbled, devices, CORE)
+    short = dict(waves, vcc=waves["vcc"][:-1])
+    with pytest.raises(ValueError, match="length"):
+        measure.max_forward_vbc(short, devices, CORE)
+
+
+# TUNING SLOPE AND SHIFT
+
+KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
+
+
+def tuning(slopes_ghz_per_v, start=58e9):
+    steps = np.diff(KVCO_VTUNE) * np.asarray(slopes_ghz_per_v) * 1e9
+    return start + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+@pytest.mark.parametrize("slopes, peak, vtune", [
+    ((9.0, 2.0, 1.0, 0.5, 0.4), 9e9, 0.15),
+    ((0.4, 0.5, 1.0, 2.0, 9.0), 9e9, 1.05),
+    ((-0.4, -0.5, -1.0, -2.0, -9.0), -9e9, 1.05),
+    ((1.0, 2.0, 4.0, 3.0, 1.0), 4e9, 0.6),
+])
+def test_peak_kvco(slopes, peak, vtune):
+    kvco_peak, vtune_peak = measure.peak_kvco(KVCO_VTUNE, tuning(slopes))
+    assert kvco_peak == pytest.approx(peak, rel=1e-9)
+    assert vtune_peak == pytest.approx(vtune, abs=1e-12)
+
+
+def test_peak_kvco_failures():
+    curve = tuning((9.0, 2.0, 1.0, 0.5, 0.4))
+    with pytest.raises(ValueError):
+        measure.peak_kvco(KVCO_VTUNE[::-1], curve)
+    with pytest.raises(ValueError):
+        measure.peak_kvco(KVCO_VTUNE, curve[:-1])
+    with pytest.raises(ValueError):
+        measure.peak_kvco(KVCO_VTUNE, np.where(np.arange(curve.size) == 2, np.nan, curve))
+
+
+ENDS = (0.0, 1.2)
+
+
+@pytest.mark.parametrize("reading, down, up", [
+    ({0.0: 57.3, 0.6: 61.0, 1.2: 65.2}, 0.7, 0.2),
+    ({0.0: 58.4, 0.6: 61.0, 1.2: 64.1}, 0.9, 0.4),
+    ({0.0: 57.0, 1.2: 64.5}, 1.0, 0.0),
+    ({0.0: 58.3, 1.2: 65.6}, 0.0, 0.6),
+    ({0.0: 58.0, 1.2: 65.0}, 0.0, 0.0),
+])
+def test_one_sided_shift(reading, down, up):
+    reference = {0.0: 58.0, 1.2: 65.0}
+    assert measure.one_sided_shift(reference, reading, ENDS) == pytest.approx((down, up), abs=1e-12)
+    assert measure.one_sided_shift(reference, reading, ENDS[::-1]) == pytest.approx((down, up), abs=1e-12)
+
+
+def test_one_sided_shift_failures():
+    reference = {0.0: 58.0, 1.2: 65.0}
+    with pytest.raises(ValueError, match="1.2"):
+        measure.one_sided_shift(reference, {0.0: 57.3, 0.6: 61.0}, ENDS)
+    with pytest.raises(ValueError, match="reference"):
+        measure.one_sided_shift({1.2: 65.0}, {0.0: 57.3, 1.2: 65.2}, ENDS)
+    with pytest.raises(ValueError):
+        measure.one_sided_shift(reference, {0.0: float("nan"), 1.2: 65.2}, ENDS)
+    with pytest.raises(ValueError):
+        measure.one_sided_shift(reference, reference, ())
+
+
+# SPANS AND CENTRES
+
+def test_code_spans_known_answer():
+    table = {0: {0.0: 55.0, 1.2: 61.0}, 1: {0.0: 62.8, 0.6: 60.0, 1.2: 56.2}}
+    spans = measure.code_spans(table, 1.2)
+    assert spans[0] == pytest.approx((55.0, 61.0, 6.0, 58.0, 5.0))
+    assert spans[1] == pytest.approx((56.2, 62.8, 6.6, 59.5, 5.5))
+
+
+def test_code_spans_failures():
+    with pytest.raises(ValueError, match="code 1"):
+        measure.code_spans({0: {0.0: 55.0, 1.2: 61.0}, 1: {0.0: 56.0}}, 1.2)
+    with pytest.raises(ValueError, match="code 1"):
+        measure.code_spans({0: {0.0: 55.0, 1.2: 61.0}, 1: {0.0: 56.0, 1.2: float("nan")}}, 1.2)
+    with pytest.raises(ValueError):
+        measure.code_spans({0: {0.0: 55.0, 1.2: 61.0}}, 1.2)
+    with pytest.raises(ValueError):
+        measure.code_spans({0: {0.0: 55.0, 1.2: 61.0}, 1: {0.0: 56.0, 1.2: 62.0}}, 0.0)
+
+
+def spans_of(centres):
+    return {code: measure.CodeSpan(centre - 3.0, centre + 3.0, 6.0, centre, 5.0) for code, centre in centres.items()}
+
+
+@pytest.mark.parametrize("centres", [
+    {0: 58.0, 1: 59.0, 2: 60.5, 3: 61.0},
+    {3: 58.0, 2: 59.0, 1: 60.5, 0: 61.0},
+    {0: 61.0, 1: 58.0, 2: 60.5, 3: 59.0},
+])
+def test_largest_centre_step(centres):
+    assert measure.largest_centre_step(spans_of(centres)) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("centres, code, distance", [
+    ({0: 60.0, 1: 61.5, 2: 62.5, 3: 64.0}, 1, 0.5),
+    ({3: 60.0, 2: 61.5, 1: 62.5, 0: 64.0}, 1, 0.5),
+    ({0: 60.0, 1: 61.2, 2: 62.3, 3: 64.0}, 2, 0.3),
+    ({0: 64.0, 1: 62.3, 2: 61.2, 3: 60.0}, 1, 0.3),
+])
+def test_nearest_centre(centres, code, distance):
+    found, away = measure.nearest_centre(spans_of(centres), 62.0)
+    assert found == code
+    assert away == pytest.approx(distance)
+
+
+def test_centre_failures():
+    with pytest.raises(ValueError):
+        measure.largest_centre_step(spans_of({0: 60.0}))
+    with pytest.raises(ValueError):
+        measure.nearest_centre({}, 62.0)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from nincol.phase_noise import (BOLTZMANN, add_dbc, fm_noise_dbc, phase_noise_dbc,
-                                phase_shift, run_injections, sensitivity, thermal_noise_psd)
+                                phase_shift, run_injections, sensitivity, thermal_noise_psd, worst_dbc)
 from nincol.sim import SimulationError
 
 F0 = 58.7e9
@@ -167,3 +167,22 @@ def test_runner_failures(tmp_path):
         run_injections(TANK_DECK, TANK, 1e-16, 1e-9, 1.8e-9, tmp_path, ngspice="nokit-ngspice")
     with pytest.raises(ValueError, match="v\\(bp\\)"):
         run_injections(TANK_DECK, ("v(bp)", "v(tn)"), 1e-16, 1e-9, 1.8e-9, tmp_path, timeout=120)
+
+
+# WORST ESTIMATE
+
+@pytest.mark.parametrize("estimates, label", [
+    ({"mid": -95.0, "peak_kvco": -90.0}, "peak_kvco"),
+    ({"peak_kvco": -90.0, "mid": -95.0}, "peak_kvco"),
+    ({"mid": -88.5, "peak_kvco": -91.0}, "mid"),
+    ({"peak_kvco": -91.0, "mid": -88.5}, "mid"),
+])
+def test_worst_dbc(estimates, label):
+    assert worst_dbc(estimates) == (label, estimates[label])
+
+
+def test_worst_dbc_failures():
+    with pytest.raises(ValueError):
+        worst_dbc({})
+    with pytest.raises(ValueError, match="mid"):
+        worst_dbc({"mid": float("nan"), "peak_kvco": -90.0})
