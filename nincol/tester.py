@@ -1,4 +1,5 @@
 import csv
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,6 +14,13 @@ DETECTOR_SETTLE = 0.5e-9
 DETECTOR_READ = 0.1e-9
 READ = 0.2e-9           # window of one reading
 TRIM_VTUNE = (1.2, 0.6, 0.0)              # detector readings of the trim
+
+
+class TesterTrim(NamedTuple):
+    band: int
+    current: int
+    bands: dict  # 25 C band table at current code 4, {band: {vtune: f_ghz}}
+    rejection: str | None
 
 
 def staircase(levels, dwell, first):
@@ -87,8 +95,15 @@ def production_trim(corner):
     bands = corner.folder / "tester_bands.csv"
     detector = corner.folder / "tester_detector.csv"
     write_table(bands, ("band", "vtune", "f_ghz"), band_table(corner, header))
-    band = trim.choose_band(trim.read_band_table(bands))
+    table = trim.read_band_table(bands)
+    band = trim.choose_band(table)
+    rejection = trim.rejection(table, band)
     write_table(detector, ("cur", "vtune", "det_v"), detector_table(corner, header, band))
     choice = trim.choose_current(trim.read_detector_table(detector), trim.DETECTOR_THRESHOLD_V)
     print(f"trim: band {band}, current {choice.code}" + ("" if choice.reached else ", threshold not reached"))
-    return band, choice.code
+
+    # The tester would stop at a rejection. The bench goes on with the chosen codes, so
+    # that its rows still show how far the die misses.
+    if rejection:
+        print(f"trim: die rejected: {rejection}")
+    return TesterTrim(band, choice.code, table, rejection)
