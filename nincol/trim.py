@@ -49,7 +49,7 @@ class Trim(NamedTuple):
 
 # READING
 
-def _read_table(path, header, value_name, value_range, unit, likely_cause):
+def _read_table(path, header, value_name, value_range, unit, likely_causes):
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no such file")
@@ -83,8 +83,9 @@ def _read_table(path, header, value_name, value_range, unit, likely_cause):
             raise TrimError(f"{where}: vtune {vtune} V is outside 0 to 1.2 V")
         value = _number(value_text, where, value_name)
         if not value_range[0] <= value <= value_range[1]:
+            cause = likely_causes[0] if value < value_range[0] else likely_causes[1]
             raise TrimError(f"{where}: {value_name} {value_text} is outside {value_range[0]:g} to "
-                            f"{value_range[1]:g} {unit}, which no NINCOL reads ({likely_cause})")
+                            f"{value_range[1]:g} {unit}, which no NINCOL reads ({cause})")
         readings = table.setdefault(code, {})
         if any(abs(vtune - other) <= VTUNE_TOLERANCE for other in readings):
             raise TrimError(f"{where}: second reading for {header[0]} {code} at vtune {vtune} V")
@@ -119,13 +120,13 @@ def _check_complete(table, source, kind):
 def read_band_table(path):
     """Band table (band,vtune,f_ghz) as {band: {vtune: f_ghz}}."""
     return _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz", FREQUENCY_RANGE_GHZ, "GHz",
-                       "does the tester write Hz or MHz?")
+                       ("does the tester count a divided or missing signal?", "does the tester write Hz or MHz?"))
 
 
 def read_detector_table(path):
     """Detector readings (cur,vtune,det_v) as {cur: {vtune: det_v}}."""
     return _read_table(path, ("cur", "vtune", "det_v"), "det_v", DETECTOR_RANGE_V, "V",
-                       "does the tester write mV, or swap det and detref?")
+                       ("does the tester swap det and detref?", "does the tester write mV?"))
 
 
 # CHOICE
@@ -186,7 +187,9 @@ def trim(band_path, detector_path, threshold):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nincol.trim",
-        description="Production trim from the 25 C tester readings.")
+        description="Production trim from the 25 C tester readings.",
+        epilog="exit status: 0 trimmed, 2 unusable input, 3 no current code reaches the threshold, "
+               "4 die rejected because its band code cannot cover the band")
     parser.add_argument("bands", help="band table, CSV with header band,vtune,f_ghz")
     parser.add_argument("detector", help="detector readings at the chosen band, CSV with header cur,vtune,det_v")
     parser.add_argument("--threshold", type=float, default=DETECTOR_THRESHOLD_V,

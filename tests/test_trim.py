@@ -155,12 +155,12 @@ BAD_DETECTOR = [
 OUT_OF_RANGE = [
     ("bands_hz_first.csv", "detector_low_last.csv", "Hz"),
     ("bands_hz_last.csv", "detector_low_last.csv", "Hz"),
-    ("bands_below_range.csv", "detector_low_last.csv", "39.99"),
-    ("bands_above_range.csv", "detector_low_last.csv", "90.01"),
+    ("bands_below_range.csv", "detector_low_last.csv", "39.99 is outside 40 to 90 GHz"),
+    ("bands_above_range.csv", "detector_low_last.csv", "90.01 is outside 40 to 90 GHz"),
     ("bands_centred.csv", "detector_mv_first.csv", "mV"),
     ("bands_centred.csv", "detector_mv_last.csv", "mV"),
-    ("bands_centred.csv", "detector_negative_value.csv", "-0.23"),
-    ("bands_centred.csv", "detector_above_range.csv", "1.21"),
+    ("bands_centred.csv", "detector_negative_value.csv", "swap det and detref"),
+    ("bands_centred.csv", "detector_above_range.csv", "1.21 is outside 0 to 1.2 V"),
 ]
 
 
