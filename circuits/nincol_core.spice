@@ -22,21 +22,21 @@ xrgn gn vvar gnd rppd w=0.5u l=5u
 xcb0p bp s0p cap_cmim w=2.85u l=2.85u   ; LSB
 xcb0n bn s0n cap_cmim w=2.85u l=2.85u
 xsw0 s0p band0 s0n gnd sg13_lv_nmos w=20u l=0.13u ng=12
-xpd0 s0p band0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u      ; holds both nodes at 0 V when on
+xpd0 s0p band0 gnd gnd sg13_lv_nmos w=3u l=0.13u        ; 10 mV against the off bias, so the switch is fully on
 xrb0p s0p vbank gnd rppd w=0.5u l=40u          ; off bias 21 kohm
 xrb0n s0n vbank gnd rppd w=0.5u l=40u
 
 xcb1p bp s1p cap_cmim w=4u l=4u
 xcb1n bn s1n cap_cmim w=4u l=4u
 xsw1 s1p band1 s1n gnd sg13_lv_nmos w=40u l=0.13u ng=24
-xpd1 s1p band1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpd1 s1p band1 gnd gnd sg13_lv_nmos w=3u l=0.13u
 xrb1p s1p vbank gnd rppd w=0.5u l=40u
 xrb1n s1n vbank gnd rppd w=0.5u l=40u
 
 xcb2p bp s2p cap_cmim w=5.7u l=5.7u     ; MSB, 23 fF step per side
 xcb2n bn s2n cap_cmim w=5.7u l=5.7u
 xsw2 s2p band2 s2n gnd sg13_lv_nmos w=80u l=0.13u ng=48  ; Q about 10 when on
-xpd2 s2p band2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpd2 s2p band2 gnd gnd sg13_lv_nmos w=3u l=0.13u
 xrb2p s2p vbank gnd rppd w=0.5u l=40u
 xrb2n s2n vbank gnd rppd w=0.5u l=40u
 

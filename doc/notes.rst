@@ -67,12 +67,22 @@ about 35 mV more headroom and about 5% more amplitude.
 Start-up dip at the slow corner
 -------------------------------
 
-At the slow corner the tank reaches 0.88 V within 0.9 ns of the enable edge, then falls to
-0.72 V at 1.5 ns and only recovers to its final 0.86 V over several nanoseconds, so t90 was
-2.5 ns against the 2 ns limit, and 3.7 ns once the band bank was widened. The dip stays with an ideal tail current source, with an ideal
-supply, without the buffer or without the detector, with the core self-heating turned off and
-with 1 kohm varactor gate resistors (runs of the startup deck at the slow corner with one change
-each). Its cause is not found yet, so the startup row stays pending.
+At the slow corner the tank reached 0.86 V 1.1 ns after the enable edge, fell to 0.54 V at 2.1 ns
+and crept back to 0.81 V over the next 6 ns, so t90 was 3.7 ns. We ran the startup deck at the
+slow corner (schematic, 8 ns from the enable edge) with one change at a time. The dip stayed with
+every HBT's self-heating off, so it is electrical. It stayed with ideal sources on vb, vvar and
+vbank, with vtune held by an ideal source, and with the bank's off-bias resistors four times
+larger. The tail current was flat within 1.4% throughout.
+
+The cause was the on state of the band bank. Each bit's switch nodes are pulled to vbank by the
+21 kohm off-bias resistors, and the 0.3 um pull-down that should hold them at 0 V when the bit is
+on lost against them, so an on switch started with its source and drain near 0.56 V and a gate
+drive of only 0.58 V. Its on-resistance spoiled the tank Q until the swing pumped the nodes down
+through the junctions, with the pull-down's slow time constant. The pull-downs are now 3 um
+wide, which holds the on nodes at 10 to 15 mV. With that change the same deck (4.5 ns run, slow
+corner) reaches 0.87 V at 1.9 ns with no dip. What remains is a creep of about 1% over the next
+few nanoseconds, because the tail current rises 1.4% while the tail's reference line recovers
+from the enable edge.
 
 Band low end lost after the LEE change
 --------------------------------------

@@ -1,0 +1,112 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nincol.sim import SimulationError, run_ngspice  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+CELLS = ("nincol_core", "nincol_tail", "nincol_bias", "nincol_buffer", "nincol_detector")
+DECKS = ("osc", "startup")
+
+
+def sheet_resistances(corner):
+    """rsh_* of one resistor corner, as the kit's cornerRES.lib sets them."""
+    text = (KIT / "models/cornerRES.lib").read_text()
+    section = re.search(rf"^\.LIB res_{corner}\s*$(.*?)^\.ENDL", text, flags=re.M | re.S | re.I)
+    if section is None:
+        raise SystemExit(f"point: cornerRES.lib has no section res_{corner}")
+    values = dict(re.findall(r"^\s*\.param\s+(rsh_\w+)\s*=\s*(\S+)", section.group(1), flags=re.M))
+    if set(values) != {"rsh_rhigh", "rsh_rppd", "rsh_rsil"}:
+        raise SystemExit(f"point: res_{corner} of cornerRES.lib sets {sorted(values)}")
+    return values
+
+
+def header(process, passives, hbt, temp, vdd, vcode, rppd=None, rhigh=None):
+    """A corner header; rppd and rhigh name a resistor corner for that film alone."""
+    models = KIT / "models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}"]
+    if rppd or rhigh:
+        sheet = sheet_resistances(passives)
+        sheet["rsh_rppd"] = sheet_resistances(rppd or passives)["rsh_rppd"]
+        sheet["rsh_rhigh"] = sheet_resistances(rhigh or passives)["rsh_rhigh"]
+        lines += [" ".join([".param"] + [f"{name}={value}" for name, value in sorted(sheet.items())]),
+                  ".param res_area=1.0 res_rpara=1.0", f".include {models}/resistors_mod.lib"]
+    else:
+        lines.append(f".lib {models}/cornerRES.lib res_{passives}")
+    lines += [f".lib {models}/cornerCAP.lib cap_{passives}", f".lib {models}/cornerHBT.lib hbt_{hbt}",
+              ".option seed=1 method=gear reltol=1e-4", f".temp {temp:g}", f".param vdd={vdd:g}",
+              f".param vcode={vcode:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(text)
+    (folder / "cells.spice").write_text("".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
+    osdi = sorted((KIT / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SystemExit(f"point: no compiled models in {KIT / 'osdi'}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+
+
+def deck_text(folder, bench):
+    """The bench deck with the header and cells in place of its own includes of the top level."""
+    text = (ROOT / f"benches/{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match.group(1)}", body, flags=re.M)
+    return f"{title}\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n{body}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 design/point.py")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("bench")
+    parser.add_argument("--process", choices=("tt", "ss", "ff"), required=True)
+    parser.add_argument("--passives", choices=("typ", "wcs", "bcs"), required=True)
+    parser.add_argument("--hbt", choices=("typ", "wcs", "bcs"))
+    parser.add_argument("--rppd", choices=("typ", "wcs", "bcs"))
+    parser.add_argument("--rhigh", choices=("typ", "wcs", "bcs"))
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vcode", type=float, required=True)
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.folder.resolve()
+    hbt = arguments.hbt or {"tt": "typ", "ss": "wcs", "ff": "bcs"}[arguments.process]
+    prepare(folder, header(arguments.process, arguments.passives, hbt, arguments.temp, arguments.vdd,
+                           arguments.vcode, arguments.rppd, arguments.rhigh))
+    environ = dict(os.environ, SPICE_USERINIT_DIR=str(folder), SIGNOFF_DIR=str(folder),
+                   SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                   SIGNOFF_TEMP=f"{arguments.temp:g}", SIGNOFF_VDD=f"{arguments.vdd:g}",
+                   SIGNOFF_VCODE=f"{arguments.vcode:g}", SIGNOFF_CORNER=folder.name, SIGNOFF_SEED="1")
+    log = folder / f"{arguments.bench}.log"
+    try:
+        if arguments.bench in DECKS:
+            os.environ["SPICE_USERINIT_DIR"] = str(folder)
+            run_ngspice(deck_text(folder, arguments.bench), folder, arguments.bench)
+            command = [sys.executable, "-m", "nincol.bench", arguments.bench]
+        else:
+            command = [sys.executable, "-m", f"nincol.{arguments.bench}"]
+    except SimulationError as failure:
+        print(f"point: {failure}", file=sys.stderr)
+        return 1
+    result = subprocess.run(command, cwd=ROOT, env=environ, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        print(f"point: {' '.join(command)} exited with status {result.returncode}, see {log}", file=sys.stderr)
+        return 1
+    figures = [line for line in log.read_text().splitlines() if " = " in line]
+    if not figures:
+        print(f"point: {log} holds no figures", file=sys.stderr)
+        return 1
+    print("\n".join(f"{folder.name}: {line}" for line in figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
