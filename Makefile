@@ -6,7 +6,7 @@ CONFIG := signoff/nincol.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit signoff pending nfmin cmz seeds plots clean
+.PHONY: run test unit signoff pending nfmin cmz seeds plots clean envelope films crossings
 
 # MAIN JOB
 run:
@@ -43,6 +43,26 @@ cmz: $(DESIGN)/header.inc
 	cp design/cm_impedance.sp $(DESIGN)/
 	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log
 	$(PYTHON) design/cm_impedance.py $(DESIGN)/cm_impedance.log
+
+# RUNS OFF THE SIGNOFF CORNERS
+POINT := $(PYTHON) design/point.py
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+slow_cold_high := --process ss --passives wcs --temp 0 --vdd 1.89 --vcode 1.26
+fast_hot_low := --process ff --passives bcs --temp 85 --vdd 1.71 --vcode 1.14
+slow_fast_passives := --process ss --hbt wcs --passives bcs --temp 0 --vdd 1.71 --vcode 1.14
+fast_slow_passives := --process ff --hbt bcs --passives wcs --temp 85 --vdd 1.89 --vcode 1.26
+
+envelope:
+	$(PYTHON) design/envelope.py $(DESIGN)/envelope
+
+films:
+	$(POINT) $(DESIGN)/films_rppd_wcs --process tt --passives typ --rppd wcs --rhigh bcs --temp 25 --vdd 1.8 --vcode 1.2 trimmed
+	$(POINT) $(DESIGN)/films_rppd_bcs --process tt --passives typ --rppd bcs --rhigh wcs --temp 25 --vdd 1.8 --vcode 1.2 trimmed
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	$(POINT) $(DESIGN)/crossing_$* $($*) osc
 
 seeds:
 	$(PYTHON) benches/seeds.py

@@ -31,9 +31,9 @@ AFTER_STEP = {"band table, vtune 0 V": (0.4e-9, 0.7e-9),
 
 CM_KICK = 80e-15
 CM_AT = 0.3e-9
-CM_WINDOWS = ((0.05e-9, 0.25e-9), (0.85e-9, 1.05e-9))
-CM_STOP = 1.4e-9
-CM_DECAY = 0.1
+CM_WINDOWS = ((0.05e-9, 0.25e-9), (0.45e-9, 0.65e-9))
+CM_STOP = 1.0e-9
+CM_DECAY = 0.5
 
 
 def corner_for(folder, name):
@@ -76,20 +76,22 @@ def common_mode_run(corner):
     """Ring-down of a common-mode kick on bp and bn; returns the late over the early common-mode swing."""
     pulse = f"pwl(0 0 {CM_AT:.4g} 0 {CM_AT + 1e-12:.4g} {CM_KICK / 5e-12:.4g} {CM_AT + 6e-12:.4g} " \
             f"{CM_KICK / 5e-12:.4g} {CM_AT + 7e-12:.4g} 0)"
-    line = bench_line(4, trim.FREQ_CURRENT_CODE).replace("kick=80f", "kick=1e-21")
+    line = bench_line(4, trim.FREQ_CURRENT_CODE).replace("kick=80f", "kick=1e-40")
     vectors = ["v(bp)", "v(bn)"]
-    body = "\n".join([line, "vvt vt 0 0.6", f"ikickp 0 bp {pulse}", f"ikickn 0 bn {pulse}",
+    # 10 ohm across the tank holds the differential mode down and draws no common-mode current
+    body = "\n".join([line, "vvt vt 0 0.6", f"ikickp 0 bp {pulse}", f"ikickn 0 bn {pulse}", "rdifferential bp bn 10",
                       control(f".tran {STEP} {CM_STOP:.4g} 0 {STEP}", vectors, "common_mode")])
     wave = corner.run("common_mode", corner.deck("common-mode kick on bp and bn", body), vectors)
     t, common = wave["time"], 0.5 * (wave["v(bp)"] + wave["v(bn)"])
-    settled = float(np.mean(window(t, common, t_from=CM_STOP - 0.2e-9)[1]))
+    before = float(np.mean(window(t, common, t_from=CM_AT - 0.1e-9, t_to=CM_AT)[1]))
     swings = []
     for start, stop in CM_WINDOWS:
-        _, part = window(t, common - settled, t_from=CM_AT + start, t_to=CM_AT + stop)
+        _, part = window(t, common - before, t_from=CM_AT + start, t_to=CM_AT + stop)
         swings.append(float(np.max(np.abs(part))))
-    differential = measure.amplitude(*window(t, wave["v(bp)"] - wave["v(bn)"], t_from=CM_STOP - 0.2e-9))
-    print(f"  common mode {1e3 * swings[0]:.2f} mV early, {1e3 * swings[1]:.2f} mV after 0.8 ns, "
-          f"differential {1e3 * differential:.3f} mV at the end")
+    late = (CM_AT + CM_WINDOWS[1][0], CM_AT + CM_WINDOWS[1][1])
+    differential = measure.amplitude(*window(t, wave["v(bp)"] - wave["v(bn)"], t_from=late[0], t_to=late[1]))
+    print(f"  common mode {1e3 * swings[0]:.2f} mV early, {1e3 * swings[1]:.2f} mV 0.4 ns later, "
+          f"differential {1e3 * differential:.3f} mV then")
     return swings[1] / swings[0]
 
 

@@ -141,3 +141,150 @@ Second review
      - trim_low, trim_high
      - The current code is fixed. The span budget is not raised yet; code spans at 25 C run
        from 6.3 GHz (code 0) to 4.3 GHz (code 7).
+
+Review of the first cut
+-----------------------
+
+The first cut was rerun at single points and its figures read against the revised budgets. The
+status column gives where this change stands, with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Fast corner, 85 C, 1.89 V, band 5, vtune 0: an 80 fC kick dies away at every current
+       code, so amp_low, lo_swing and pn_worst fail.
+     - high
+     - STATUS_R1_FIX
+     - ``make margin``; amp_low, lo_swing, pn_worst
+     - STATUS_R1
+   * - R2
+     - A code spans 4.1 to 6.3 GHz and the code centres sit low, so trim_high tops out at
+       62.35 GHz at slow.
+     - high
+     - STATUS_R2_FIX
+     - band bench (span, centre and Kvco per code), trimmed bench (one-sided shift), trim_high
+     - STATUS_R2
+   * - R3
+     - The tank overshoots and dips after the enable edge at slow (t90 3.69 ns), and benches
+       read before the envelope settles.
+     - high
+     - The dip was the band bank's on switches starting half on (doc/notes.rst, start-up dip).
+       Their pull-downs are 3 um wide, so the on nodes sit at 10 to 15 mV.
+     - startup; ``make envelope`` (each bench's window against a reading 3 ns later)
+     - STATUS_R3
+   * - R4
+     - Amplitude at a fixed code rises 20 to 25% from vtune 0 to 1.2 V.
+     - medium
+     - STATUS_R4_FIX
+     - amp_high, amp_mismatch_high
+     - STATUS_R4
+   * - R5
+     - vcc carries about 17 mV at the oscillator's harmonics at slow.
+     - medium
+     - STATUS_R5_FIX
+     - volts, startup
+     - STATUS_R5
+   * - R6
+     - The mixer fixture returns its loads 0.5 V above vcc.
+     - medium
+     - STATUS_R6_FIX
+     - lo_swing
+     - STATUS_R6
+   * - R7
+     - The trim accepts readings in Hz or mV and trims dies that cannot reach 60 to 64 GHz.
+     - medium
+     - Readings outside 40 to 90 GHz or 0 to 1.2 V stop the trim with exit status 2 and a
+       message naming the likely unit error. A die whose chosen code does not read 59.2 GHz or
+       less and 64.8 GHz or more at its vtune ends is rejected with exit status 4.
+     - trim tests (tests/test_trim.py), both orders and both ends
+     - Done. The benches print a rejection and go on measuring the chosen codes.
+   * - R8
+     - The skewed-film run was listed as impossible, but a header can set rsh_rppd and
+       rsh_rhigh apart.
+     - medium
+     - ``make films`` runs the trimmed bench at typical with rppd at wcs and rhigh at bcs, and
+       the reverse, through design/point.py.
+     - recorded run
+     - STATUS_R8
+   * - R9
+     - One trimmed point costs about 900 s of CPU and a whole run 60 minutes.
+     - high
+     - STATUS_R9_FIX
+     - doc/run_time.rst; CI time
+     - STATUS_R9
+   * - R10
+     - The detector threshold comes from an ideal sine at typical.
+     - medium
+     - STATUS_R10_FIX
+     - ``make detector``
+     - STATUS_R10
+   * - R11
+     - The ngspice runner sat in the phase-noise module and one module held five benches.
+     - low
+     - run_ngspice and SimulationError are in nincol/sim.py, and each command bench has its
+       own module (band, trimmed, volts, pn, pushing) with the trim in the loop in
+       nincol/tester.py.
+     - reading; unit tests
+     - Done.
+   * - R12
+     - The varactor's C-V step sits below vtune 0.45 V, so peak Kvco is three times the
+       average.
+     - high
+     - STATUS_R12_FIX
+     - band bench (Kvco per code), pn bench (estimate at the vtune of peak Kvco as well)
+     - STATUS_R12
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The hot-side shift of 1.2 GHz leaves trim_high short even for a well centred 6.5 GHz
+       code.
+     - high
+     - Span budget of 4 GHz + step + 2 x the larger one-sided shift, shift budget 0.8 GHz.
+     - band bench, trimmed bench (shift_down_ghz, shift_up_ghz), trim_high
+     - STATUS_S1
+   * - S2
+     - The amplitude budgets stack past 1.25 V before any reading error.
+     - high
+     - Vtune flatness 10%, detector error 2%, envelope within 1% from 0.6 ns.
+     - amp rows, ``make envelope``, ``make detector``
+     - STATUS_S2
+   * - S3
+     - The DAC range that lifts the weak corner pushes code 7 of the strong corner past the
+       device-voltage rows.
+     - high
+     - Volts rows at code 7 at every corner, forward Vbc at most 0.35 V at the trimmed code
+       and one above.
+     - volts bench (lv_max_v, vce_max_v, vbc_max_v at code 7)
+     - STATUS_S3
+   * - S4
+     - Extraction is capacitance only, so route inductance of the drawn core goes unseen.
+     - high
+     - Routes of at most 15 um with their estimated inductance in the top netlist.
+     - layout script, band rows on the extracted core
+     - The core is not drawn yet (pending).
+   * - S5
+     - Halving the run time still leaves the extracted run near CI's limit.
+     - medium
+     - Whole run at most 60 minutes, fewer devices where copies never separate.
+     - doc/run_time.rst; CI time
+     - STATUS_S5

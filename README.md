@@ -109,9 +109,18 @@ at vtune 0 and 1.2 V with the current code held at 4, and the trim picks the ban
 is centred closest to 62 GHz. The tester then reads det - detref for every current code at that
 band code, at vtune 0, 0.6 and 1.2 V, and the trim picks the lowest current code whose lowest
 reading reaches the detector voltage of 1.0 V differential peak (0.2383 V). Both files are CSV
-(`band,vtune,f_ghz` and `cur,vtune,det_v`); a missing, empty, garbled or incomplete file stops
-the trim with a message and no codes. The trimmed bench runs this same code at 25 C and then
-holds the codes at each corner's temperature and supply.
+(`band,vtune,f_ghz` and `cur,vtune,det_v`).
+
+| Exit status | Meaning |
+|---|---|
+| 0 | trimmed, band and current codes printed |
+| 2 | unusable input: a missing, empty, garbled or incomplete file, or a reading outside what the macro produces (a frequency outside 40 to 90 GHz, a detector voltage outside 0 to 1.2 V, as a tester writing Hz or mV would give) |
+| 3 | no current code reaches the threshold; code 7 is printed |
+| 4 | die rejected: the chosen band code does not read 59.2 GHz or less at one vtune end and 64.8 GHz or more at the other (60 to 64 GHz with 0.8 GHz of drift allowance each side), and no codes are printed |
+
+The trimmed bench runs this same code at 25 C and then holds the codes at each corner's
+temperature and supply. A rejection is printed by the bench, which still measures the chosen
+codes so that the rows show their figures.
 
 ## Layout of the repository
 
