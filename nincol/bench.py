@@ -9,6 +9,7 @@ from . import measure
 from .waveform import read_wrdata, window
 
 SETTLED = 2.5e-9  # start of the steady-state window
+CORE_SETTLED = 1.0e-9  # kicked near the final amplitude
 
 
 def load(name):
@@ -37,5 +38,12 @@ def startup():
     print(f"final_vpk = {measure.amplitude(t, tank, t_from=10e-9):.4f}")
 
 
+def core():
+    wave = load("core.dat")
+    t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
+    print(f"f_ghz = {measure.frequency(t, tank, t_from=CORE_SETTLED) / 1e9:.4f}")
+    print(f"tank_vpk = {measure.amplitude(t, tank, t_from=CORE_SETTLED):.4f}")
+
+
 if __name__ == "__main__":
-    {"osc": osc, "startup": startup}[sys.argv[1]]()
+    {"osc": osc, "startup": startup, "core": core}[sys.argv[1]]()
