@@ -74,11 +74,11 @@ every HBT's self-heating off, so it is electrical. It stayed with ideal sources 
 vbank, with vtune held by an ideal source, and with the bank's off-bias resistors four times
 larger. The tail current was flat within 1.4% throughout.
 
-The cause was the on state of the band bank. Each bit's switch nodes are pulled to vbank by the
-21 kohm off-bias resistors, and the 0.3 um pull-down that should hold them at 0 V when the bit is
-on lost against them, so an on switch started with its source and drain near 0.56 V and a gate
-drive of only 0.58 V. Its on-resistance spoiled the tank Q until the swing pumped the nodes down
-through the junctions, with the pull-down's slow time constant. The pull-downs are now 3 um
+The cause was the band bank after a code step. The startup bench raises the code pins with the
+enable, so each bit that turns on starts with its switch nodes at vbank (0.56 V) and a gate drive
+of only 0.58 V. The 0.3 um pull-down that should bring them to 0 V is weak against the 21 kohm
+off-bias resistors and the node capacitance, so the on-resistance spoiled the tank Q for
+nanoseconds, and the swing pumped the nodes down through the junctions before the pull-down did. The pull-downs are now 3 um
 wide, which holds the on nodes at 10 to 15 mV. With that change the same deck (4.5 ns run, slow
 corner) reaches 0.87 V at 1.9 ns with no dip. What remains is a creep of about 1% over the next
 few nanoseconds, because the tail current rises 1.4% while the tail's reference line recovers
