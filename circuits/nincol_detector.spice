@@ -27,13 +27,12 @@ xqbleed det ref ebleed gnd npn13G2 Nx=2  ; Nx 2: 200 uA bleed
 xrbleed ebleed gnd gnd rppd w=2u l=1.6u
 
 * REPLICA
-* Its coupling caps go to gnd so the replica bases see the same RC as the detector.
-xcrp gnd rbasep cap_cmim w=2.7u l=2.7u
-xcrn gnd rbasen cap_cmim w=2.7u l=2.7u
-xrrp idet rbasep gnd rppd w=1u l=20u
-xrrn idet rbasen gnd rppd w=1u l=20u
-xq3 col rbasep detref gnd npn13G2 Nx=1
-xq4 col rbasen detref gnd npn13G2 Nx=1
+* Its two halves carry no RF and never separate, so they are one instance
+* of twice the size. Its coupling cap goes to gnd so the replica base sees
+* the same RC as the detector.
+xcr gnd rbase cap_cmim w=2.7u l=2.7u m=2
+xrr idet rbase gnd rppd w=1u l=20u m=2
+xq3 col rbase detref gnd npn13G2 Nx=1 m=2
 xcrhold detref gnd cap_cmim w=11.5u l=11.5u
 xqrbleed detref ref erbleed gnd npn13G2 Nx=2
 xrrbleed erbleed gnd gnd rppd w=2u l=1.6u
@@ -43,6 +42,5 @@ xwbp bp gnd cparasitic c=1f
 xwbn bn gnd cparasitic c=1f
 xwip basep gnd cparasitic c=0.5f
 xwin basen gnd cparasitic c=0.5f
-xwrp rbasep gnd cparasitic c=0.5f
-xwrn rbasen gnd cparasitic c=0.5f
+xwr rbase gnd cparasitic c=1f
 .ends nincol_detector
