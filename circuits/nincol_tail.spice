@@ -20,10 +20,10 @@ xrlbot vlogic gnd gnd rhigh w=1u l=163u
 xclogic vlogic gnd cap_cmim w=100u l=100u                 ; supplies the gate charge at an edge
 
 * ENABLE DRIVER
-xmenp enb en vlogic vlogic sg13_lv_pmos w=2u l=0.13u ng=1
-xmenn enb en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-xmonp gon enb vlogic vlogic sg13_lv_pmos w=12u l=0.13u ng=2    ; drives 132 um of switch gate
-xmonn gon enb gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xmenp enb en vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1
+xmenn enb en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+xmonp gon enb vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4    ; drives 196 um of switch gate
+xmonn gon enb gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
 
 * REFERENCE
 xqref itail itail eref gnd npn13G2 Nx=3                          ; 95 uA per Nx, near the outputs
@@ -45,19 +45,21 @@ xr0 e0 f0 gnd rppd w=4u l={(vdeg/imain-66/4)*4u/260} m=10
 xm0 f0 gon gnd gnd sg13_lv_nmos w={wsw*imain} l=0.13u ng=1 m=10
 
 * DAC BITS
-* Each bit is one, two or four units in one instance. The code pin and the
-* enable each switch the bit in series, at twice the unit width, so the
-* pair matches the replica in the reference.
+* Each bit is one, two or four units in one instance. The enable and the
+* code pin each switch the bit in series, at twice the unit width, so the
+* pair matches the replica in the reference. The code switch sits at the
+* bottom, so the emitter node, which floats high while en is low, cannot
+* kick the code pin above its level at the enable edge.
 xqd0 tail itail d0 gnd npn13G2 Nx=5 m=1                         ; 130 uA per Nx
 xqd1 tail itail d1 gnd npn13G2 Nx=5 m=2
 xqd2 tail itail d2 gnd npn13G2 Nx=5 m=4
 xrd0 d0 g0 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=1
 xrd1 d1 g1 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=2
 xrd2 d2 g2 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=4
-xmc0 g0 cur0 h0 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=1
-xmc1 g1 cur1 h1 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=2
-xmc2 g2 cur2 h2 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=4
-xme0 h0 gon gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=1
-xme1 h1 gon gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=2
-xme2 h2 gon gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=4
+xme0 g0 gon h0 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=1
+xme1 g1 gon h1 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=2
+xme2 g2 gon h2 gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=4
+xmc0 h0 cur0 gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=1
+xmc1 h1 cur1 gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=2
+xmc2 h2 cur2 gnd gnd sg13_lv_nmos w={2*wsw*idac} l=0.13u ng=1 m=4
 .ends nincol_tail
