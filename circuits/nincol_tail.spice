@@ -6,7 +6,7 @@
 * I0 is ten main units of imain, dI is one DAC unit of idac. Emitter
 * resistors and switch widths follow these values.
 .param imain=1.3m
-.param idac=698u         ; fitted for the first cut's dI
+.param idac=698u         ; fitted for dI of 634 uA at 27 C
 .param iref=281u          ; fitted for I0 at vtune 0.6 V and 27 C
 .param vdeg=0.1           ; drop on every emitter resistor
 .param wsw={4.3u/500u}    ; switch width per ampere, about 85 mV on
@@ -49,7 +49,8 @@ xm0 f0 gon gnd gnd sg13_lv_nmos w={wsw*imain} l=0.13u ng=1 m=10
 * code pin each switch the bit in series, at twice the unit width, so the
 * pair matches the replica in the reference. The code switch sits at the
 * bottom, so the emitter node, which floats high while en is low, cannot
-* kick the code pin above its level at the enable edge.
+* kick the code pin above its level at the enable edge. Its gate takes the
+* pin level itself, up to 1.26 V, as the band switches of the core do.
 xqd0 tail itail d0 gnd npn13G2 Nx=5 m=1                         ; 130 uA per Nx
 xqd1 tail itail d1 gnd npn13G2 Nx=5 m=2
 xqd2 tail itail d2 gnd npn13G2 Nx=5 m=4

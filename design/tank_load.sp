@@ -35,14 +35,17 @@ ilop 0 lop dc 0 ac 0
 ilon 0 lon dc 0 ac 0 180
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
-print -i(vvlo)
+let buffer = -i(vvlo)
+wrdata tank_load_buffer.dat buffer
 ac lin 5 57e9 65e9
 let side = -i(vbp)/(v(bp)-v(vb))
 let detector = -i(vbd)/(v(bpd)-v(vb))
-let c_side = imag(side)/(2*pi*frequency)
-let c_detector = imag(detector)/(2*pi*frequency)
-print real(frequency) c_side c_detector
+let c_side = real(imag(side)/(2*pi*frequency))
+let c_detector = real(imag(detector)/(2*pi*frequency))
+wrdata tank_load.dat c_side c_detector
 
 * LO LOAD
 * Half an ampere into each side gives the impedance per side.
@@ -52,8 +55,6 @@ alter @ilop[acmag] = 0.5
 alter @ilon[acmag] = 0.5
 ac lin 201 20e9 120e9
 let z = mag(v(lop)-v(lon))
-set wr_singlescale
-set wr_vecnames
 wrdata lo_load.dat z
 .endc
 .end
