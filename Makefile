@@ -6,7 +6,7 @@ CONFIG := signoff/nincol.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit signoff pending nfmin cmz seeds plots clean envelope films crossings
+.PHONY: run test unit signoff pending nfmin cmz seeds plots clean envelope films crossings detector taildc tankload mixerport
 
 # MAIN JOB
 run:
@@ -43,6 +43,23 @@ cmz: $(DESIGN)/header.inc
 	cp design/cm_impedance.sp $(DESIGN)/
 	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log
 	$(PYTHON) design/cm_impedance.py $(DESIGN)/cm_impedance.log
+
+detector:
+	$(PYTHON) design/detector.py $(DESIGN)/detector
+
+taildc: $(DESIGN)/header.inc
+	cp design/tail_dc.sp $(DESIGN)/
+	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b tail_dc.sp > tail_dc.log
+	$(PYTHON) design/tail_dc.py $(DESIGN)
+
+tankload: $(DESIGN)/header.inc
+	cp design/tank_load.sp $(DESIGN)/
+	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b tank_load.sp > tank_load.log
+	$(PYTHON) design/tank_load.py $(DESIGN)
+
+mixerport: $(DESIGN)/header.inc
+	cp design/mixer_port.sp $(DESIGN)/
+	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b mixer_port.sp > mixer_port.log
 
 # RUNS OFF THE SIGNOFF CORNERS
 POINT := $(PYTHON) design/point.py

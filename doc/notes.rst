@@ -114,3 +114,28 @@ Starting every frequency read from noise costs about 2 ns of growth. The trim, b
 phase-noise runs now start enabled, with a 80 fC differential kick at 1 ps, and read frequency
 from 0.3 ns on. The osc and startup decks still start from noise, so that both modes of the tank
 get the chance to grow.
+
+Code pin kicked at the enable edge
+----------------------------------
+
+The merged tail first put each DAC bit's code switch above its enable switch. While en was low
+the DAC emitter node floated near 0.8 V, and at the enable edge it kicked the cur2 pin to
+1.287 V at the fast corner, past the 1.25 V budget for sg13_lv pairs. With the code switch at the
+bottom of the stack the pin reaches 1.267 V and dI is unchanged.
+
+No oscillation at vtune 0 on band 4
+-----------------------------------
+
+The detector transfer sweep (``make detector``) found that the tank decays after vtune steps to
+0 V at band 4, at every current code and at all three process corners at 25 C. At typical and
+code 7, kicked and held at vtune 0, it falls from 0.61 V at 0.1 ns to 0.035 V by 1.9 ns, and the
+first cut does the same. The trim's vtune 0 readings were taken while the tank was still
+decaying. The cause is short loop gain in the core at the largest tank capacitance, which the
+start-up margin sweep (``make margin``) measures.
+
+Cap-coupled mixer LO port
+-------------------------
+
+The same-supply mixer fixture couples the LO into its quad through 300 fF and biases the bases
+from its own divider, so the port presents 49 fF with 375 ohm in parallel per side instead of
+53 fF and 316 ohm. lo_vpk at typical fell from 0.8755 to 0.8663 V (osc bench, schematic).
