@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nincol.toml
+CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
@@ -19,6 +20,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -72,9 +72,16 @@ specification.
 | What | Command |
 |---|---|
 | Main job: the oscillator at the typical corner, printing its figures | `make run` |
-| Tests: Python tests, `signoff run signoff/nincol.toml`, then the pending list | `make test` |
+| Tests: Python tests, `signoff run` of signoff/nincol_core.toml and signoff/nincol.toml, then the pending list | `make test` |
 | NFmin of the CE-CB cascode at 62 GHz against Jc | `make nfmin` |
 | Common-mode impedance into the tied bases | `make cmz` |
+| Start-up margin of the core over its tank, every corner, band code and vtune end | `make margin` |
+| Each bench's reading window against a reading 3 ns later, and a common-mode kick, at each corner | `make envelope` |
+| Detector transfer (det - detref against tank amplitude) at 25 C, each process corner | `make detector` |
+| Tail current against code, vtune and temperature | `make taildc` |
+| Tank load of buffer and detector, LO load Q | `make tankload` |
+| The trimmed bench with rppd and rhigh skewed apart | `make films` |
+| The osc bench at the crossings of process, temperature, supply and passives | `make crossings` |
 | Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
 
 `make test` is what CI runs (`.ci/run` installs numpy and pytest first).
