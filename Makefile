@@ -6,7 +6,7 @@ CONFIG := signoff/nincol.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit signoff pending nfmin cmz seeds plots clean
+.PHONY: run test unit signoff pending nfmin cmz margin seeds plots clean
 
 # MAIN JOB
 run:
@@ -43,6 +43,9 @@ cmz: $(DESIGN)/header.inc
 	cp design/cm_impedance.sp $(DESIGN)/
 	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log
 	$(PYTHON) design/cm_impedance.py $(DESIGN)/cm_impedance.log
+
+margin:
+	$(PYTHON) design/margin.py
 
 seeds:
 	$(PYTHON) benches/seeds.py

@@ -1,0 +1,121 @@
+"""Start-up margin of the core, -G_pair / G_tank where the tank's susceptance crosses zero."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+PAIR = ("xq1", "xq2", "xc1p", "xc1n")
+CODES = range(8)
+TUNES = (0.0, 0.6, 1.2)
+BUDGET = {"tt": 2.0, "slow": 1.5, "fast": 1.5}
+
+# process, libraries, code level; points are (temperature, supplies)
+CORNERS = {
+    "tt": (("mos_tt", "res_typ", "cap_typ", "hbt_typ"), 1.2, ((25, (1.8,)),)),
+    "slow": (("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"), 1.14, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
+    "fast": (("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"), 1.26, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
+}
+
+
+def split_core(text):
+    """The core with its pair behind zero-volt sources, so their current is the pair's own."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in PAIR:
+            line = " ".join({"bp": "pairp", "bn": "pairn"}.get(word, word) for word in words)
+        if words and words[0] == ".ends":
+            lines += ["vsensep bp pairp 0", "vsensen bn pairn 0"]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def header(libraries, temperature, supply, level):
+    sections = zip(("cornerMOSlv", "cornerRES", "cornerCAP", "cornerHBT"), libraries)
+    lines = [f".lib {KIT}/models/{name}.lib {section}" for name, section in sections]
+    lines += [".option method=gear reltol=1e-4", f".temp {temperature}", f".param vdd={supply} vcode={level}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, libraries, temperature, supplies, level):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "margin.dat").unlink(missing_ok=True)
+    (folder / "header.inc").write_text(header(libraries, temperature, supplies[0], level))
+    osdi = sorted((KIT / "osdi").glob("*.osdi"))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    (folder / "core_split.spice").write_text(split_core((ROOT / "circuits/nincol_core.spice").read_text()))
+    deck = (ROOT / "design/margin.sp").read_text()
+    deck = deck.replace("SUPPLIES", " ".join(f"{supply:g}" for supply in supplies)).replace("LEVEL", f"{level:g}")
+    deck = deck.replace("../../", f"{os.path.relpath(ROOT, folder)}/")
+    (folder / "margin.sp").write_text(deck)
+    with open(folder / "margin.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "SPICE_USERINIT_DIR": "."})
+    return result.returncode
+
+
+def margins(folder, supplies):
+    """One row per supply, band code and vtune: frequency, -G_pair/G_tank, G_pair, G_tank."""
+    log = (folder / "margin.log").read_text()
+    # Every operating point opens with a singular-matrix warning and gmin stepping, so only a
+    # stepping that gives up counts as a failure.
+    if re.search(r"error|stepping failed|simulation\(s\) aborted|timestep too small|no convergence", log, re.I):
+        raise SystemExit(f"margin: a simulation failed, see {folder / 'margin.log'}")
+    cases = [(float(a), int(b), float(c)) for a, b, c in re.findall(r"^case (\S+) (\S+) (\S+)$", log, re.M)]
+    expected = [(supply, code, tune) for supply in supplies for code in CODES for tune in TUNES]
+    if len(cases) != len(expected) or any(abs(a[0] - b[0]) > 1e-6 or a[1:] != b[1:] for a, b in zip(cases, expected)):
+        raise SystemExit(f"margin: {folder / 'margin.log'} holds {len(cases)} of {len(expected)} cases")
+    rows = np.loadtxt(folder / "margin.dat", usecols=(0, 1, 2, 3))
+    blocks = np.split(rows, len(cases))
+    table = []
+    for case, block in zip(cases, blocks):
+        frequency, gpair, gtank, btotal = block.T
+        rising = np.nonzero((btotal[:-1] < 0) & (btotal[1:] >= 0))[0]
+        if len(rising) == 0:
+            raise SystemExit(f"margin: no resonance between 35 and 85 GHz at {case} in {folder}")
+        i = rising[0]
+        share = -btotal[i] / (btotal[i + 1] - btotal[i])
+        at = lambda values: values[i] + share * (values[i + 1] - values[i])
+        table.append((*case, at(frequency) / 1e9, -at(gpair) / at(gtank), at(gpair) * 1e3, at(gtank) * 1e3))
+    return table
+
+
+def main(argv):
+    names = argv[1:] or list(CORNERS)
+    build = ROOT / "build/design/margin"
+    jobs = []
+    for name in names:
+        libraries, level, points = CORNERS[name]
+        for temperature, supplies in points:
+            jobs.append((name, temperature, supplies, build / f"{name}_{temperature}C", libraries, level))
+    with ThreadPoolExecutor(2) as pool:
+        codes = list(pool.map(lambda job: simulate(job[3], job[4], job[1], job[2], job[5]), jobs))
+    failed = False
+    least = {}
+    print(f"{'corner':>6} {'temp':>4} {'vdd':>5} {'band':>4} {'vtune':>5} {'f_ghz':>7} {'margin':>7} {'gpair_ms':>9} {'gtank_ms':>9}")
+    for job, code in zip(jobs, codes):
+        name, temperature, supplies, folder = job[:4]
+        if code != 0:
+            print(f"margin: ngspice exit {code} in {folder}")
+            failed = True
+            continue
+        for supply, band, tune, frequency, margin, gpair, gtank in margins(folder, supplies):
+            print(f"{name:>6} {temperature:4d} {supply:5.2f} {band:4d} {tune:5.1f} {frequency:7.2f} {margin:7.2f} {gpair:9.3f} {gtank:9.3f}")
+            if name not in least or margin < least[name][0]:
+                least[name] = (margin, temperature, supply, band, tune)
+    for name, (margin, temperature, supply, band, tune) in least.items():
+        verdict = "meets" if margin >= BUDGET[name] else "MISSES"
+        print(f"least margin {name}: {margin:.2f} at {temperature} C, {supply:g} V, band {band}, vtune {tune:g} V, "
+              f"{verdict} the budget of {BUDGET[name]:g}")
+    return 1 if failed or len(least) != len(names) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
