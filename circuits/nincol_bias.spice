@@ -1,15 +1,12 @@
 * Bias distribution from the bench reference current
 
-.subckt nincol_bias vcc gnd iref en vb vvar vbank vbuf vcas idet itail varbias=0.65
+.subckt nincol_bias vcc gnd iref en vb vvarlow vvarhigh vbank vbuf vcas idet itail
 
 * SUPPLY DECOUPLING
 * The series resistor damps the package inductance against the on-chip
 * capacitance at the enable step.
 xrdamp vcc vdec gnd rppd w=100u l=0.9u                ; 3 ohm
-xcdec0 vdec gnd cap_cmim w=100u l=90u
-xcdec1 vdec gnd cap_cmim w=100u l=90u
-xcdec2 vdec gnd cap_cmim w=100u l=90u
-xcdec3 vdec gnd cap_cmim w=100u l=90u
+xcdec vdec gnd cap_cmim w=100u l=90u m=4
 
 * INPUT MIRROR
 xmin iref iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8   ; long for matching, Vgs near 0.52 V
@@ -34,9 +31,7 @@ xmv vs pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA
 * about 350 ppm/K to base current, so itail runs near +2230 ppm/K.
 xrw1 w1 wb gnd rppd w=1u l=22u                        ; keeps the PMOS under 1.25 V
 xqw1 wb wb gnd gnd npn13G2 Nx=1
-xqw2 pw wb we gnd npn13G2 Nx=10                       ; three of Nx 10 against Nx 1
-xqw3 pw wb we gnd npn13G2 Nx=10
-xqw4 pw wb we gnd npn13G2 Nx=10
+xqw2 pw wb we gnd npn13G2 Nx=10 m=3                   ; three of Nx 10 against Nx 1
 xrw we gnd gnd rppd w=2u l=18.68u                     ; 38 uA, sets itail
 xmpw pw pw vcc vcc sg13_lv_pmos w=16u l=2u ng=4
 xmwt itail pw vcc vcc sg13_lv_pmos w=108u l=2u ng=27  ; 6.75 times the Widlar current
@@ -69,10 +64,14 @@ xqkf vcc nb vbank gnd npn13G2 Nx=10                   ; 100 uA idle, as xqkd per
 xckb nb gnd cap_cmim w=20u l=20u
 xckv vbank gnd cap_cmim w=40u l=40u
 
-* VARACTOR GATE BIAS
-* varbias sets vvar through the 10.4 uA into xrv.
+* VARACTOR GATE BIASES
+* The 10.4 uA into a tapped rppd string sets 0.8 V and 0.5 V. Each tap
+* reaches its gates through rhigh into a MIM, a pole near 70 kHz.
 xrvs vs va gnd rppd w=1u l=115u                       ; keeps the PMOS under 1.25 V
-xrv va gnd gnd rppd w=1u l={(varbias/10.4u-66)*1u/260}
-xrvf va vvar gnd rhigh w=1u l=147u                    ; 200 kohm
-xcvv vvar gnd cap_cmim w=90u l=90u                    ; 12 pF, pole near 60 kHz
+xrvt va vl gnd rppd w=1u l=110.7u                     ; 28.8 kohm
+xrvb vl gnd gnd rppd w=1u l=184.7u                    ; 48.1 kohm
+xrfh va vvarhigh gnd rhigh w=1u l=147u                ; 200 kohm
+xrfl vl vvarlow gnd rhigh w=1u l=147u
+xcvh vvarhigh gnd cap_cmim w=90u l=90u                ; 12 pF
+xcvl vvarlow gnd cap_cmim w=90u l=90u
 .ends nincol_bias
