@@ -65,11 +65,11 @@ xckb nb gnd cap_cmim w=20u l=20u
 xckv vbank gnd cap_cmim w=40u l=40u
 
 * VARACTOR GATE BIASES
-* The 10.4 uA into a tapped rppd string sets 0.8 V and 0.5 V. Each tap
+* The 10.4 uA into a tapped rppd string sets 0.75 V and 0.65 V. Each tap
 * reaches its gates through rhigh into a MIM, a pole near 70 kHz.
 xrvs vs va gnd rppd w=1u l=115u                       ; keeps the PMOS under 1.25 V
-xrvt va vl gnd rppd w=1u l=110.7u                     ; 28.8 kohm
-xrvb vl gnd gnd rppd w=1u l=184.7u                    ; 48.1 kohm
+xrvt va vl gnd rppd w=1u l=36.7u                      ; 9.6 kohm
+xrvb vl gnd gnd rppd w=1u l=240u                      ; 62.5 kohm
 xrfh va vvarhigh gnd rhigh w=1u l=147u                ; 200 kohm
 xrfl vl vvarlow gnd rhigh w=1u l=147u
 xcvh vvarhigh gnd cap_cmim w=90u l=90u                ; 12 pF
