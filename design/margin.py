@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
-PAIR = ("xq1", "xq2", "xc1p", "xc1n")
+# p-side devices of each group, each fed from bp through its own sense source
+GROUPS = {"pair": ("xq1", "xc1p"), "varactor": ("xclp", "xchp"), "bank": ("xcb0p", "xcb1p", "xcb2p")}
 CODES = range(8)
 TUNES = (0.0, 0.6, 1.2)
 BUDGET = {"tt": 2.0, "slow": 1.5, "fast": 1.5}
@@ -25,15 +26,20 @@ CORNERS = {
 
 
 def split_core(text):
-    """The core with its pair behind zero-volt sources, so their current is the pair's own."""
-    lines = []
+    """The core with each group's p side behind a zero-volt source, so its current can be read."""
+    lines, found = [], set()
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] in PAIR:
-            line = " ".join({"bp": "pairp", "bn": "pairn"}.get(word, word) for word in words)
+        for group, devices in GROUPS.items():
+            if words and words[0] in devices:
+                line = " ".join(f"sense{group}" if word == "bp" else word for word in words)
+                found.add(words[0])
         if words and words[0] == ".ends":
-            lines += ["vsensep bp pairp 0", "vsensen bn pairn 0"]
+            lines += [f"vsense{group} bp sense{group} 0" for group in GROUPS]
         lines.append(line)
+    missing = {device for devices in GROUPS.values() for device in devices} - found
+    if missing:
+        raise SystemExit(f"margin: the core has no {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
 
 
@@ -62,7 +68,7 @@ def simulate(folder, libraries, temperature, supplies, level):
 
 
 def margins(folder, supplies):
-    """One row per supply, band code and vtune: frequency, -G_pair/G_tank, G_pair, G_tank."""
+    """One row per supply, band code and vtune: frequency, -G_pair/G_tank, then G of pair, tank, varactor, bank."""
     log = (folder / "margin.log").read_text()
     # Every operating point opens with a singular-matrix warning and gmin stepping, so only a
     # stepping that gives up counts as a failure.
@@ -72,18 +78,19 @@ def margins(folder, supplies):
     expected = [(supply, code, tune) for supply in supplies for code in CODES for tune in TUNES]
     if len(cases) != len(expected) or any(abs(a[0] - b[0]) > 1e-6 or a[1:] != b[1:] for a, b in zip(cases, expected)):
         raise SystemExit(f"margin: {folder / 'margin.log'} holds {len(cases)} of {len(expected)} cases")
-    rows = np.loadtxt(folder / "margin.dat", usecols=(0, 1, 2, 3))
+    rows = np.loadtxt(folder / "margin.dat", usecols=(0, 1, 2, 3, 4, 5))
     blocks = np.split(rows, len(cases))
     table = []
     for case, block in zip(cases, blocks):
-        frequency, gpair, gtank, btotal = block.T
+        frequency, gpair, gtank, gvaractor, gbank, btotal = block.T
         rising = np.nonzero((btotal[:-1] < 0) & (btotal[1:] >= 0))[0]
         if len(rising) == 0:
             raise SystemExit(f"margin: no resonance between 35 and 85 GHz at {case} in {folder}")
         i = rising[0]
         share = -btotal[i] / (btotal[i + 1] - btotal[i])
         at = lambda values: values[i] + share * (values[i + 1] - values[i])
-        table.append((*case, at(frequency) / 1e9, -at(gpair) / at(gtank), at(gpair) * 1e3, at(gtank) * 1e3))
+        table.append((*case, at(frequency) / 1e9, -at(gpair) / at(gtank),
+                      *(at(g) * 1e3 for g in (gpair, gtank, gvaractor, gbank))))
     return table
 
 
@@ -99,15 +106,17 @@ def main(argv):
         codes = list(pool.map(lambda job: simulate(job[3], job[4], job[1], job[2], job[5]), jobs))
     failed = False
     least = {}
-    print(f"{'corner':>6} {'temp':>4} {'vdd':>5} {'band':>4} {'vtune':>5} {'f_ghz':>7} {'margin':>7} {'gpair_ms':>9} {'gtank_ms':>9}")
+    print(f"{'corner':>6} {'temp':>4} {'vdd':>5} {'band':>4} {'vtune':>5} {'f_ghz':>7} {'margin':>7} "
+          f"{'gpair_ms':>9} {'gtank_ms':>9} {'gvar_ms':>8} {'gbank_ms':>8}")
     for job, code in zip(jobs, codes):
         name, temperature, supplies, folder = job[:4]
         if code != 0:
             print(f"margin: ngspice exit {code} in {folder}")
             failed = True
             continue
-        for supply, band, tune, frequency, margin, gpair, gtank in margins(folder, supplies):
-            print(f"{name:>6} {temperature:4d} {supply:5.2f} {band:4d} {tune:5.1f} {frequency:7.2f} {margin:7.2f} {gpair:9.3f} {gtank:9.3f}")
+        for supply, band, tune, frequency, margin, gpair, gtank, gvaractor, gbank in margins(folder, supplies):
+            print(f"{name:>6} {temperature:4d} {supply:5.2f} {band:4d} {tune:5.1f} {frequency:7.2f} {margin:7.2f} "
+                  f"{gpair:9.3f} {gtank:9.3f} {gvaractor:8.3f} {gbank:8.3f}")
             if name not in least or margin < least[name][0]:
                 least[name] = (margin, temperature, supply, band, tune)
     for name, (margin, temperature, supply, band, tune) in least.items():

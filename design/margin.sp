@@ -1,7 +1,8 @@
 Start-up margin of the Colpitts core over its tank
 
-* Sense sources split the pair (Q1/Q2 with C1) from the tank at bp and bn.
-* margin.py writes the split core, the header and the sweep below.
+* Sense sources split the pair (Q1 with C1), the varactors and the bank from
+* the rest of the tank at bp. margin.py writes the split core, the header
+* and the supply list and code level of the sweep below.
 
 .include header.inc
 .include ../../circuits/coil.spice
@@ -64,12 +65,13 @@ foreach supply SUPPLIES
       alter vvt dc = $tune
       ac lin 251 35g 85g
       let vd = v(bp) - v(bn)
-      let ypair = i(v.xdut.xcore.vsensep) / vd
-      let ytank = 1 / vd - ypair
+      let ypair = i(v.xdut.xcore.vsensepair) / vd
       let gpair = real(ypair)
-      let gtank = real(ytank)
+      let gtank = real(1 / vd - ypair)
+      let gvaractor = real(i(v.xdut.xcore.vsensevaractor) / vd)
+      let gbank = real(i(v.xdut.xcore.vsensebank) / vd)
       let btotal = imag(1 / vd)
-      wrdata margin.dat gpair gtank btotal
+      wrdata margin.dat gpair gtank gvaractor gbank btotal
       echo case $supply $code $tune
       destroy
     end
