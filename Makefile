@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit signoff pending nfmin cmz seeds plots clean envelope films crossings detector taildc tankload mixerport
+.PHONY: run test unit signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport
 
 # MAIN JOB
 run:
@@ -45,6 +45,9 @@ cmz: $(DESIGN)/header.inc
 	cp design/cm_impedance.sp $(DESIGN)/
 	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log
 	$(PYTHON) design/cm_impedance.py $(DESIGN)/cm_impedance.log
+
+margin:
+	$(PYTHON) design/margin.py
 
 detector:
 	$(PYTHON) design/detector.py $(DESIGN)/detector

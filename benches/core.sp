@@ -1,18 +1,12 @@
 NINCOL core alone with its coils and bench bias, kicked at band 4, vtune 0.6 V
 
 .include circuits/coil.spice
+.include circuits/nincol.spice
 
-xcore vcc 0 bp bn emp emn xp xn vtune vvar vbank band0 band1 band2 nincol_core
+xcore vcc 0 bp bn emp emn xp xn vtune vvarlow vvarhigh vbank band0 band1 band2 nincol_core
 
 * COILS
-* The same coil network as the top level, so the core sees its own tank.
-xlbp bp cm coil l=39p
-xlbn bn cm coil l=39p
-xrcm cm vb 0 rppd w=2u l=0.8u
-xlep emp xp coil l=20p
-xlen emn xn coil l=20p
-xleep xp tail coil l=250p
-xleen xn tail coil l=250p
+xtank 0 bp bn vb emp emn xp xn tail nincol_tank
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -26,9 +20,12 @@ ccollector vcc 0 10p
 vvb sb 0 {vdd-0.26}
 rvb sb vb 50
 cvb vb vcc 5p
-vvvar svar 0 0.65
-rvvar svar vvar 200k
-cvvar vvar 0 12p
+vvarlow svarlow 0 0.65
+rvarlow svarlow vvarlow 200k
+cvarlow vvarlow 0 12p
+vvarhigh svarhigh 0 0.75
+rvarhigh svarhigh vvarhigh 200k
+cvarhigh vvarhigh 0 12p
 vvbank sbank 0 0.55
 rvbank sbank vbank 2k
 cvbank vbank 0 3p

@@ -6,7 +6,7 @@ Tail current against current code, vtune and temperature
 .include ../../circuits/nincol_bias.spice
 .include ../../circuits/nincol_tail.spice
 
-xbias vcc 0 iref en vb vvar vbank vbuf vcas idet itail nincol_bias
+xbias vcc 0 iref en vb vvarlow vvarhigh vbank vbuf vcas idet itail nincol_bias
 xtail vcc 0 tail itail vtune en cur0 cur1 cur2 nincol_tail
 
 vvcc vcc 0 {vdd}

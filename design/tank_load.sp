@@ -16,7 +16,7 @@ vvmix mixer 0 {vdd}
 iiref 0 iref dc 100u
 riref iref 0 100k
 ven en 0 {vcode}
-xbias vcc 0 iref en vb vvar vbank vbuf vcas idet itail nincol_bias
+xbias vcc 0 iref en vb vvarlow vvarhigh vbank vbuf vcas idet itail nincol_bias
 rtail itail 0 3k                            ; the tail reference, near 0.9 V
 xbuffer vlo 0 bp bn vbuf vcas en lop lon nincol_buffer
 xdetector vcc 0 bp bn idet det detref nincol_detector
