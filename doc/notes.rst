@@ -139,3 +139,41 @@ Cap-coupled mixer LO port
 The same-supply mixer fixture couples the LO into its quad through 300 fF and biases the bases
 from its own divider, so the port presents 49 fF with 375 ohm in parallel per side instead of
 53 fF and 316 ohm. lo_vpk at typical fell from 0.8755 to 0.8663 V (osc bench, schematic).
+
+Fast-corner start-up
+--------------------
+
+The first cut's pair was short of capacitance, not of current. Its gm times the reactances of
+Cpi and the emitter network far exceeded their sum, so the negative conductance fell as the
+square of frequency and did not rise with the tail. At the fast corner, 85 C and band 7 it was
+-4.03 mS at current code 0 and -3.93 mS at code 7, against 6.06 mS of tank loss (coils 4.2,
+band bank 1.15 with its switches at a Q of about 10, varactors 0.70). C1 was raised to 98 fF and
+C2 to 123 fF, LE shortened to 10 pH, LEE lengthened to 400 pH and the bank made smaller, which
+lifted the least fast margin from 0.66 to 1.01 (``make margin``, schematic). With Q = 10 coils
+the margin is set by the share of the tank capacitance that belongs to the pair, and a sweep of
+the pair alone over C1, C2, LE, LEE, current and Nx tops out near 1.5, so the margin budget of 2
+at typical and 1.5 elsewhere is not met and stays listed.
+
+Varactor C-V over vtune
+-----------------------
+
+An sg13_lv_nmos varactor with source and drain at vtune changes its capacitance only where the
+gate bias minus vtune is near the threshold voltage, and the gate bias plus the swing must stay
+under 1.25 V to bulk, so no segment can move past about 0.85 V of vtune. The core now has two
+segments with gate biases of 0.65 and 0.75 V and 0.5 um channels, which give a capacitance ratio
+near 2.9 instead of 2.4 at equal Q. Peak Kvco over the code's average fell from about 3 to 1.48
+to 1.84 (large-signal deck of the core, tt and fast), against the budget of 1.5.
+
+Varactor gate voltage at code 7
+-------------------------------
+
+When the channel is off, the coupling caps pass about 0.9 of the tank swing to the gate. At code
+7 on the fast corner the low-bias segment reached 1.33 V with biases of 0.65 and 0.75 V, and
+1.43 V with 0.55 and 0.75 V, so the two biases are kept 0.1 V apart. These figures were taken
+with a trial tail of 16.4 mA at code 0.
+
+Margin sweep at the operating point
+-----------------------------------
+
+Every operating point of the macro opens with a singular-matrix warning and gmin stepping, so
+the margin sweep counts only a stepping that gives up as a failure.
