@@ -27,9 +27,9 @@ DRIFT_ALLOWANCE_GHZ = 0.8
 COVER_LOW_GHZ = round(COVER_GHZ[0] - DRIFT_ALLOWANCE_GHZ, 9)
 COVER_HIGH_GHZ = round(COVER_GHZ[1] + DRIFT_ALLOWANCE_GHZ, 9)
 
-# det - detref at 1.0 V differential peak, typical, 25 C, 62 GHz, from the
-# detector schematic driven by an ideal tank sine
-DETECTOR_THRESHOLD_V = 0.2383
+# det - detref at 1.0 V differential peak from the whole macro at typical and 25 C
+# (make detector, schematic, band 4, interpolated over the current codes)
+DETECTOR_THRESHOLD_V = 0.2320
 
 
 class TrimError(ValueError):
