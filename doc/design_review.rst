@@ -162,16 +162,16 @@ status column gives where this change stands, with the run that shows it.
      - Fast corner, 85 C, 1.89 V, band 5, vtune 0: an 80 fC kick dies away at every current
        code, so amp_low, lo_swing and pn_worst fail.
      - high
-     - STATUS_R1_FIX
+     - C1 98 fF, C2 123 fF, LE 10 pH, LEE 400 pH, a smaller band bank and a 34 pH tank coil, from the losses that ``make margin`` breaks out (doc/notes.rst, fast-corner start-up).
      - ``make margin``; amp_low, lo_swing, pn_worst
-     - STATUS_R1
+     - The original case now starts (margin 1.11 where it was 0.77). The least margin is 1.07 at tt, 0.89 at slow and 1.01 at fast, all at band 7 and vtune 0, against 2 and 1.5, after three recorded attempts; listed.
    * - R2
      - A code spans 4.1 to 6.3 GHz and the code centres sit low, so trim_high tops out at
        62.35 GHz at slow.
      - high
-     - STATUS_R2_FIX
+     - The varactor range was raised with two segments, the bank step cut to about 0.6 GHz, and the tank coil shortened to 34 pH.
      - band bench (span, centre and Kvco per code), trimmed bench (one-sided shift), trim_high
-     - STATUS_R2
+     - Codes span 6.3 to 8.3 GHz at typical, the centre step is 0.72 GHz and code 1 sits 0.20 GHz from 62 GHz (band bench). Codes 5 to 7 miss the 7.4 GHz budget and the whole span tops out at 66.95 GHz; listed.
    * - R3
      - The tank overshoots and dips after the enable edge at slow (t90 3.69 ns), and benches
        read before the envelope settles.
@@ -179,25 +179,25 @@ status column gives where this change stands, with the run that shows it.
      - The dip was the band bank's on switches starting half on (doc/notes.rst, start-up dip).
        Their pull-downs are 3 um wide, so the on nodes sit at 10 to 15 mV.
      - startup; ``make envelope`` (each bench's window against a reading 3 ns later)
-     - STATUS_R3
+     - t90 at slow is now about 1.1 ns (startup bench). ``make envelope`` was run once at tt on the first-cut core, where the vtune 0 windows read a decaying tank; it was not run on the resized core, and the windows stay listed.
    * - R4
      - Amplitude at a fixed code rises 20 to 25% from vtune 0 to 1.2 V.
      - medium
-     - STATUS_R4_FIX
+     - Not fixed in this change. The tail's vtune term is flat below 0.3 V, while the amplitude rises mostly between vtune 0 and 0.6 V, so the term must instead add current at low vtune.
      - amp_high, amp_mismatch_high
-     - STATUS_R4
+     - The amplitude still rises 20 to 25% from vtune 0 to 1.2 V on the trimmed code (trimmed bench), which leaves amp_low missed at vtune 0; listed.
    * - R5
      - vcc carries about 17 mV at the oscillator's harmonics at slow.
      - medium
-     - STATUS_R5_FIX
+     - 2 pF of undamped cap_cmim at the core collectors and 2 pF at the LL returns, with the damped bulk decoupling kept in the bias block.
      - volts, startup
-     - STATUS_R5
+     - volts and startup rows hold (volts bench, startup bench); the harmonic ripple on vcc was not measured again.
    * - R6
      - The mixer fixture returns its loads 0.5 V above vcc.
      - medium
-     - STATUS_R6_FIX
+     - The quad takes the LO through 300 fF and biases its bases at 1.23 V from its own divider; its loads return to vcc.
      - lo_swing
-     - STATUS_R6
+     - Done. The port presents 49 fF with 375 ohm per side at 61 GHz and sits at vcc (``make mixerport``).
    * - R7
      - The trim accepts readings in Hz or mV and trims dies that cannot reach 60 to 64 GHz.
      - medium
@@ -213,19 +213,19 @@ status column gives where this change stands, with the run that shows it.
      - ``make films`` runs the trimmed bench at typical with rppd at wcs and rhigh at bcs, and
        the reverse, through design/point.py.
      - recorded run
-     - STATUS_R8
+     - ``make films`` is built but was not run on this design, because the whole signoff run took the machine; listed.
    * - R9
      - One trimmed point costs about 900 s of CPU and a whole run 60 minutes.
      - high
-     - STATUS_R9_FIX
+     - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn and trimmed benches are scheduled first.
      - doc/run_time.rst; CI time
-     - STATUS_R9
+     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. See doc/run_time.rst; the 30 minute aim is listed.
    * - R10
      - The detector threshold comes from an ideal sine at typical.
      - medium
-     - STATUS_R10_FIX
+     - The threshold is det - detref at 1.0 V from the whole macro at typical and 25 C (0.2320 V).
      - ``make detector``
-     - STATUS_R10
+     - The one threshold gives at most 1.08% amplitude error at the other corners (``make detector``, before the core was resized); the sweep was not repeated on the resized core.
    * - R11
      - The ngspice runner sat in the phase-noise module and one module held five benches.
      - low
@@ -238,9 +238,9 @@ status column gives where this change stands, with the run that shows it.
      - The varactor's C-V step sits below vtune 0.45 V, so peak Kvco is three times the
        average.
      - high
-     - STATUS_R12_FIX
+     - Two varactor segments with 0.5 um channels and gate biases of 0.65 and 0.75 V, each from 200 kohm of rhigh into 12 pF.
      - band bench (Kvco per code), pn bench (estimate at the vtune of peak Kvco as well)
-     - STATUS_R12
+     - Peak Kvco over the average fell from about 3 to 1.48 to 1.69 against 1.5, after three recorded attempts; listed. The pn bench estimates at the vtune of peak Kvco too.
 
 Review of the revised plan
 --------------------------
@@ -261,13 +261,13 @@ Review of the revised plan
      - high
      - Span budget of 4 GHz + step + 2 x the larger one-sided shift, shift budget 0.8 GHz.
      - band bench, trimmed bench (shift_down_ghz, shift_up_ghz), trim_high
-     - STATUS_S1
+     - The one-sided shift of the trimmed code is at most 0.30 GHz (trimmed bench). The span budget is missed on codes 5 to 7; listed.
    * - S2
      - The amplitude budgets stack past 1.25 V before any reading error.
      - high
      - Vtune flatness 10%, detector error 2%, envelope within 1% from 0.6 ns.
      - amp rows, ``make envelope``, ``make detector``
-     - STATUS_S2
+     - The flatness over vtune (20 to 25%) misses its 10% budget; listed with R4.
    * - S3
      - The DAC range that lifts the weak corner pushes code 7 of the strong corner past the
        device-voltage rows.
@@ -275,7 +275,7 @@ Review of the revised plan
      - Volts rows at code 7 at every corner, forward Vbc at most 0.35 V at the trimmed code
        and one above.
      - volts bench (lv_max_v, vce_max_v, vbc_max_v at code 7)
-     - STATUS_S3
+     - The volts rows hold at code 7 at every corner. Forward Vbc reaches 0.42 V at fast, code 7, over the 0.35 V budget; listed.
    * - S4
      - Extraction is capacitance only, so route inductance of the drawn core goes unseen.
      - high
@@ -287,4 +287,4 @@ Review of the revised plan
      - medium
      - Whole run at most 60 minutes, fewer devices where copies never separate.
      - doc/run_time.rst; CI time
-     - STATUS_S5
+     - See doc/run_time.rst.

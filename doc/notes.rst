@@ -177,3 +177,16 @@ Margin sweep at the operating point
 
 Every operating point of the macro opens with a singular-matrix warning and gmin stepping, so
 the margin sweep counts only a stepping that gives up as a failure.
+
+Benches blind to the tail's vtune term
+--------------------------------------
+
+The tail's vtune term acts on the mirror's base line, which carries about 9.6 pF of cap_cmim
+(xcline) and settles in nanoseconds. The trimmed bench holds each vtune level for 0.6 ns, so its
+readings are taken near the tail current of the previous level, and the term is mostly invisible
+to the amp rows. A boost that adds current at low vtune (a degenerated sg13_lv_pmos pair comparing
+vtune with about 0.25 V, feeding the reference's emitter node) flattened the amplitude in DC:
+with vtune held from the operating point the spread fell to 2.1% at slow, 0 C, 1.71 V and 1.6% at
+tt, 0 C, 1.71 V, but stayed at 15.7% at fast, 85 C, 1.89 V, and the trimmed bench still read the
+old amplitudes. The boost is not in this change. Either the base line must settle within the
+0.6 ns of the envelope budget, or the benches must read each vtune level after it has settled.

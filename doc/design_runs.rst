@@ -1,0 +1,170 @@
+Design runs
+===========
+
+These runs sit outside CI, because they are too long for it or because they look at points that
+no signoff corner has. Each is a make target, and every figure here is from the schematic. The
+design state is the one of the signoff run named in the README unless a run says otherwise.
+
+Start-up margin
+---------------
+
+``make margin`` takes the whole macro to its operating point at current code 0 and reads, in AC,
+the differential admittance of the pair side (Q1, Q2, C1, C2, LE, LEE and the tail) and of the
+tank side (coils, varactors, band bank, buffer and detector inputs, Rcm). The margin is
+-G_pair / G_tank where the total susceptance crosses zero. The sweep covers the three corners
+with 0 and 85 C and both supplies, every band code and vtune 0, 0.6 and 1.2 V.
+
+.. list-table:: Least margin per corner (make margin, current core)
+   :header-rows: 1
+
+   * - Corner
+     - First cut
+     - Now
+     - Budget
+     - Where
+   * - tt
+     - 0.75
+     - 1.07
+     - 2
+     - band 7, vtune 0
+   * - slow
+     - 0.66
+     - 0.89
+     - 1.5
+     - band 7, vtune 0, 85 C, 1.89 V
+   * - fast
+     - 0.66
+     - 1.01
+     - 1.5
+     - band 7, vtune 0, 85 C, 1.89 V
+
+At band 0 and vtune 0 the margins are 1.58 (tt), 1.32 (slow) and 1.48 (fast). The budget is not
+met anywhere at vtune 0, and the item is listed in signoff/pending. With coils of Q = 10 the
+margin is set by the share of the tank capacitance that belongs to the pair, and a sweep of the
+pair alone over C1, C2, LE, LEE, current and Nx tops out near 1.5.
+
+Band table
+----------
+
+.. list-table:: Band table at typical, 25 C, current code 4 (band bench of the signoff run)
+   :header-rows: 1
+
+   * - Code
+     - vtune 0 (GHz)
+     - vtune 1.2 V (GHz)
+     - Span (GHz)
+     - Centre (GHz)
+     - Average Kvco (GHz/V)
+   * - 0
+     - 58.679
+     - 66.954
+     - 8.275
+     - 62.817
+     - 6.90
+   * - 1
+     - 58.198
+     - 66.203
+     - 8.005
+     - 62.200
+     - 6.67
+   * - 2
+     - 57.660
+     - 65.361
+     - 7.702
+     - 61.511
+     - 6.42
+   * - 3
+     - 57.220
+     - 64.687
+     - 7.467
+     - 60.954
+     - 6.22
+   * - 4
+     - 56.661
+     - 63.798
+     - 7.137
+     - 60.230
+     - 5.95
+   * - 5
+     - 56.294
+     - 63.189
+     - 6.895
+     - 59.741
+     - 5.75
+   * - 6
+     - 55.890
+     - 62.495
+     - 6.605
+     - 59.193
+     - 5.50
+   * - 7
+     - 55.601
+     - 61.934
+     - 6.332
+     - 58.768
+     - 5.28
+
+The largest step between code centres is 0.72 GHz, inside the 1.0 GHz budget, and code 1 is
+centred 0.20 GHz from 62 GHz. Codes 5 to 7 span less than the 7.4 GHz budget, and the whole span
+(55.60 to 66.95 GHz) misses the 68.5 GHz top of the budget. The vtune 0 readings of the high codes
+are taken while the tank decays (see the reading windows below), so they are listed with that
+caveat.
+
+Varactor C-V
+------------
+
+The two varactor segments spread the capacitance step over vtune, but the tuning still sits
+mostly below 0.6 V. Peak Kvco over the code's average is 1.69 at tt, band 0, current code 4, and
+1.48 at fast, band 0, current code 7 (large-signal deck of the core, vtune in 0.3 V steps),
+against the budget of 1.5. The pn bench estimates at the vtune of peak Kvco as well as at 0.6 V.
+
+Detector transfer
+-----------------
+
+``make detector`` runs the whole macro at 25 C, 1.8 V and 1.2 V code level at the tt, slow and
+fast process corners, band 4, current codes 0 to 7 and vtune 0, 0.6 and 1.2 V, and reads
+det - detref against the tank amplitude. It was run before the core was resized.
+
+.. list-table:: Detector transfer (make detector, before the core was resized)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, amplitude to det - detref
+     - Code 7, amplitude to det - detref
+     - Amplitude error of the one threshold
+   * - tt
+     - 0.734 V to 0.158 V
+     - 1.024 V to 0.238 V
+     - 0%
+   * - slow
+     - 0.519 V to 0.098 V
+     - 0.744 V to 0.159 V
+     - +0.76%
+   * - fast
+     - 0.937 V to 0.217 V
+     - 1.280 V to 0.315 V
+     - -1.08%
+
+The threshold at 1.0 V is 0.2320 V at typical, and the amplitude error that it gives at the
+other corners stays inside the budget of plus or minus 2%. At the slow corner no code reaches
+1.0 V at 25 C, so the sweep adds 2, 4 and 6 mA of tail current at code 7 in its own deck to read
+the transfer near 1.0 V. The detector settles to 1% within 1.00 ns, and the buffer and detector
+load the tank with 13.4 fF per side (``make tankload``). The sweep was not repeated on the resized
+core.
+
+Tail current
+------------
+
+``make taildc`` holds the tail node at 0.55 V and reads the tail current. At typical and 27 C the
+current at code 0 is 12.57 mA at vtune 0.6 V with a step of 633 uA, the temperature coefficient
+of code 0 is +1883 ppm/K, and the vtune term takes 0.8% from 0 to 0.3 V and 14.8% from 0 to
+1.2 V. The merged tail gives the same table within 0.1% as the tail of the first cut.
+
+Mixer LO port
+-------------
+
+The fixture is a Gilbert switching quad of npn13G2 on the same 1.8 V supply. The LO is coupled
+through 300 fF into the quad, whose bases sit at 1.23 V from their own divider, and the IF loads
+return to vcc. The LO port sits at vcc through the LL coils and draws no DC. At 61 GHz each side
+presents 49 fF with 375 ohm in parallel (``make mixerport``, typical), and the LO load has a
+loaded Q of 2.33 with 7.4 mA in the buffer (``make tankload``).
