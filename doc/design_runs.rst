@@ -24,7 +24,7 @@ with 0 and 85 C and both supplies, every band code and vtune 0, 0.6 and 1.2 V.
      - Where
    * - tt
      - 0.75
-     - 1.07
+     - 1.08
      - 2
      - band 7, vtune 0
    * - slow
@@ -168,3 +168,51 @@ through 300 fF into the quad, whose bases sit at 1.23 V from their own divider, 
 return to vcc. The LO port sits at vcc through the LL coils and draws no DC. At 61 GHz each side
 presents 49 fF with 375 ohm in parallel (``make mixerport``, typical), and the LO load has a
 loaded Q of 2.33 with 7.4 mA in the buffer (``make tankload``).
+
+Crossings
+---------
+
+``make crossings`` runs the osc bench (band 4, current code 7, vtune 0.6 V, 4 ns from the noise
+seeds), which exercises every block of the macro at once, at the crossings of the corners. No
+block stops working at any of them, and the main_corners, common_mode and power limits hold.
+The frequency at band 4 moves out of 57 to 64 GHz where slow transistors meet fast passives,
+which the trim absorbs by its band code. No separate bench per block was run at the crossings.
+
+.. list-table:: osc bench at the crossings (make crossings, schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Frequency (GHz)
+     - Tank (V)
+     - cm_ratio
+     - LO (V)
+     - Power (mW)
+   * - slow and cold, high supply
+     - ss, wcs, 0 C, 1.89 V
+     - 60.60
+     - 0.836
+     - 0.0018
+     - 0.719
+     - 44.7
+   * - fast and hot, low supply
+     - ff, bcs, 85 C, 1.71 V
+     - 64.63
+     - 1.255
+     - 0.0015
+     - 0.891
+     - 51.1
+   * - slow transistors, fast passives
+     - ss, hbt wcs, res and cap bcs, 0 C, 1.71 V
+     - 65.32
+     - 1.153
+     - 0.0015
+     - 0.632
+     - 42.5
+   * - fast transistors, slow passives
+     - ff, hbt bcs, res and cap wcs, 85 C, 1.89 V
+     - 59.46
+     - 0.930
+     - 0.0018
+     - 0.943
+     - 53.6
