@@ -164,7 +164,7 @@ status column gives where this change stands, with the run that shows it.
      - high
      - C1 98 fF, C2 123 fF, LE 10 pH, LEE 400 pH, a smaller band bank and a 34 pH tank coil, from the losses that ``make margin`` breaks out (doc/notes.rst, fast-corner start-up).
      - ``make margin``; amp_low, lo_swing, pn_worst
-     - The original case now starts (margin 1.11 where it was 0.77). The least margin is 1.07 at tt, 0.89 at slow and 1.01 at fast, all at band 7 and vtune 0, against 2 and 1.5, after three recorded attempts; listed.
+     - The original case now starts (margin 1.11 where it was 0.77). The least margin is 1.08 at tt, 0.89 at slow and 1.01 at fast, all at band 7 and vtune 0, against 2 and 1.5, after three recorded attempts; listed.
    * - R2
      - A code spans 4.1 to 6.3 GHz and the code centres sit low, so trim_high tops out at
        62.35 GHz at slow.
@@ -179,7 +179,7 @@ status column gives where this change stands, with the run that shows it.
      - The dip was the band bank's on switches starting half on (doc/notes.rst, start-up dip).
        Their pull-downs are 3 um wide, so the on nodes sit at 10 to 15 mV.
      - startup; ``make envelope`` (each bench's window against a reading 3 ns later)
-     - t90 at slow is now about 1.1 ns (startup bench). ``make envelope`` was run once at tt on the first-cut core, where the vtune 0 windows read a decaying tank; it was not run on the resized core, and the windows stay listed.
+     - t90 at slow is 1.08 ns (startup bench). Windows after a kick meet the 1% budget, windows after a vtune step miss it by up to 3.09% (``make envelope``, doc/design_runs.rst); listed.
    * - R4
      - Amplitude at a fixed code rises 20 to 25% from vtune 0 to 1.2 V.
      - medium
@@ -213,7 +213,7 @@ status column gives where this change stands, with the run that shows it.
      - ``make films`` runs the trimmed bench at typical with rppd at wcs and rhigh at bcs, and
        the reverse, through design/point.py.
      - recorded run
-     - ``make films`` is built but was not run on this design, because the whole signoff run took the machine; listed.
+     - With rppd at wcs and rhigh at bcs the trimmed amplitude falls to 0.889 V at typical, 25 C (``make films``, doc/design_runs.rst); listed.
    * - R9
      - One trimmed point costs about 900 s of CPU and a whole run 60 minutes.
      - high

@@ -216,3 +216,81 @@ which the trim absorbs by its band code. No separate bench per block was run at 
      - 0.0018
      - 0.943
      - 53.6
+
+Reading windows and the common-mode kick
+----------------------------------------
+
+``make envelope`` kicks the macro at band 4 and current code 4 with vtune at 1.2 V, steps vtune to
+0 V 3.8 ns later, and compares each bench's reading window with the same window 3 ns later. The
+largest difference is taken over frequency, tank amplitude and det - detref. A second run kicks
+bp and bn together with 80 fC, with 10 ohm across the tank to hold the differential mode down
+(it draws no common-mode current), and compares the common-mode swing 0.4 ns after the kick with
+the swing just after it.
+
+.. list-table:: Reading windows against readings 3 ns later (make envelope, schematic)
+   :header-rows: 1
+
+   * - Window
+     - tt
+     - slow
+     - fast
+   * - band table, vtune 1.2 V (0.3 to 0.6 ns after the kick)
+     - 0.77%
+     - 0.74%
+     - 0.20%
+   * - trimmed rows, first reading (0.6 to 0.8 ns after the kick)
+     - 0.44%
+     - 0.30%
+     - 0.12%
+   * - band table, vtune 0 V (0.4 to 0.7 ns after the step)
+     - 1.35%
+     - 1.27%
+     - 1.67%
+   * - trimmed rows and tuning curve (0.4 to 0.6 ns after the step)
+     - 0.79%
+     - 2.07%
+     - 3.09%
+   * - trim detector (0.5 to 0.6 ns after the step)
+     - 1.59%
+     - 1.50%
+     - 1.06%
+   * - common-mode swing 0.4 ns after the kick
+     - 0.24 of early
+     - 0.17 of early
+     - 0.34 of early
+
+The windows after a kick meet the 1% budget. After a vtune step they do not: the frequency read
+0.4 ns after the step of 1.2 V is still 0.38 GHz high at tt (56.80 against 56.42 GHz) and 0.42 GHz
+high at fast, because vtune settles through its 1 kohm pin resistance and the tail's base line
+settles over nanoseconds. The band table's vtune 0 readings, the trimmed rows below 1.2 V and the
+trim's detector readings therefore carry errors of 1 to 3%, and the item is listed. The
+common-mode kick dies away at every corner.
+
+Skewed films
+------------
+
+``make films`` runs the trimmed bench at typical and 25 C with the rppd film at its wcs sheet
+resistance and rhigh at its bcs value, and the reverse, through ``design/point.py``.
+
+.. list-table:: Trimmed bench with the films skewed apart (make films, schematic)
+   :header-rows: 1
+
+   * - Films
+     - Codes
+     - Frequency (GHz)
+     - Tank (V)
+     - LO (V)
+   * - rppd wcs, rhigh bcs
+     - band 1, current 7
+     - 57.99 to 66.20
+     - 0.889 to 1.131
+     - 0.777
+   * - rppd bcs, rhigh wcs
+     - band 2, current 7
+     - 58.16 to 65.32
+     - 1.013 to 1.196
+     - 0.751
+
+With rppd high and rhigh low the trimmed amplitude falls to 0.889 V at vtune 0, under the 0.9 V of
+amp_low, which the corners (both films moved together) do not show at typical. The item is
+listed with the other amplitude misses.

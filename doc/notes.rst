@@ -190,3 +190,12 @@ with vtune held from the operating point the spread fell to 2.1% at slow, 0 C, 1
 tt, 0 C, 1.71 V, but stayed at 15.7% at fast, 85 C, 1.89 V, and the trimmed bench still read the
 old amplitudes. The boost is not in this change. Either the base line must settle within the
 0.6 ns of the envelope budget, or the benches must read each vtune level after it has settled.
+
+Phase-noise probe lost with the varactor segments
+-------------------------------------------------
+
+The pn bench reads the tuning-path noise on a behavioural probe of the varactor gate voltage
+against vtune. After the varactor was split into two segments, the probe still named the single
+gate pair of the first cut, which no longer existed, so ngspice added two floating nodes and the
+.noise operating point failed at every corner (signoff run of commit 6e84b7d, no pn value). The
+probe now takes the mean of the four segment gates against vtune, which weighs the segments alike.

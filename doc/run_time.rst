@@ -1,39 +1,95 @@
 Run time
 ========
 
-Every simulation uses one ngspice thread, gear integration and reltol = 1e-4. The figures below
-are user CPU seconds read with ``/usr/bin/time`` on this workplace's 8-core machine.
+Every simulation uses one ngspice thread, gear integration and reltol = 1e-4, and most of its
+cost is per time step and per device. A profile of the osc bench at typical put 52.8 s of its
+67.6 s in device evaluation over 65,123 solver iterations. Per device and iteration an sg13_lv
+MOS costs about 11.8 us, an npn13G2 6.2 us and an rppd 1.9 us, while a cap_cmim costs next to
+nothing (small decks of each device alone). So the first lever was fewer instances where copies
+never separate, and the pessimistic single mismatch draw that this gives an always-on group.
 
-.. list-table::
+.. list-table:: Instances per block (HBT, MOS, resistors, capacitors)
    :header-rows: 1
 
-   * - Run
-     - Netlist
-     - CPU
-     - Conditions
-   * - osc deck at typical, 4 ns from the enable edge, started from the noise seeds
-     - schematic
-     - 87 s
-     - ``signoff sim signoff/nincol.toml osc --corner tt``, machine otherwise idle, measured
-       before the band bank and the coils were last retuned
-   * - One frequency read started near its final amplitude (1.2 ns, 80 fC kick)
-     - schematic
-     - 23 s
-     - ngspice alone, machine otherwise idle, same design state as the osc run
-   * - One trimmed point at typical (trim at 25 C: 8 band runs, 8 detector runs, then one run of
-       five vtune steps at 0 C, 1.71 V)
-     - schematic
-     - 903 s
-     - ``python3 -m nincol.runs trimmed`` with the eight cores busy with a full signoff run
+   * - Block
+     - First cut
+     - Now
+   * - Tail
+     - 18, 41, 21, 2
+     - 5, 13, 8, 2
+   * - Detector
+     - 7, 0, 9, 8
+     - 6, 0, 8, 7
+   * - Bias
+     - 6, 18, 15, 9
+     - 4, 18, 17, 7
+   * - Buffer
+     - 5, 1, 5, 3
+     - 5, 1, 5, 3
+   * - Core
+     - 2, 8, 8, 12
+     - 2, 10, 10, 15
 
-A frequency read with a kick is over the plan's 15 s, because the macro holds 68 MOS, 38 HBT and
-58 poly resistor instances (plus the four HBTs of the mixer port), and ngspice takes about 1 ms
-for each of the 4 Newton iterations of a 0.2 ps step. The trimmed bench has 18 points (12 corner
-points and 6 mismatch samples), and the pn bench trims again at each corner, so a whole
-``signoff run`` took 59 minutes on 8 cores (60 minutes for the spec check in the ``.ci/run`` of
-commit 844f29b), against the 30 minutes that CI aims at. The trim
-could read its detector at fewer current codes with a search, but it would then no longer read
-what the tester reads.
+The osc bench at typical (4 ns from the noise seeds) fell from 98 to 66 s of user CPU with the
+smaller tail and detector on the first-cut core, both measured side by side under the same load.
+The resized core, with two varactor segments, took it back up by about a quarter.
 
-The band runs of the trim hold vtune at 0 V for 1.3 ns, where the 0.4 ns settling and a 0.3 ns
-reading window would do, so each band run could be about 0.6 ns shorter.
+Whole run
+---------
+
+The signoff run of commit 6e84b7d ran with about ten simulations on the eight cores, because
+design runs shared the machine. The table gives the wall time of each run folder, from its first
+to its last file, which is close to the CPU time of its one ngspice thread.
+
+.. list-table:: Wall time per run folder, signoff run of commit 6e84b7d, schematic
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Mean per point
+     - Longest
+     - Sum
+   * - trimmed
+     - 18
+     - 17.6 min
+     - 20.1 min
+     - 318 min
+   * - pn, stopped at its first .noise run
+     - 3
+     - 14.3 min
+     - 15.3 min
+     - 43 min
+   * - band
+     - 3
+     - 7.5 min
+     - 9.3 min
+     - 22 min
+   * - volts
+     - 3
+     - 6.0 min
+     - 8.6 min
+     - 18 min
+   * - startup
+     - 1
+     - 6.2 min
+     - 6.2 min
+     - 6 min
+   * - osc
+     - 3
+     - 2.0 min
+     - 2.8 min
+     - 6 min
+   * - pushing
+     - 1
+     - 1.2 min
+     - 1.2 min
+     - 1 min
+
+The whole run took 71 minutes of wall time and 357 minutes of user CPU, with the pn bench
+starting only after 40 minutes. The trimmed bench holds most of it, because
+each of its 18 points repeats the 25 C trim of 16 runs (8 band runs of 1.3 ns and 8 detector runs
+of 2 ns) before the 3.2 ns run of the rows, and benches share no results. The pn bench is the
+longest single command (the trim, a tuning curve, two sets of 11 injections of 1.6 ns and their
+``.noise`` runs), so it is given 45 minutes and is listed first in the configuration, with the
+trimmed bench second, so that both start before the short benches. The specification's aim of
+30 minutes is missed and listed in signoff/pending.

@@ -11,9 +11,12 @@ INJECTED = 1e-15        # against about 80 fC of tank charge
 PN_BAND, PN_VTUNE = 4, 0.6
 KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
 
-# Both varactor halves tune together, so the voltage that sets their capacitance is the mean
-# gate voltage against their source and drain at vtune.
-CONTROL = "bcontrol control 0 v = 0.5*(v(xdut.xcore.gp)+v(xdut.xcore.gn))-v(vtune)"
+# The voltage that sets the varactors is the mean of their four gates against vtune on their
+# sources and drains. The mean weighs the two segments alike, which is exact where they share
+# the tuning equally.
+VARACTOR_GATES = ("glp", "gln", "ghp", "ghn")
+CONTROL = ("bcontrol control 0 v = (" + "+".join(f"v(xdut.xcore.{gate})" for gate in VARACTOR_GATES)
+           + f")/{len(VARACTOR_GATES)}-v(vtune)")
 
 
 def tuning_curve(corner, cur):

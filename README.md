@@ -28,44 +28,50 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the `signoff run
-signoff/nincol.toml` that `.ci/run` made on a clean clone of commit 844f29b (verdict SIGNOFF OPEN,
-60 minutes for the spec check on 8 cores). Rows that are not met are listed in `signoff/pending`
-with their reasons.
+All figures are from the schematic, because the core is not drawn yet, and come from one
+`signoff run signoff/nincol.toml` on a clean clone of commit 6e84b7d (verdict SIGNOFF OPEN).
+Later commits of this change touch only documents, the pending list and the order of the
+benches in the configuration. Rows that are not met are listed in `signoff/pending` with their
+reasons.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 61.31 GHz | tt | met |
-| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.683 V | slow | met |
-| common_mode, cm_ratio | at most 0.2 | 0.0005 | slow | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.62 GHz | tt | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.837 V | slow | met |
+| common_mode, cm_ratio | at most 0.2 | 0.0018 | slow | met |
 | power at code 7 | at most 80 mW | 47.2 mW | tt | met |
-| band_low | at most 57 GHz | 55.76 GHz | tt | met |
-| band_high | at least 64 GHz | 65.01 GHz | tt | met |
-| band_gaps | at least 0 GHz | 3.28 GHz | tt | met |
-| trim_low | at most 60 GHz | 59.90 GHz | fast, 0 C, 1.71 V | met |
-| trim_high | at least 64 GHz | 62.35 GHz | slow, 85 C, 1.71 V | pending |
-| amp_low | at least 0.9 V | 0.085 V | fast, 85 C, 1.89 V | pending |
-| amp_high | at most 1.25 V | 1.303 V | tt, 0 C, 1.71 V | pending |
-| amp_mismatch_high | at most 1.25 V | 1.269 V | tt, sample 6 | pending |
-| lo_swing | at least 0.5 V | 0.077 V | fast, 85 C, 1.89 V | pending |
-| startup, t90 | at most 2 ns | 3.69 ns | slow | pending |
-| volts_lv | at most 1.32 V | 1.294 V | fast, 1.89 V | met |
-| volts_hbt | at most 1.6 V | 1.519 V | fast, 1.89 V | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -75.3 dBc/Hz | fast | pending |
-| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -91.1 dBc/Hz | tt | met |
-| pushing (stretch) | at most 1 GHz/V | 0.11 GHz/V | tt | met |
+| band_low | at most 57 GHz | 55.60 GHz | tt | met |
+| band_high | at least 64 GHz | 66.95 GHz | tt | met |
+| band_gaps | at least 0 GHz | 6.04 GHz | tt | met |
+| trim_low | at most 60 GHz | 58.75 GHz | fast, 85 C, 1.71 V | met |
+| trim_high | at least 64 GHz | 64.20 GHz | slow, 85 C, 1.71 V | met |
+| amp_low | at least 0.9 V | 0.713 V | slow, 85 C, 1.89 V | pending |
+| amp_high | at most 1.25 V | 1.210 V | tt, 0 C, 1.71 V | met |
+| amp_mismatch_low | at least 0.9 V | 0.923 V | tt, sample 2 | met |
+| amp_mismatch_high | at most 1.25 V | 1.253 V | tt, sample 6 | pending |
+| lo_swing | at least 0.5 V | 0.416 V | slow, 85 C, 1.71 V | pending |
+| startup, t90 | at most 2 ns | 1.08 ns | slow | met |
+| volts_lv | at most 1.32 V | 1.291 V | fast, 1.89 V | met |
+| volts_hbt | at most 1.6 V | 1.438 V | fast, 1.89 V | met |
+| pn_worst, estimate | at most -82 dBc/Hz | no value | | pending |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | no value | | not measured |
+| pushing (stretch) | at most 1 GHz/V | 0.28 GHz/V | tt | met |
 | model_agreement | at most 1.5% | no model yet | | pending |
+| core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.995 V | slow | met on the schematic, pending until drawn |
 | core_area (reported) | | no layout yet | | |
 
-amp_mismatch_low (at least 0.9 V over six mismatch samples) is met with 1.022 V at least. The
-phase-noise figures are estimates from impulse sensitivity and `.noise`, as the pn bench prints
-them.
+The pn bench gave no value in that run, because its tuning-path probe still named the first
+cut's varactor gates. The probe now takes the mean of the four gates of the two segments, and
+the phase-noise estimate (impulse sensitivity with `.noise`) is not yet recorded for this core. The trim reaches code 7 without its detector threshold at every corner, because the
+amplitude at vtune 0 stays under 1.0 V, and at slow it rejects the die, whose best code reads
+56.59 to 64.50 GHz at 25 C. The benches go on measuring the chosen codes.
 
 ![Band table at typical, schematic](doc/figures/band.png)
 
 The band table at typical and 25 C (band bench of the same run, schematic; drawn by
 `design/plot_band.py` from the bench's log). The shaded part is the 57 to 64 GHz of the
-specification.
+specification. The design runs outside CI (start-up margin, detector transfer, crossings and the
+others) are recorded in doc/design_runs.rst.
 
 ## Commands
 
@@ -89,9 +95,10 @@ specification.
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy (pytest
-for the tests, matplotlib only for `make nfmin`), and `signoff`, the sign-off command of this
-workplace. `signoff run` runs every bench at the typical, slow and fast corners and judges each
-figure against the locked limits in `signoff/nincol.limits.toml`. Its last line is the verdict,
+for the tests, matplotlib only for `make nfmin` and the band plot), and `signoff`, the sign-off
+command of this workplace. `signoff run` runs every bench at the typical, slow and fast corners
+and judges each figure against the locked limits in `signoff/nincol.limits.toml` (the macro) and
+`signoff/nincol_core.limits.toml` (the core alone). Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
