@@ -217,7 +217,7 @@ status column gives where this change stands, with the run that shows it.
    * - R9
      - One trimmed point costs about 900 s of CPU and a whole run 60 minutes.
      - high
-     - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn and trimmed benches are scheduled first.
+     - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn bench has 45 minutes.
      - doc/run_time.rst; CI time
      - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. See doc/run_time.rst; the 30 minute aim is listed.
    * - R10

@@ -86,10 +86,13 @@ to its last file, which is close to the CPU time of its one ngspice thread.
      - 1 min
 
 The whole run took 71 minutes of wall time and 357 minutes of user CPU, with the pn bench
-starting only after 40 minutes. The trimmed bench holds most of it, because
-each of its 18 points repeats the 25 C trim of 16 runs (8 band runs of 1.3 ns and 8 detector runs
-of 2 ns) before the 3.2 ns run of the rows, and benches share no results. The pn bench is the
-longest single command (the trim, a tuning curve, two sets of 11 injections of 1.6 ns and their
-``.noise`` runs), so it is given 45 minutes and is listed first in the configuration, with the
-trimmed bench second, so that both start before the short benches. The specification's aim of
-30 minutes is missed and listed in signoff/pending.
+starting only after 40 minutes. The trimmed bench holds most of it, because each of its 18
+points repeats the 25 C trim of 16 runs (8 band runs of 1.3 ns and 8 detector runs of 2 ns)
+before the 3.2 ns run of the rows, and benches share no results. The pn bench is the longest
+single command (the trim, a tuning curve, two sets of 11 injections of 1.6 ns and their
+``.noise`` runs), so it is given 45 minutes. In the runs we made, signoff started the benches in
+the order of the locked rows whatever their order in the configuration, so the pn bench started
+after most trimmed points and set the end of the run. On an otherwise idle machine the ``.ci/run`` of commit bb3ed40, with the pn bench mended, took
+47 minutes of wall time and 287 minutes of user CPU, of which the spec check of the macro took
+46 minutes. That is inside the plan's 60 minutes, and the specification's aim of 30 minutes is
+missed and listed in signoff/pending.

@@ -53,16 +53,17 @@ reasons.
 | startup, t90 | at most 2 ns | 1.08 ns | slow | met |
 | volts_lv | at most 1.32 V | 1.291 V | fast, 1.89 V | met |
 | volts_hbt | at most 1.6 V | 1.438 V | fast, 1.89 V | met |
-| pn_worst, estimate | at most -82 dBc/Hz | no value | | pending |
-| pn_typical, estimate (stretch) | at most -88 dBc/Hz | no value | | not measured |
+| pn_worst, estimate | at most -82 dBc/Hz | -83.1 dBc/Hz | fast | met |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -85.3 dBc/Hz | tt | missed |
 | pushing (stretch) | at most 1 GHz/V | 0.28 GHz/V | tt | met |
 | model_agreement | at most 1.5% | no model yet | | pending |
 | core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.995 V | slow | met on the schematic, pending until drawn |
 | core_area (reported) | | no layout yet | | |
 
 The pn bench gave no value in that run, because its tuning-path probe still named the first
-cut's varactor gates. The probe now takes the mean of the four gates of the two segments, and
-the phase-noise estimate (impulse sensitivity with `.noise`) is not yet recorded for this core. The trim reaches code 7 without its detector threshold at every corner, because the
+cut's varactor gates. The pn figures come from the `.ci/run` of commit bb3ed40, which mended the
+probe. They are estimates from impulse sensitivity and `.noise`, and the tuning path (Kvco up to
+14.9 GHz/V at band 4) sets them at every corner. The trim reaches code 7 without its detector threshold at every corner, because the
 amplitude at vtune 0 stays under 1.0 V, and at slow it rejects the die, whose best code reads
 56.59 to 64.50 GHz at 25 C. The benches go on measuring the chosen codes.
 
