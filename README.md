@@ -28,11 +28,11 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 ## Results
 
-All figures are from the schematic, because the core is not drawn yet, and come from one
-`signoff run signoff/nincol.toml` on a clean clone of commit 6e84b7d (verdict SIGNOFF OPEN).
-Later commits of this change touch only documents, the pending list and the order of the
-benches in the configuration. Rows that are not met are listed in `signoff/pending` with their
-reasons.
+All figures are from the schematic, because the core is not drawn yet, and come from the
+`signoff run signoff/nincol.toml` that `.ci/run` made on a clean clone of commit bb3ed40. That run
+ended SIGNOFF FAIL on one pending row (pn_worst) that the mended pn bench had met, and the next
+commit removes the row. An earlier signoff run of commit 6e84b7d gave the same figures for every
+row but the pn rows. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
@@ -60,10 +60,8 @@ reasons.
 | core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.995 V | slow | met on the schematic, pending until drawn |
 | core_area (reported) | | no layout yet | | |
 
-The pn bench gave no value in that run, because its tuning-path probe still named the first
-cut's varactor gates. The pn figures come from the `.ci/run` of commit bb3ed40, which mended the
-probe. They are estimates from impulse sensitivity and `.noise`, and the tuning path (Kvco up to
-14.9 GHz/V at band 4) sets them at every corner. The trim reaches code 7 without its detector threshold at every corner, because the
+The phase-noise figures are estimates from impulse sensitivity and `.noise`, and the tuning
+path (Kvco up to 14.9 GHz/V at band 4) sets them at every corner. The trim reaches code 7 without its detector threshold at every corner, because the
 amplitude at vtune 0 stays under 1.0 V, and at slow it rejects the die, whose best code reads
 56.59 to 64.50 GHz at 25 C. The benches go on measuring the chosen codes.
 
