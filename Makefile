@@ -1,13 +1,14 @@
 # NINCOL: benches, sign-off and design sweeps
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/nincol.toml
 CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport
+.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport
 
 # MAIN JOB
 run:
@@ -19,7 +20,11 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The core's GDS is built here and never committed
+layout:
+	$(KLAYOUT_PYTHON) layout/nincol_core.py build/gds/nincol_core.gds
+
+signoff: layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 

@@ -23,13 +23,19 @@ xcll vcc gnd cap_cmim w=36u l=36u       ; 2 pF at the returns, undamped
 .subckt nincol_tank gnd bp bn vb emp emn xp xn tail
 
 * BASE COILS
-xlbp bp cm coil l=34p                  ; tank inductance, 62 GHz at band 4
-xlbn bn cm coil l=34p
+* Each coil is drawn to the tank inductance less its route inside the core.
+* Extraction gives capacitance only, so the route is carried here.
+xlbp bpc cm coil l=24p                 ; 31.2 pH with the route, 62 GHz at band 4 extracted
+xlbn bnc cm coil l=24p
+lrbp bp bpc 7.2p                       ; base route, 14.3 um from the port to the far caps
+lrbn bn bnc 7.2p
 xrcm cm vb gnd rppd w=2u l=0.8u        ; Rcm 104 ohm, damps the common mode only
 
 * EMITTER COILS
-xlep emp xp coil l=10p                 ; LE degeneration
-xlen emn xn coil l=10p
+xlep empc xp coil l=8.7p               ; LE degeneration, 10 pH with the route
+xlen emnc xn coil l=8.7p
+lrep emp empc 1.3p                     ; emitter route, 2.6 um
+lren emn emnc 1.3p
 xleep xp tail coil l=400p              ; LEE choke, xp stays capacitive above 23 GHz
 xleen xn tail coil l=400p
 .ends nincol_tank
