@@ -223,9 +223,9 @@ status column gives where this change stands, with the run that shows it.
    * - R10
      - The detector threshold comes from an ideal sine at typical.
      - medium
-     - The threshold is det - detref at 1.0 V from the whole macro at typical and 25 C (0.2320 V).
+     - The threshold is det - detref at 1.0 V from the whole macro at typical and 25 C (0.2359 V).
      - ``make detector``
-     - The one threshold gives at most 1.08% amplitude error at the other corners (``make detector``, before the core was resized); the sweep was not repeated on the resized core.
+     - On the resized core the one threshold gives +1.73% amplitude error at slow and -2.63% at fast against plus or minus 2% (``make detector``, schematic). The fast corner misses and is listed.
    * - R11
      - The ngspice runner sat in the phase-noise module and one module held five benches.
      - low

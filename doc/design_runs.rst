@@ -123,34 +123,57 @@ Detector transfer
 
 ``make detector`` runs the whole macro at 25 C, 1.8 V and 1.2 V code level at the tt, slow and
 fast process corners, band 4, current codes 0 to 7 and vtune 0, 0.6 and 1.2 V, and reads
-det - detref against the tank amplitude. It was run before the core was resized.
+det - detref against the tank amplitude in the last 0.2 ns of each vtune level. At each corner it
+fits the readings within 0.3 V of 1.0 V with a quadratic. The threshold is the typical fit at
+1.0 V, and the amplitude error is how far from 1.0 V each corner's fit reaches it. The figures
+below are from ``make detector`` on the resized core (schematic, 27 runs of ngspice, 48 minutes
+of CPU in 25 minutes on two processes).
 
-.. list-table:: Detector transfer (make detector, before the core was resized)
+.. list-table:: Detector transfer on the resized core (make detector, schematic)
    :header-rows: 1
 
    * - Corner
-     - Code 0, amplitude to det - detref
-     - Code 7, amplitude to det - detref
-     - Amplitude error of the one threshold
+     - Code 0, vtune 1.2 V
+     - Code 7, vtune 1.2 V
+     - Threshold reached at
+     - Amplitude error
+     - Scatter about the typical fit
    * - tt
-     - 0.734 V to 0.158 V
-     - 1.024 V to 0.238 V
-     - 0%
+     - 0.738 V to 0.1619 V
+     - 1.022 V to 0.2430 V
+     - 1.000 V
+     - 0.00%
+     - 0.81%
    * - slow
-     - 0.519 V to 0.098 V
-     - 0.744 V to 0.159 V
-     - +0.76%
+     - 0.552 V to 0.1075 V
+     - 0.772 V to 0.1677 V
+     - 1.017 V
+     - +1.73%
+     - 2.53%
    * - fast
-     - 0.937 V to 0.217 V
-     - 1.280 V to 0.315 V
-     - -1.08%
+     - 0.936 V to 0.2241 V
+     - 1.264 V to 0.3172 V
+     - 0.974 V
+     - -2.63%
+     - 3.59%
 
-The threshold at 1.0 V is 0.2320 V at typical, and the amplitude error that it gives at the
-other corners stays inside the budget of plus or minus 2%. At the slow corner no code reaches
-1.0 V at 25 C, so the sweep adds 2, 4 and 6 mA of tail current at code 7 in its own deck to read
-the transfer near 1.0 V. The detector settles to 1% within 1.00 ns, and the buffer and detector
-load the tank with 13.4 fF per side (``make tankload``). The sweep was not repeated on the resized
-core.
+The threshold at 1.0 V is 0.2359 V at typical, which is now the trim's detector voltage. It was
+0.2320 V before the core was resized. Against the budget of plus or minus 2% of amplitude, the
+slow corner meets it with +1.73% and the fast corner misses it with -2.63%. A fast die reaches
+the threshold at 0.974 V, so the trim can settle on a code that gives 2.6% less than 1.0 V.
+Before the resize the errors were +0.76% at slow and -1.08% at fast. The miss is listed in
+signoff/pending, and the design notes record it. The trimmed bench figures of the signoff run
+named in the README were taken with 0.2320 V and have not been repeated. The scatter is the largest amplitude error of
+a single reading within 0.3 V of 1.0 V against the typical fit, and it shows how far the
+readings at one amplitude spread over current code and vtune.
+
+At the slow corner no code reaches 1.0 V at 25 C, so the sweep adds 2, 4 and 6 mA of tail
+current at code 7 in its own deck to read the transfer near 1.0 V. With 4 mA added the tank
+reaches 1.017 V at vtune 1.2 V. No reading was set aside as still moving, so the tank envelope
+changed by less than 1% between the last two 0.2 ns windows of every level, vtune 0 included.
+The detector settles to 1% within 1.10 ns (slow, code 0, vtune 0) against the 1.5 ns budget.
+The sweep covers the process corners only, and mismatch, which the budget also names, was not
+run. The buffer and detector load the tank with 13.4 fF per side (``make tankload``).
 
 Tail current
 ------------

@@ -199,3 +199,15 @@ against vtune. After the varactor was split into two segments, the probe still n
 gate pair of the first cut, which no longer existed, so ngspice added two floating nodes and the
 .noise operating point failed at every corner (signoff run of commit 6e84b7d, no pn value). The
 probe now takes the mean of the four segment gates against vtune, which weighs the segments alike.
+
+Detector error at the fast corner
+---------------------------------
+
+On the resized core ``make detector`` (schematic, 25 C, band 4) puts the one threshold at
+0.2359 V, and the fast corner reaches it at 0.974 V of tank amplitude. That is an error of
+-2.63% against the budget of plus or minus 2%, where the core before the resize gave -1.08%.
+The fast detector reads high for its amplitude. At vtune 1.2 V it gives 0.2395 V at 0.988 V
+(code 1), while typical gives 0.2318 V at 0.983 V (code 6) and 0.2430 V at 1.022 V (code 7).
+The readings at one amplitude also spread over current code and vtune, by up to 3.59% of
+amplitude at fast. The cause has not been run down and the detector is unchanged, so the miss
+stays in signoff/pending.

@@ -29,7 +29,7 @@ COVER_HIGH_GHZ = round(COVER_GHZ[1] + DRIFT_ALLOWANCE_GHZ, 9)
 
 # det - detref at 1.0 V differential peak from the whole macro at typical and 25 C
 # (make detector, schematic, band 4, interpolated over the current codes)
-DETECTOR_THRESHOLD_V = 0.2320
+DETECTOR_THRESHOLD_V = 0.2359
 
 
 class TrimError(ValueError):

@@ -121,7 +121,7 @@ The tester measures at 25 C, 1.8 V and 1.2 V code level. It reads the frequency 
 at vtune 0 and 1.2 V with the current code held at 4, and the trim picks the band code whose span
 is centred closest to 62 GHz. The tester then reads det - detref for every current code at that
 band code, at vtune 0, 0.6 and 1.2 V, and the trim picks the lowest current code whose lowest
-reading reaches the detector voltage of 1.0 V differential peak (0.2320 V, from the macro at typical and 25 C). Both files are CSV
+reading reaches the detector voltage of 1.0 V differential peak (0.2359 V, from the macro at typical and 25 C). Both files are CSV
 (`band,vtune,f_ghz` and `cur,vtune,det_v`).
 
 | Exit status | Meaning |
