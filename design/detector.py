@@ -13,13 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from nincol import measure  # noqa: E402
 from nincol.waveform import read_wrdata, window  # noqa: E402
+from point import CORNERS, header, spiceinit  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
-    "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
-    "fast": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"),
-}
+TEMP = 25
+VDD = 1.8
+VCODE = 1.2
 CODES = range(8)
 EXTRA = {"slow": (2e-3, 4e-3, 6e-3)}  # A of extra tail current at code 7, where the codes stop short of 1.0 V
 STEPS = ((1.2, 0.0, 1.9e-9), (0.6, 1.9e-9, 3.6e-9), (0.0, 3.6e-9, 5.3e-9))  # vtune, step, end of dwell
@@ -31,26 +29,15 @@ SETTLE_LIMIT = 1.5e-9
 WORKERS = 2
 
 
-def header(corner):
-    mos, res, cap, hbt = CORNERS[corner]
-    models = KIT / "models"
-    return "\n".join([f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
-                      f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerHBT.lib {hbt}",
-                      ".option method=gear reltol=1e-4", ".temp 25", ".param vdd=1.8 vcode=1.2", ""])
-
-
-def spiceinit():
-    osdi = sorted((KIT / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit(f"detector: no OSDI models under {KIT / 'osdi'}")
-    return "\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi), ""])
+def corner_header(corner):
+    return header(*CORNERS[corner], TEMP, VDD, VCODE, seed=None, one_param_line=True)
 
 
 def simulate(folder, corner, code, extra=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "design/detector.sp").read_text().replace("../../", f"{ROOT}/")
     (folder / "detector.sp").write_text(deck)
-    (folder / "header.inc").write_text(header(corner))
+    (folder / "header.inc").write_text(corner_header(corner))
     (folder / "code.inc").write_text(f".param cur={code} extra={extra:g}\n")
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "detector.dat").unlink(missing_ok=True)

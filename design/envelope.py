@@ -12,11 +12,10 @@ from nincol import measure, trim  # noqa: E402
 from nincol.sim import Corner, SimulationError, control  # noqa: E402
 from nincol.tester import DETECTOR_READ, DETECTOR_SETTLE, READ, SETTLE, STEP, bench_line  # noqa: E402
 from nincol.waveform import window  # noqa: E402
-from point import header, prepare  # noqa: E402
+from point import CORNERS, header, prepare  # noqa: E402
 
-CORNERS = {"tt": ("tt", "typ", "typ", 25, 1.8, 1.2),
-           "slow": ("ss", "wcs", "wcs", 0, 1.71, 1.14),
-           "fast": ("ff", "bcs", "bcs", 85, 1.89, 1.26)}
+# temperature, supply and code level of each corner
+POINTS = {"tt": (25, 1.8, 1.2), "slow": (0, 1.71, 1.14), "fast": (85, 1.89, 1.26)}
 LATER = 3e-9
 STEP_AT = 3.8e-9
 STOP = 7.6e-9
@@ -36,9 +35,13 @@ CM_STOP = 1.0e-9
 CM_DECAY = 0.5
 
 
+def corner_header(name):
+    return header(*CORNERS[name], *POINTS[name])
+
+
 def corner_for(folder, name):
-    process, passives, hbt, temp, vdd, vcode = CORNERS[name]
-    prepare(folder, header(process, passives, hbt, temp, vdd, vcode))
+    temp, vdd, vcode = POINTS[name]
+    prepare(folder, corner_header(name))
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     return Corner({"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd),
@@ -98,7 +101,7 @@ def common_mode_run(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 design/envelope.py")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(POINTS), choices=list(POINTS))
     arguments = parser.parse_args(argv)
     failed = []
     for name in arguments.corners:

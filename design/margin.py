@@ -9,19 +9,20 @@ from pathlib import Path
 
 import numpy as np
 
+from point import CORNERS, header, spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 # p-side devices of each group, each fed from bp through its own sense source
 GROUPS = {"pair": ("xq1", "xc1p"), "varactor": ("xclp", "xchp"), "bank": ("xcb0p", "xcb1p", "xcb2p")}
 CODES = range(8)
 TUNES = (0.0, 0.6, 1.2)
 BUDGET = {"tt": 2.0, "slow": 1.5, "fast": 1.5}
 
-# process, libraries, code level; points are (temperature, supplies)
-CORNERS = {
-    "tt": (("mos_tt", "res_typ", "cap_typ", "hbt_typ"), 1.2, ((25, (1.8,)),)),
-    "slow": (("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"), 1.14, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
-    "fast": (("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"), 1.26, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
+# code level and (temperature, supplies) of each corner
+POINTS = {
+    "tt": (1.2, ((25, (1.8,)),)),
+    "slow": (1.14, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
+    "fast": (1.26, ((0, (1.71, 1.89)), (85, (1.71, 1.89)))),
 }
 
 
@@ -43,19 +44,15 @@ def split_core(text):
     return "\n".join(lines) + "\n"
 
 
-def header(libraries, temperature, supply, level):
-    sections = zip(("cornerMOSlv", "cornerRES", "cornerCAP", "cornerHBT"), libraries)
-    lines = [f".lib {KIT}/models/{name}.lib {section}" for name, section in sections]
-    lines += [".option method=gear reltol=1e-4", f".temp {temperature}", f".param vdd={supply} vcode={level}"]
-    return "\n".join(lines) + "\n"
+def corner_header(name, temperature, supply, level):
+    return header(*CORNERS[name], temperature, supply, level, seed=None, one_param_line=True)
 
 
-def simulate(folder, libraries, temperature, supplies, level):
+def simulate(folder, name, temperature, supplies, level):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "margin.dat").unlink(missing_ok=True)
-    (folder / "header.inc").write_text(header(libraries, temperature, supplies[0], level))
-    osdi = sorted((KIT / "osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    (folder / "header.inc").write_text(corner_header(name, temperature, supplies[0], level))
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "core_split.spice").write_text(split_core((ROOT / "circuits/nincol_core.spice").read_text()))
     deck = (ROOT / "design/margin.sp").read_text()
     deck = deck.replace("SUPPLIES", " ".join(f"{supply:g}" for supply in supplies)).replace("LEVEL", f"{level:g}")
@@ -95,15 +92,15 @@ def margins(folder, supplies):
 
 
 def main(argv):
-    names = argv[1:] or list(CORNERS)
+    names = argv[1:] or list(POINTS)
     build = ROOT / "build/design/margin"
     jobs = []
     for name in names:
-        libraries, level, points = CORNERS[name]
+        level, points = POINTS[name]
         for temperature, supplies in points:
-            jobs.append((name, temperature, supplies, build / f"{name}_{temperature}C", libraries, level))
+            jobs.append((name, temperature, supplies, build / f"{name}_{temperature}C", level))
     with ThreadPoolExecutor(2) as pool:
-        codes = list(pool.map(lambda job: simulate(job[3], job[4], job[1], job[2], job[5]), jobs))
+        codes = list(pool.map(lambda job: simulate(job[3], job[0], job[1], job[2], job[4]), jobs))
     failed = False
     least = {}
     print(f"{'corner':>6} {'temp':>4} {'vdd':>5} {'band':>4} {'vtune':>5} {'f_ghz':>7} {'margin':>7} "

@@ -13,6 +13,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspi
 CELLS = ("nincol_core", "nincol_tail", "nincol_bias", "nincol_buffer", "nincol_detector")
 DECKS = ("osc", "startup")
 
+# PROCESS CORNERS
+# MOS process, passives and HBT section of each named corner
+CORNERS = {"tt": ("tt", "typ", "typ"), "slow": ("ss", "wcs", "wcs"), "fast": ("ff", "bcs", "bcs")}
+
 
 def sheet_resistances(corner):
     """rsh_* of one resistor corner, as the kit's cornerRES.lib sets them."""
@@ -26,8 +30,12 @@ def sheet_resistances(corner):
     return values
 
 
-def header(process, passives, hbt, temp, vdd, vcode, rppd=None, rhigh=None):
-    """A corner header; rppd and rhigh name a resistor corner for that film alone."""
+def header(process, passives, hbt, temp, vdd, vcode, rppd=None, rhigh=None, seed=1, one_param_line=False):
+    """A corner header; rppd and rhigh name a resistor corner for that film alone.
+
+    Corner.header_at rewrites vdd and vcode line by line, so the benches keep them on lines of
+    their own. The design decks draw no random values and leave the seed out.
+    """
     models = KIT / "models"
     lines = [f".lib {models}/cornerMOSlv.lib mos_{process}"]
     if rppd or rhigh:
@@ -38,20 +46,28 @@ def header(process, passives, hbt, temp, vdd, vcode, rppd=None, rhigh=None):
                   ".param res_area=1.0 res_rpara=1.0", f".include {models}/resistors_mod.lib"]
     else:
         lines.append(f".lib {models}/cornerRES.lib res_{passives}")
-    lines += [f".lib {models}/cornerCAP.lib cap_{passives}", f".lib {models}/cornerHBT.lib hbt_{hbt}",
-              ".option seed=1 method=gear reltol=1e-4", f".temp {temp:g}", f".param vdd={vdd:g}",
-              f".param vcode={vcode:g}"]
+    lines += [f".lib {models}/cornerCAP.lib cap_{passives}", f".lib {models}/cornerHBT.lib hbt_{hbt}"]
+    lines.append(".option method=gear reltol=1e-4" if seed is None else f".option seed={seed} method=gear reltol=1e-4")
+    lines.append(f".temp {temp:g}")
+    if one_param_line:
+        lines.append(f".param vdd={vdd:g} vcode={vcode:g}")
+    else:
+        lines += [f".param vdd={vdd:g}", f".param vcode={vcode:g}"]
     return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = sorted((KIT / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SystemExit(f"point: no compiled models in {KIT / 'osdi'}")
+    return "set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi)
 
 
 def prepare(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(text)
     (folder / "cells.spice").write_text("".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
-    osdi = sorted((KIT / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit(f"point: no compiled models in {KIT / 'osdi'}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    (folder / ".spiceinit").write_text(spiceinit())
 
 
 def deck_text(folder, bench):
@@ -77,7 +93,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder.resolve()
-    hbt = arguments.hbt or {"tt": "typ", "ss": "wcs", "ff": "bcs"}[arguments.process]
+    hbt = arguments.hbt or {process: hbt for process, _, hbt in CORNERS.values()}[arguments.process]
     prepare(folder, header(arguments.process, arguments.passives, hbt, arguments.temp, arguments.vdd,
                            arguments.vcode, arguments.rppd, arguments.rhigh))
     environ = dict(os.environ, SPICE_USERINIT_DIR=str(folder), SIGNOFF_DIR=str(folder),
