@@ -43,7 +43,8 @@ nfmin: $(DESIGN)/header.inc
 cmz: $(DESIGN)/header.inc
 	sed 's/res_typ/res_bcs/' $(DESIGN)/header.inc > $(DESIGN)/header_rmin.inc
 	cp design/cm_impedance.sp $(DESIGN)/
-	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log
+	rm -f $(DESIGN)/cm_impedance.dat
+	cd $(DESIGN) && SPICE_USERINIT_DIR=. ngspice -b cm_impedance.sp > cm_impedance.log 2>&1
 	$(PYTHON) design/cm_impedance.py $(DESIGN)/cm_impedance.log
 
 margin:
