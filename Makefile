@@ -1,7 +1,7 @@
 # NINCOL: benches, sign-off and design sweeps
 
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/nincol.toml
 CORE_CONFIG := signoff/nincol_core.toml

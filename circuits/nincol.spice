@@ -27,15 +27,19 @@ xcll vcc gnd cap_cmim w=36u l=36u       ; 2 pF at the returns, undamped
 * Extraction gives capacitance only, so the route is carried here.
 xlbp bpc cm coil l=24p                 ; 31.2 pH with the route, 62 GHz at band 4 extracted
 xlbn bnc cm coil l=24p
-lrbp bp bpc 7.2p                       ; base route, 14.3 um from the port to the far caps
-lrbn bn bnc 7.2p
+lrbp bp bpr 7.2p                       ; base route, 14.3 um from the port to the far caps
+lrbn bn bnr 7.2p
+rrbp bpr bpc 0.14                      ; TopMetal1 route, Q of 20 at 62 GHz
+rrbn bnr bnc 0.14
 xrcm cm vb gnd rppd w=2u l=0.8u        ; Rcm 104 ohm, damps the common mode only
 
 * EMITTER COILS
 xlep empc xp coil l=8.7p               ; LE degeneration, 10 pH with the route
 xlen emnc xn coil l=8.7p
-lrep emp empc 1.3p                     ; emitter route, 2.6 um
-lren emn emnc 1.3p
+lrep emp empr 1.3p                     ; emitter route, 2.6 um
+lren emn emnr 1.3p
+rrep empr empc 0.025
+rren emnr emnc 0.025
 xleep xp tail coil l=400p              ; LEE choke, xp stays capacitive above 23 GHz
 xleen xn tail coil l=400p
 .ends nincol_tank

@@ -121,6 +121,7 @@ def main():
 
     # ERROR PER CORNER
     worst_settle = 0.0
+    missed = []
     for corner, rows in results.items():
         coefficients, amplitude, reading = fit([row[2:] for row in rows])
         error = crossing(coefficients, threshold) / TARGET - 1
@@ -128,10 +129,16 @@ def main():
         settles = [settle for *_, settle in rows if settle is not None]
         worst_settle = max(worst_settle, max(settles))
         verdict = "within" if abs(error) <= BUDGET else "OUTSIDE"
+        if abs(error) > BUDGET:
+            missed.append(corner)
         print(f"{corner}: 1.0 V reads as {crossing(coefficients, threshold):.4f} V, amplitude error {error * 100:+.2f} % "
               f"({verdict} the {BUDGET * 100:.0f} % budget), scatter about the typical transfer {scatter * 100:.2f} %, "
               f"settling {max(settles) * 1e9:.2f} ns")
     print(f"worst settling to 1 % = {worst_settle * 1e9:.2f} ns against {SETTLE_LIMIT * 1e9:.1f} ns")
+    if worst_settle > SETTLE_LIMIT:
+        missed.append("settling")
+    if missed:
+        sys.exit(f"detector: budget missed at {', '.join(missed)}")
 
 
 if __name__ == "__main__":

@@ -281,7 +281,7 @@ Review of the revised plan
      - high
      - Routes of at most 15 um with their estimated inductance in the top netlist.
      - layout script, band rows on the extracted core
-     - The core is not drawn yet (pending).
+     - Drawn. Every route from a coil port is 15 um or less (14.3 um longest), and the base and emitter routes (7.2 and 1.3 pH) sit beside their coils, which are drawn to the tank inductance less the route (doc/layout.rst). Every row runs on the extracted core.
    * - S5
      - Halving the run time still leaves the extracted run near CI's limit.
      - medium

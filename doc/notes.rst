@@ -211,3 +211,25 @@ The fast detector reads high for its amplitude. At vtune 1.2 V it gives 0.2395 V
 The readings at one amplitude also spread over current code and vtune, by up to 3.59% of
 amplitude at fast. The cause has not been run down and the detector is unchanged, so the miss
 stays in signoff/pending.
+
+Band 4 low after extraction
+---------------------------
+
+The first extracted run of the osc bench at tt read band 4 at 60.19 GHz against 62.74 GHz on the
+schematic without wire loads. The schematic had assumed 3 fF of wiring on each base node, while
+Magic's extraction gives 13.2 fF (6.2 fF of it to ground, the rest to the emitter node, the
+varactor and bank bottom plates and the other nodes). Per side the tank holds about 190 fF, so
+the extra 10 fF alone moves it by about 2.5%. The base coils are now drawn to 24 pH, which with
+the 7.2 pH of base route gives 31.2 pH, and the extracted run reads 62.00 GHz (doc/layout.rst).
+
+Run time of the first drawing
+-----------------------------
+
+The first drawing used 2 um fingers for the band switches (8, 16 and 32 fingers) and the
+varactors (6 and 7). Magic's netlist keeps one transistor per finger, so the core carried 85
+sg13_lv transistors against 10 on the schematic, and the osc bench at tt took 163 s of CPU
+against 87 s. The switch gates sit at DC, so 8.5 um fingers (2, 4 and 8) cost nothing in the
+tank, and the varactors went to 4 and 3.5 um fingers with the gate contacted at both ends, which
+keeps the gate resistance of the 2 um fingers. The core now carries 31 transistors and the osc
+bench takes 118 s. The rest of the increase is the per-finger devices that remain and the wiring
+capacitance.

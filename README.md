@@ -87,6 +87,7 @@ others) are recorded in doc/design_runs.rst.
 | Tank load of buffer and detector, LO load Q | `make tankload` |
 | The trimmed bench with rppd and rhigh skewed apart | `make films` |
 | The osc bench at the crossings of process, temperature, supply and passives | `make crossings` |
+| Draw the core into build/gds/nincol_core.gds (KLayout, the kit's PCells) | `make layout` |
 | Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
 
 `make test` is what CI runs (`.ci/run` installs numpy and pytest first).
@@ -94,8 +95,9 @@ others) are recorded in doc/design_runs.rst.
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy (pytest
-for the tests, matplotlib only for `make nfmin` and the band plot), and `signoff`, the sign-off
-command of this workplace. `signoff run` runs every bench at the typical, slow and fast corners
+for the tests, matplotlib only for `make nfmin` and the band plot), KLayout with its Python
+module under `$PYTHON_EXE` for `make layout`, and `signoff`, the sign-off command of this
+workplace, which runs the kit's DRC deck, Magic and netgen on the drawn core. `signoff run` runs every bench at the typical, slow and fast corners
 and judges each figure against the locked limits in `signoff/nincol.limits.toml` (the macro) and
 `signoff/nincol_core.limits.toml` (the core alone). Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -140,6 +142,7 @@ codes so that the rows show their figures.
 | Folder | Contents |
 |---|---|
 | circuits | one block a file, the coil model and the top netlist |
+| layout | the script that draws the core, and its plot |
 | benches | decks, the bench harness, the mixer LO port and the noise seeds |
 | nincol | the trim, the measurements and the command benches (Python) |
 | design | design sweeps run by make |
