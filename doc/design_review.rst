@@ -219,7 +219,7 @@ status column gives where this change stands, with the run that shows it.
      - high
      - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn bench has 45 minutes.
      - doc/run_time.rst; CI time
-     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. See doc/run_time.rst; the 30 minute aim is listed.
+     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. With the extracted core the macro's signoff run took 68 minutes, over the 60 minutes of the plan; listed (doc/run_time.rst).
    * - R10
      - The detector threshold comes from an ideal sine at typical.
      - medium
@@ -287,4 +287,4 @@ Review of the revised plan
      - medium
      - Whole run at most 60 minutes, fewer devices where copies never separate.
      - doc/run_time.rst; CI time
-     - See doc/run_time.rst.
+     - The extracted run took 68 minutes for the macro against 60; listed (doc/run_time.rst).

@@ -46,7 +46,7 @@ pair alone over C1, C2, LE, LEE, current and Nx tops out near 1.5.
 Band table
 ----------
 
-.. list-table:: Band table at typical, 25 C, current code 4 (band bench of the signoff run)
+.. list-table:: Band table at typical, 25 C, current code 4 (band bench of the CI run of commit bb3ed40, schematic core)
    :header-rows: 1
 
    * - Code
@@ -104,8 +104,9 @@ Band table
      - 58.768
      - 5.28
 
-The largest step between code centres is 0.72 GHz, inside the 1.0 GHz budget, and code 1 is
-centred 0.20 GHz from 62 GHz. Codes 5 to 7 span less than the 7.4 GHz budget, and the whole span
+On the extracted core the table narrows to spans of 5.49 to 6.44 GHz and code centres of 62.21
+to 59.21 GHz (see the design notes). On the schematic core the largest step between code
+centres is 0.72 GHz, inside the 1.0 GHz budget, and code 1 is centred 0.20 GHz from 62 GHz. Codes 5 to 7 span less than the 7.4 GHz budget, and the whole span
 (55.60 to 66.95 GHz) misses the 68.5 GHz top of the budget. The vtune 0 readings of the high codes
 are taken while the tank decays (see the reading windows below), so they are listed with that
 caveat.

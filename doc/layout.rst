@@ -117,9 +117,14 @@ osc bench, band 4, vtune 0.6 V) on the way to the drawn core.
      - 60.01 GHz
      - 1.01 V
      - 118 s
-   * - extracted, 24 pH coil and 7.2 pH route
+   * - extracted, 24 pH coil and 7.2 pH route without its resistance
      - 62.00 GHz
      - 1.20 V
      - 152 s
+   * - extracted, 24 pH coil and 7.2 pH route at a Q of 20 (signoff run of commit ecc05fb)
+     - 62.26 GHz
+     - 1.08 V
+     - 150 s
 
-The last line shares the machine with a design run, so its CPU time reads high.
+The last two lines share the machine with other runs, so their CPU times read high. The lossless
+route first raised the amplitude by a tenth, which the route's resistance takes back.

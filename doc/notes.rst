@@ -233,3 +233,33 @@ tank, and the varactors went to 4 and 3.5 um fingers with the gate contacted at 
 keeps the gate resistance of the 2 um fingers. The core now carries 31 transistors and the osc
 bench takes 118 s. The rest of the increase is the per-finger devices that remain and the wiring
 capacitance.
+
+Band table narrowed by extraction
+---------------------------------
+
+On the extracted core the code centres at typical and 25 C run from 62.21 GHz (code 0) down to
+59.21 GHz (code 7), 3.0 GHz in all, where the schematic gave 62.82 to 58.77 GHz, and the spans fall
+from 8.28 to 6.33 GHz to 6.44 to 5.49 GHz (band bench, signoff run of commit ecc05fb, against the
+CI run of commit bb3ed40). Three things add capacitance that does not tune:
+
+- the wiring of each base node, 13.2 fF against the 3 fF the schematic assumed,
+- the interleaved Metal1 strips of each band switch, which couple its drain to its source by
+  7.6, 3.8 and 2.6 fF (switches 2, 1 and 0) and so raise its off capacitance,
+- the lines from each bank bottom plate to its switch and bias resistor, 6.7 to 16.4 fF.
+
+At slow the highest code reads 56.92 to 63.16 GHz at 25 C, so the trim rejects every slow die and
+trim_high falls to 62.85 GHz at slow, 85 C, 1.71 V. At fast the trim picks code 6, which reads
+59.18 GHz at its low end at 25 C, only 0.02 GHz inside the acceptance.
+
+- Attempt 1: the base coils were re-centred to 24 pH plus the 7.2 pH route, which puts band 4 at
+  62.26 GHz at typical (osc bench). Typical and fast trim, slow is rejected.
+- Attempt 2: the base coils at 22.4 pH move every code up by about 2.6%. At slow, 0 C, code 0 then
+  reads 58.37 to 64.81 GHz, still short of 64.8 GHz at 25 C, while at fast, 85 C, the lowest code
+  starts at 60.36 GHz, so the fast die would be rejected instead (band bench at slow and fast, not
+  merged).
+
+The centre range of the bank (2.6 to 3.3 GHz over the corners) is narrower than the 3.6 GHz that
+the process moves band 4, so no coil value serves both corners. The bank step must grow by about
+half, and the spans with it so that the larger centring error still leaves both acceptance ends,
+which needs larger bank caps and varactors. The cap row must then split into two rows to keep the
+routes within 15 um. Until then trim_high stays listed.

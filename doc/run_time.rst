@@ -28,7 +28,7 @@ never separate, and the pessimistic single mismatch draw that this gives an alwa
      - 5, 1, 5, 3
    * - Core
      - 2, 8, 8, 12
-     - 2, 10, 10, 15
+     - 2, 10, 10, 15 (schematic), 2, 31, 10, 15 (extracted)
 
 The osc bench at typical (4 ns from the noise seeds) fell from 98 to 66 s of user CPU with the
 smaller tail and detector on the first-cut core, both measured side by side under the same load.
@@ -96,3 +96,63 @@ after most trimmed points and set the end of the run. On an otherwise idle machi
 47 minutes of wall time and 287 minutes of user CPU, of which the spec check of the macro took
 46 minutes. That is inside the plan's 60 minutes, and the specification's aim of 30 minutes is
 missed and listed in signoff/pending.
+
+Extracted core
+--------------
+
+Magic's netlist of the drawn core keeps one transistor per finger, 31 sg13_lv instances where the
+schematic has 10, and adds 241 fF of wiring capacitance. The osc bench at tt took
+87 s of CPU on the schematic and 118 s on the extracted core (doc/layout.rst). The signoff run of
+commit ecc05fb, with the extracted core and two band-bench runs of another worktree sharing the
+machine for about ten minutes, gave the wall times below.
+
+.. list-table:: Wall time per run folder, signoff run of commit ecc05fb, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Mean per point
+     - Longest
+     - Sum
+   * - trimmed
+     - 18
+     - 16.9 min
+     - 19.4 min
+     - 304 min
+   * - pn
+     - 3
+     - 23.4 min
+     - 25.3 min
+     - 70 min
+   * - band
+     - 3
+     - 7.5 min
+     - 9.5 min
+     - 23 min
+   * - volts
+     - 3
+     - 5.5 min
+     - 6.8 min
+     - 16 min
+   * - osc
+     - 3
+     - 2.5 min
+     - 3.2 min
+     - 8 min
+   * - startup
+     - 1
+     - 6.0 min
+     - 6.0 min
+     - 6 min
+   * - pushing
+     - 1
+     - 0.8 min
+     - 0.8 min
+     - 1 min
+
+The spec check of the macro took 68 minutes of wall time (4078 s), and the core's own
+configuration takes under a minute. The sum is about 430 minutes of CPU, so eight cores need at
+least 54 minutes even when fully packed, and the pn bench, which signoff started 42 minutes into
+the run, set the end. The plan's 60 minutes is missed and listed in signoff/pending with the
+30 minute aim. The trimmed bench is the lever left, because each of its 18 points repeats the
+25 C trim, which is about 90% of its cost.
