@@ -26,6 +26,7 @@ CAP_TOP = -6.7                 # top edge of the varactor and bank caps
 CAP_GAP = 1.8                  # plates 1.64 apart
 ROWS = [-28.5, -39.5, -50.5]   # band switches 0 to 2, bottom of active
 BAND_X = [-0.51, 0.0, 0.51]    # gate taps, between gate contacts
+BANK_X = [1.95, 3.9, 7.9]      # bank lines at each switch, mirrored
 RES_TOP = -52.5
 VARACTOR_Y = -23.0
 GROUND_X = -17.0
@@ -156,13 +157,13 @@ def half(canvas, side):
     canvas.place(c1, c1x, c1y)
     plate = canvas.extent(c1, "TopMetal1")
     canvas.box("TopMetal1", c1x + plate.left, BAR[1] - 0.1, c1x + plate.right, c1y + plate.bottom + 0.3)
-    canvas.route("em" + side, "C1", abs(PORT_EMITTER[0] - (c1x + 8.6)))
+    canvas.route("em" + side, "C1", abs(PORT_EMITTER[0] - (c1x + canvas.extent(c1, "Metal5").right)))
 
     # BASE BAR
     canvas.box("TopMetal1", -38.5, BAR[0], -2.6, BAR[1])
     canvas.label("b" + side, "TopMetal1", *PORT_BASE)
     canvas.route("b" + side, "pair base", abs(PORT_BASE[0] + 13.0) + abs(PORT_BASE[1] + 1.14))
-    canvas.route("b" + side, "C1", abs(PORT_BASE[0] - (c1x + 7.78)) + abs(PORT_BASE[1] - c1y))
+    canvas.route("b" + side, "C1", abs(PORT_BASE[0] - (c1x + plate.right)) + abs(PORT_BASE[1] - c1y))
 
     # VARACTOR AND BANK CAPS
     caps = {}
@@ -183,10 +184,9 @@ def half(canvas, side):
     # Each bottom plate drops on a Metal5 tab to a Metal3 line that meets its
     # switch at the row and ends on its bias resistor under the switches.
     tabs = {"cb0": -2.3, "cb1": -6.3, "cb2": -11.6}
-    joins = {"cb0": -1.95, "cb1": -3.9, "cb2": -7.9}
     for bit, name in enumerate(("cb0", "cb1", "cb2")):
         bottom = caps[name][2]
-        tab, join, row = tabs[name], joins[name], ROWS[bit]
+        tab, join, row = tabs[name], -BANK_X[bit], ROWS[bit]
         canvas.box("Metal5", tab - 0.35, bottom - 0.6, tab + 0.35, -17.3)
         canvas.via(tab, -17.3, "Metal3", "Metal5", 0.6, 0.6)
         canvas.box("Metal3", tab - 0.3, -17.3, tab + 0.3, row + 0.45)
@@ -263,7 +263,7 @@ def switches(canvas):
         for k, edge in enumerate(edges):
             strip_via(canvas, x0 + edge, row + (1.345 if k % 2 == 0 else 0.595))
         pull = x0 - 0.6 - 0.81
-        join = [1.95, 3.9, 7.9][bit]
+        join = BANK_X[bit]
         canvas.box("Metal2", min(pull + 0.53, -join - 0.25), row + 1.2, x0 + edges[-1] + 0.21, row + 1.49)
         canvas.box("Metal2", x0 + edges[0] - 0.05, row + 0.45, max(-x0, join + 0.25), row + 0.74)
         canvas.via(-join, row + 1.345, "Metal2", "Metal3", 0.5, 0.29)
