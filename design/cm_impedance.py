@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nincol.sim import LOG_FAILURES  # noqa: E402
+from nincol.waveform import read_wrdata  # noqa: E402
 
 COLUMNS = ["frequency", "zreal", "zimag"]
 START = 1e9
@@ -28,16 +29,14 @@ def sweep(log):
         raise SystemExit(f"cm_impedance: {log} does not give the number of data rows of one analysis")
 
     path = log.with_suffix(".dat")
-    if not path.is_file():
-        raise SystemExit(f"cm_impedance: ngspice wrote no {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise SystemExit(f"cm_impedance: {path} does not open with the columns {' '.join(COLUMNS)}")
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise SystemExit(f"cm_impedance: {path} holds a line that is not three numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 10 or not np.isfinite(rows).all():
+        columns = read_wrdata(path)
+    except ValueError as error:
+        raise SystemExit(f"cm_impedance: {error}") from None
+    if list(columns) != COLUMNS:
+        raise SystemExit(f"cm_impedance: {path} does not hold exactly the columns {' '.join(COLUMNS)}")
+    rows = np.array([columns[name] for name in COLUMNS]).T
+    if len(rows) < 10:
         raise SystemExit(f"cm_impedance: {path} holds no sweep")
     if len(rows) != int(counts[0]):
         raise SystemExit(f"cm_impedance: {path} holds {len(rows)} rows where the log gives {counts[0]}")
