@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 from nincol import measure, trim  # noqa: E402
 from nincol.sim import Corner, SimulationError, control  # noqa: E402
-from nincol.tester import DETECTOR_READ, DETECTOR_SETTLE, READ, SETTLE, STEP, bench_line  # noqa: E402
+from nincol.tester import FREQUENCY_WINDOW, LEVEL_WINDOW, STEP, bench_line  # noqa: E402
 from nincol.waveform import window  # noqa: E402
 from point import CORNERS, header, prepare  # noqa: E402
 
@@ -21,12 +21,10 @@ STEP_AT = 3.8e-9
 STOP = 7.6e-9
 TOLERANCE = 0.01
 
-# Reading windows of the benches, in seconds after the kick or the vtune step
-AFTER_KICK = {"band table, vtune 1.2 V": (0.3e-9, 0.6e-9),
-              "trimmed rows, first reading": (0.2e-9 + SETTLE, 0.2e-9 + SETTLE + READ)}
-AFTER_STEP = {"band table, vtune 0 V": (0.4e-9, 0.7e-9),
-              "trimmed rows and tuning curve": (SETTLE, SETTLE + READ),
-              "trim detector": (DETECTOR_SETTLE, DETECTOR_SETTLE + DETECTOR_READ)}
+# Reading windows of the benches, in seconds after the kick. The benches read no window after a
+# vtune step, so the step is held to the plan's settling budget alone.
+AFTER_KICK = {"frequency readings": FREQUENCY_WINDOW, "amplitude and detector readings": LEVEL_WINDOW}
+AFTER_STEP = {"vtune step, 0.6 ns after": LEVEL_WINDOW}
 
 CM_KICK = 80e-15
 CM_AT = 0.3e-9

@@ -3,8 +3,7 @@ import numpy as np
 from . import measure
 from .phase_noise import add_dbc, fm_noise_dbc, run_injections, worst_dbc
 from .sim import Corner, control, run_bench
-from .tester import READ, SETTLE, STEP, bench_line, production_trim, staircase, windows
-from .waveform import window
+from .tester import STEP, bench_line, frequency_reading, production_trim
 
 OFFSET = 1e6
 INJECTED = 1e-15        # against about 80 fC of tank charge
@@ -20,15 +19,9 @@ CONTROL = ("bcontrol control 0 v = (" + "+".join(f"v(xdut.xcore.{gate})" for gat
 
 
 def tuning_curve(corner, cur):
-    dwell = SETTLE + READ
-    first = 0.2e-9 + dwell
-    source, stop = staircase(KVCO_VTUNE, dwell, first)
-    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {source}",
-                      control(f".tran {STEP} {stop:.4g} 0 {STEP}", ["v(bp)", "v(bn)"], "tuning")])
-    wave = corner.run("tuning", corner.deck("tuning curve at band 4", body), ["v(bp)", "v(bn)"])
-    t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
-    return np.array([measure.frequency(*window(t, tank, t_from=start, t_to=end))
-                     for _, start, end in windows(KVCO_VTUNE, dwell, first, SETTLE)])
+    """Frequency in Hz at each KVCO_VTUNE level, each from its own operating point."""
+    return np.array([frequency_reading(corner, f"tuning_vtune{level:g}", "tuning curve", PN_BAND, cur, level) * 1e9
+                     for level in KVCO_VTUNE])
 
 
 def noise_density(corner, cur, vtune, label, output, source, frequency):

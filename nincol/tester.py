@@ -9,11 +9,14 @@ from .waveform import window
 
 KICK = "80f"            # start charge, near the final amplitude
 STEP = "0.5p"
-SETTLE = 0.4e-9         # after a vtune step, for frequency and amplitude
-DETECTOR_SETTLE = 0.5e-9
-DETECTOR_READ = 0.1e-9
-READ = 0.2e-9           # window of one reading
-TRIM_VTUNE = (1.2, 0.6, 0.0)              # detector readings of the trim
+
+# READINGS
+# Every reading starts from the operating point at its own vtune and codes, kicked near the final
+# amplitude, as a tester waits microseconds after setting a pin. A vtune step inside a run would
+# be read while the varactor gates settle through their gate resistors (design notes).
+FREQUENCY_WINDOW = (0.2e-9, 0.4e-9)   # frequency settles within a few MHz 0.2 ns after the kick
+LEVEL_WINDOW = (0.6e-9, 0.8e-9)       # amplitude and detector, 0.6 ns after the kick (plan's envelope budget)
+TRIM_VTUNE = (1.2, 0.0)               # detector readings of the trim, at the vtune ends
 
 
 class TesterTrim(NamedTuple):
@@ -23,60 +26,47 @@ class TesterTrim(NamedTuple):
     rejection: str | None
 
 
-def staircase(levels, dwell, first):
-    """PWL text of a vtune source that steps through levels with 50 ps edges."""
-    points = [f"0 {levels[0]}"]
-    time = first
-    for level in levels[1:]:
-        points.append(f"{time:.4g} {points[-1].split()[1]}")
-        points.append(f"{time + 50e-12:.4g} {level}")
-        time += dwell
-    return "pwl(" + " ".join(points) + ")", time
-
-
-def windows(levels, dwell, first, settle):
-    """(level, start, stop) of the reading that ends each step, after settle."""
-    return [(level, first + index * dwell - (dwell - settle), first + index * dwell)
-            for index, level in enumerate(levels)]
-
-
 def bench_line(band, cur):
     return f"xbench vcc iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon bp bn vt harness band={band} cur={cur} on=1 kick={KICK}"
+
+
+def reading(corner, name, title, band, cur, vtune, vectors, stop, header=None):
+    """One run from the operating point at vtune and the codes, kicked at 0, to stop; returns its waveforms."""
+    body = "\n".join([bench_line(band, cur), f"vvt vt 0 {vtune:g}",
+                      control(f".tran {STEP} {stop:.4g} 0 {STEP}", vectors, name)])
+    return corner.run(name, corner.deck(f"{title}, band {band}, current code {cur}, vtune {vtune:g} V", body, header),
+                      vectors)
+
+
+def frequency_reading(corner, name, title, band, cur, vtune, header=None):
+    """Tank frequency in GHz in FREQUENCY_WINDOW of a reading."""
+    wave = reading(corner, name, title, band, cur, vtune, ["v(bp)", "v(bn)"], FREQUENCY_WINDOW[1], header)
+    return measure.frequency(*window(wave["time"], wave["v(bp)"] - wave["v(bn)"], t_from=FREQUENCY_WINDOW[0],
+                                     t_to=FREQUENCY_WINDOW[1])) / 1e9
 
 
 # TRIM AT 25 C, 1.8 V
 
 def band_table(corner, header):
     """25 C frequencies in GHz of every band code at both vtune ends, as the tester reads them."""
-    first = 0.6e-9
-    source, stop = staircase((1.2, 0.0), first + 0.4e-9 + 0.3e-9, first)
-    table = {}
-    for code in trim.CODES:
-        body = "\n".join([bench_line(code, trim.FREQ_CURRENT_CODE), f"vvt vt 0 {source}",
-                          control(f".tran {STEP} {stop:.4g} 0 {STEP}", ["v(bp)", "v(bn)"], f"band{code}")])
-        wave = corner.run(f"band{code}", corner.deck(f"trim band table, code {code}", body, header), ["v(bp)", "v(bn)"])
-        t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
-        high = measure.frequency(*window(t, tank, t_from=0.3e-9, t_to=first))
-        low = measure.frequency(t, tank, t_from=first + 0.4e-9)
-        table[code] = {0.0: low / 1e9, 1.2: high / 1e9}
-    return table
+    return {code: {end: frequency_reading(corner, f"band{code}_vtune{end:g}", "trim band table", code,
+                                          trim.FREQ_CURRENT_CODE, end, header)
+                   for end in trim.VTUNE_ENDS}
+            for code in trim.CODES}
 
 
 def detector_table(corner, header, band):
     """det - detref of every current code at the chosen band code, at each trim vtune point."""
-    dwell = DETECTOR_SETTLE + DETECTOR_READ
-    first = 0.2e-9 + dwell
-    source, stop = staircase(TRIM_VTUNE, dwell, first)
+    vectors = ["v(det)", "v(detref)"]
     table = {}
     for code in trim.CODES:
-        vectors = ["v(det)", "v(detref)"]
-        body = "\n".join([bench_line(band, code), f"vvt vt 0 {source}",
-                          control(f".tran {STEP} {stop:.4g} 0 {STEP}", vectors, f"detector{code}")])
-        wave = corner.run(f"detector{code}", corner.deck(f"trim detector, current code {code}", body, header), vectors)
-        t, reading = wave["time"], wave["v(det)"] - wave["v(detref)"]
         table[code] = {}
-        for level, start, end in windows(TRIM_VTUNE, dwell, first, DETECTOR_SETTLE):
-            table[code][level] = float(np.mean(window(t, reading, t_from=start, t_to=end)[1]))
+        for level in TRIM_VTUNE:
+            wave = reading(corner, f"detector{code}_vtune{level:g}", "trim detector", band, code, level, vectors,
+                           LEVEL_WINDOW[1], header)
+            detected = wave["v(det)"] - wave["v(detref)"]
+            table[code][level] = float(np.mean(window(wave["time"], detected, t_from=LEVEL_WINDOW[0],
+                                                      t_to=LEVEL_WINDOW[1])[1]))
     return table
 
 

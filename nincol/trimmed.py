@@ -1,6 +1,6 @@
 from . import measure, trim
-from .sim import Corner, control, run_bench
-from .tester import READ, SETTLE, STEP, bench_line, production_trim, staircase, windows
+from .sim import Corner, run_bench
+from .tester import LEVEL_WINDOW, production_trim, reading
 from .waveform import window
 
 ROW_VTUNE = (1.2, 0.9, 0.6, 0.3, 0.0)
@@ -10,21 +10,18 @@ def trimmed():
     corner = Corner()
     tester = production_trim(corner)
     band, cur = tester.band, tester.current
-    dwell = SETTLE + READ
-    first = 0.2e-9 + dwell
-    source, stop = staircase(ROW_VTUNE, dwell, first)
     vectors = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
-    body = "\n".join([bench_line(band, cur), f"vvt vt 0 {source}",
-                      control(f".tran {STEP} {stop:.4g} 0 {STEP}", vectors, "trimmed")])
-    wave = corner.run("trimmed", corner.deck("trimmed codes at the corner", body), vectors)
-    t = wave["time"]
-    tank, lo = wave["v(bp)"] - wave["v(bn)"], wave["v(lop)"] - wave["v(lon)"]
     frequencies, tanks, los, readings = [], [], [], {}
-    for level, start, end in windows(ROW_VTUNE, dwell, first, SETTLE):
-        frequencies.append(measure.frequency(*window(t, tank, t_from=start, t_to=end)) / 1e9)
+    for level in ROW_VTUNE:
+        wave = reading(corner, f"trimmed_vtune{level:g}", "trimmed codes at the corner", band, cur, level, vectors,
+                       LEVEL_WINDOW[1])
+        t = wave["time"]
+        tank = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+        lo = window(t, wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+        frequencies.append(measure.frequency(*tank) / 1e9)
         readings[level] = frequencies[-1]
-        tanks.append(measure.amplitude(*window(t, tank, t_from=start, t_to=end)))
-        los.append(measure.amplitude(*window(t, lo, t_from=start, t_to=end)))
+        tanks.append(measure.amplitude(*tank))
+        los.append(measure.amplitude(*lo))
         print(f"vtune {level:.1f} V: {frequencies[-1]:.3f} GHz, tank {tanks[-1]:.4f} V, LO {los[-1]:.4f} V")
     print(f"band_code = {band}")
     print(f"current_code = {cur}")
