@@ -1,4 +1,4 @@
-* Core tail current source with binary DAC, enable and tuning term
+* Core tail current source with binary DAC, enable and low-vtune boost
 
 .subckt nincol_tail vcc gnd tail itail vtune en cur0 cur1 cur2
 
@@ -6,10 +6,16 @@
 * I0 is ten main units of imain, dI is one DAC unit of idac. Emitter
 * resistors and switch widths follow these values.
 .param imain=1.3m
-.param idac=698u         ; fitted for dI of 634 uA at 27 C
-.param iref=281u          ; fitted for I0 at vtune 0.6 V and 27 C
+.param idac=698u          ; dI of 571 uA at vtune 1.2 V and 27 C
+.param iref=336u          ; fitted to hold the vtune 1.2 V current at 27 C
 .param vdeg=0.1           ; drop on every emitter resistor
 .param wsw={4.3u/500u}    ; switch width per ampere, about 85 mV on
+.param iboost=120u        ; 27 % more tail at vtune 0
+.param rvtop=750k         ; vref near 0.25 V from the base line
+.param rvbot=250k
+.param rdrop=2.6k         ; 0.31 V off the copy
+.param rpair=2k           ; spreads the boost over 0 to 0.6 V
+.param wpair=20u
 
 * LOGIC RAIL
 * The enable driver swings to vlogic, which also gates the reference replica,
@@ -31,11 +37,29 @@ xrref eref fref gnd rppd w=1u l={(vdeg/iref-66)*1u/260}
 xmref fref vlogic gnd gnd sg13_lv_nmos w={wsw*iref} l=0.13u ng=1 ; replica of the branch switches
 xcline itail gnd cap_cmim w=80u l=80u                            ; holds the base line at an enable edge
 
-* TUNING TERM
-* Steals from the reference as vtune rises. The term is flat below about
-* 0.3 V, where the NMOS is off.
-xmtune itail vtune stune gnd sg13_lv_nmos w=3u l=1u ng=1
-xrtune stune gnd gnd rppd w=1.5u l=80u                    ; 15 % over the vtune range
+* LOW-VTUNE BOOST
+* A PMOS pair compares vtune with vref and the vtune side pushes its share of
+* iboost into the reference resistor, which lifts the base line of every
+* branch. It restores the tank amplitude at low vtune, where Rp is lowest.
+* Tie the pair bulks to the common source, never to vcc: a gate sits at 0 V
+* while vcc is at 1.89 V.
+* The boost reaches the outputs through the base line and xcline, so it
+* settles some nanoseconds after a vtune step.
+* The copy switch is held on by vlogic, as in the reference replica, not by
+* gon. With en low an idle copy would leave its PMOS and NPN with nearly vcc
+* across.
+xrvtop itail vref gnd rhigh w=1u l={rvtop*1u/1360}
+xrvbot vref gnd gnd rhigh w=1u l={rvbot*1u/1360}
+xqboost pdiode itail eboost gnd npn13G2 Nx=1                   ; copy of itail, so the boost keeps its TC
+xrboost eboost fboost gnd rppd w=1u l={(vdeg/iboost-66)*1u/260}
+xmboost fboost vlogic gnd gnd sg13_lv_nmos w={wsw*iboost} l=0.13u ng=1
+xmpdiode pdiode pdiode vcc vcc sg13_lv_pmos w=8u l=0.5u ng=2
+xmpcopy pcopy pdiode vcc vcc sg13_lv_pmos w=8u l=0.5u ng=2
+xrpcopy pcopy common gnd rppd w=1u l={(rdrop-66)*1u/260}     ; keeps the copy under 1 V across at vtune 0
+xmpv eref vtune sv common sg13_lv_pmos w=wpair l=0.5u ng=4
+xmpr gnd vref sr common sg13_lv_pmos w=wpair l=0.5u ng=4
+xrpv sv common gnd rppd w=1u l={(rpair-66)*1u/260}
+xrpr sr common gnd rppd w=1u l={(rpair-66)*1u/260}
 
 * MAIN BRANCH
 * The ten units are always on together, so they share one instance and

@@ -8,6 +8,7 @@ import numpy as np
 CODES = range(8)
 VTUNE = (0.0, 0.3, 0.6, 0.9, 1.2)
 TEMPS = (0.0, 27.0, 85.0)
+TC_VTUNE = ("0", "0.6", "1.2")
 
 
 def sweep(path, points=2):
@@ -24,19 +25,30 @@ def at(x, y, where):
     return y[index]
 
 
+def coefficient(rows):
+    heat = [at(*rows, t) for t in TEMPS]
+    return (heat[2] - heat[0]) / heat[1] / 85 * 1e6
+
+
 def main():
     folder = Path(sys.argv[1])
     vtune = {code: sweep(folder / f"tail_vtune_{code}.dat") for code in CODES}
-    temps = {code: sweep(folder / f"tail_temp_{code}.dat") for code in CODES}
+    temps = {(code, vt): sweep(folder / f"tail_temp_{code}_{vt}.dat") for code in CODES for vt in TC_VTUNE}
 
     print("code  " + "  ".join(f"vt {v:.1f}" for v in VTUNE) + "   " + "  ".join(f"{t:4.0f} C" for t in TEMPS)
-          + "   TC ppm/K")
+          + "   " + "  ".join(f"TC {vt:>3s}" for vt in TC_VTUNE))
     for code in CODES:
         currents = [at(*vtune[code], v) * 1e3 for v in VTUNE]
-        heat = [at(*temps[code], t) * 1e3 for t in TEMPS]
-        tc = (heat[2] - heat[0]) / heat[1] / 85 * 1e6
+        heat = [at(*temps[code, "0.6"], t) * 1e3 for t in TEMPS]
         print(f"{code:4d}  " + "  ".join(f"{i:6.3f}" for i in currents) + "   "
-              + "  ".join(f"{i:6.3f}" for i in heat) + f"   {tc:7.0f}")
+              + "  ".join(f"{i:6.3f}" for i in heat) + "   "
+              + "  ".join(f"{coefficient(temps[code, vt]):6.0f}" for vt in TC_VTUNE))
+    print("temperatures at vtune 0.6 V, TC in ppm/K from 0 to 85 C at the vtune given")
+
+    print("ratio to vtune 0: " + "  ".join(f"vt {v:.1f}" for v in VTUNE))
+    for code in (0, 7):
+        low = at(*vtune[code], 0.0)
+        print(f"code {code}           " + "  ".join(f"{at(*vtune[code], v) / low:6.3f}" for v in VTUNE))
 
     mid = np.array([at(*vtune[code], 0.6) for code in CODES])
     step, offset = np.polyfit(np.arange(8), mid, 1)

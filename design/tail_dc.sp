@@ -38,10 +38,13 @@ foreach b2 0 1
       dc vvtune 0 1.2 0.05
       let itail = -i(vtail)
       wrdata tail_vtune_{$code}.dat itail
+      foreach vt 0 0.6 1.2
+        alter vvtune dc = $vt
+        dc temp 0 85 1
+        let itail = -i(vtail)
+        wrdata tail_temp_{$code}_{$vt}.dat itail
+      end
       alter vvtune dc = 0.6
-      dc temp 0 85 1
-      let itail = -i(vtail)
-      wrdata tail_temp_{$code}.dat itail
     end
   end
 end
