@@ -4,7 +4,7 @@
 
 * REFERENCE
 xqr vbuf vbuf er gnd npn13G2 Nx=1
-xrr er gnd gnd rppd w=1u l=2.25u         ; 650 ohm: 6.5 mA in the pair with swing
+xrr er gnd gnd rppd w=1u l=3.21u         ; 900 ohm: 9.8 mA in the pair at rest, for the LO at slow and 1.71 V
 
 * INPUT COUPLING
 xccp bp inp cap_cmim w=2.2u l=2.2u       ; 7.3 fF: 6.4 fF tank load with the wire
@@ -13,7 +13,7 @@ xrbp vbuf inp gnd rppd w=1u l=6u         ; 1.6 kohm, 7 mV of base current drop
 xrbn vbuf inn gnd rppd w=1u l=6u
 
 * CASCODE
-xq1 cp inn tail gnd npn13G2 Nx=4         ; Nx 4: 3 mA each, well under ikf
+xq1 cp inn tail gnd npn13G2 Nx=4         ; Nx 4: 4.9 mA each at rest
 xq2 cn inp tail gnd npn13G2 Nx=4
 xq3 lop vcas cp gnd npn13G2 Nx=4
 xq4 lon vcas cn gnd npn13G2 Nx=4
