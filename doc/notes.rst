@@ -188,8 +188,16 @@ to the amp rows. A boost that adds current at low vtune (a degenerated sg13_lv_p
 vtune with about 0.25 V, feeding the reference's emitter node) flattened the amplitude in DC:
 with vtune held from the operating point the spread fell to 2.1% at slow, 0 C, 1.71 V and 1.6% at
 tt, 0 C, 1.71 V, but stayed at 15.7% at fast, 85 C, 1.89 V, and the trimmed bench still read the
-old amplitudes. The boost is not in this change. Either the base line must settle within the
-0.6 ns of the envelope budget, or the benches must read each vtune level after it has settled.
+old amplitudes. The boost was held back until the benches read each vtune level from its own
+operating point (see the readings note below).
+
+With those readings the boost is now in the tail. At slow, 85 C, 1.71 V the trimmed amplitude
+runs 0.913 to 0.930 V over vtune where the tail without the boost gave 0.881 to 1.009 V, and at
+slow, 85 C, 1.89 V it runs 0.895 to 0.915 V against 0.860 to 0.986 V (trimmed bench, one point
+each, extracted core). At fast, 85 C, 1.89 V the trim picks current code 2 and the amplitude runs
+0.98 V at every level. The phase-noise estimate at fast is -85.3 dBc/Hz with the boost, the device
+voltages at fast and 1.89 V stay at 1.290 V (sg13_lv) and 1.488 V (npn13G2 Vce), and t90 at slow
+is 1.16 ns (pn, volts and startup benches, one corner each, extracted core).
 
 Phase-noise probe lost with the varactor segments
 -------------------------------------------------
@@ -233,6 +241,39 @@ tank, and the varactors went to 4 and 3.5 um fingers with the gate contacted at 
 keeps the gate resistance of the 2 um fingers. The core now carries 31 transistors and the osc
 bench takes 118 s. The rest of the increase is the per-finger devices that remain and the wiring
 capacitance.
+
+LO buffer short of current
+--------------------------
+
+With settled readings the LO still fell to 0.492 V at slow, 85 C, 1.71 V, vtune 1.2 V, with
+0.926 V on the tank. The buffer pair has no emitter degeneration, so its current is set by the
+drop on the reference's emitter resistor (xrr) and grows with it. Single readings at that point
+gave 0.474 V of LO with xrr at 590 ohm, 0.492 V at 650 ohm, 0.510 V at 720 ohm, 0.546 V at 900 ohm
+and 0.557 V at 1000 ohm, and at fast, 85 C, 1.89 V the LO rose from 0.822 to 0.935 V between 650
+and 900 ohm. Raising the de-Q resistors to 220 ohm gave 0.522 V instead. We took 900 ohm, which
+puts 9.8 mA in the pair at rest at typical (7.4 mA before) and adds about 4 mW.
+
+Readings taken while vtune settled
+----------------------------------
+
+The tester benches stepped vtune inside one run and read each level 0.4 to 0.5 ns after the
+step. A vtune step pushes each varactor gate through its coupling cap, and the gate returns to
+its bias through the 2.6 kohm gate resistor in about half a nanosecond, with a slower tail. The
+band table therefore read the vtune 0 end of every code 0.3 to 0.9 GHz high, depending on the
+window, and the detector read 0.186 V at vtune 0 where the settled value is 0.215 V (slow, band
+0, current code 7, 25 C, extracted core). The trimmed rows read the lowest amplitude 0.4 ns after
+the last step, still moving. The same runs also spent most of their time waiting for the steps.
+
+Every reading now runs from its own operating point at its vtune and codes, kicked near the final
+amplitude, as a tester that waits microseconds after setting a pin. Frequency is read from 0.2 to
+0.4 ns after the kick and amplitude and detector from 0.6 to 0.8 ns, where a 2.4 ns run from the
+operating point shows both within 0.2% of their later values (slow, band 0, vtune 0 and 1.2 V,
+extracted core). The detector is read at the two vtune ends only, because the 0.6 V reading was
+never the lowest of the three in any trim of the signoff run of commit ecc05fb (it sat at least
+33 mV above). A trimmed point fell from about 17 to 7.4 minutes of CPU.
+
+The varactor gates still settle slowly after a real vtune step, which the plan's envelope budget
+names; ``make envelope`` records it.
 
 Band table narrowed by extraction
 ---------------------------------
