@@ -21,10 +21,12 @@ STEP_AT = 3.8e-9
 STOP = 7.6e-9
 TOLERANCE = 0.01
 
-# Reading windows of the benches, in seconds after the kick. The benches read no window after a
-# vtune step, so the step is held to the plan's settling budget alone.
-AFTER_KICK = {"frequency readings": FREQUENCY_WINDOW, "amplitude and detector readings": LEVEL_WINDOW}
-AFTER_STEP = {"vtune step, 0.6 ns after": LEVEL_WINDOW}
+# Reading windows of the benches, in seconds after the kick, with what each window is read for
+# (frequency, amplitude, detector). The benches read no window after a vtune step, so the step is
+# held to the plan's settling budget alone.
+AFTER_KICK = {"frequency readings": (FREQUENCY_WINDOW, (0,)),
+              "amplitude and detector readings": (LEVEL_WINDOW, (0, 1, 2))}
+AFTER_STEP = {"vtune step, 0.6 ns after": (LEVEL_WINDOW, (0, 1, 2))}
 
 CM_KICK = 80e-15
 CM_AT = 0.3e-9
@@ -54,20 +56,21 @@ def reading(t, tank, detector, start, stop):
 
 
 def windows_run(corner):
-    """Each bench window against the same window 3 ns later; returns the largest relative difference."""
+    """Each window against the same window 3 ns later; the largest relative difference after the kick and after the step."""
     source = f"pwl(0 1.2 {STEP_AT:.4g} 1.2 {STEP_AT + 50e-12:.4g} 0)"
     vectors = ["v(bp)", "v(bn)", "v(det)", "v(detref)"]
     body = "\n".join([bench_line(4, trim.FREQ_CURRENT_CODE), f"vvt vt 0 {source}",
                       control(f".tran {STEP} {STOP:.4g} 0 {STEP}", vectors, "windows")])
     wave = corner.run("windows", corner.deck("reading windows against readings 3 ns later", body), vectors)
     t, tank, detector = wave["time"], wave["v(bp)"] - wave["v(bn)"], wave["v(det)"] - wave["v(detref)"]
-    worst = 0.0
+    worst = []
     for event, cases in ((0.0, AFTER_KICK), (STEP_AT + 50e-12, AFTER_STEP)):
-        for name, (start, stop) in cases.items():
+        worst.append(0.0)
+        for name, ((start, stop), used) in cases.items():
             early = reading(t, tank, detector, event + start, event + stop)
             late = reading(t, tank, detector, event + start + LATER, event + stop + LATER)
-            errors = [abs(a - b) / abs(b) for a, b in zip(early, late)]
-            worst = max(worst, *errors)
+            errors = [abs(early[index] - late[index]) / abs(late[index]) for index in used]
+            worst[-1] = max(worst[-1], *errors)
             print(f"  {name}: {early[0]:.3f} / {late[0]:.3f} GHz, tank {early[1]:.4f} / {late[1]:.4f} V, "
                   f"detector {early[2]:.4f} / {late[2]:.4f} V, largest difference {100 * max(errors):.2f} %")
     return worst
@@ -90,7 +93,8 @@ def common_mode_run(corner):
         _, part = window(t, common - before, t_from=CM_AT + start, t_to=CM_AT + stop)
         swings.append(float(np.max(np.abs(part))))
     late = (CM_AT + CM_WINDOWS[1][0], CM_AT + CM_WINDOWS[1][1])
-    differential = measure.amplitude(*window(t, wave["v(bp)"] - wave["v(bn)"], t_from=late[0], t_to=late[1]))
+    _, differential = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=late[0], t_to=late[1])
+    differential = float(np.max(np.abs(differential - differential.mean())))
     print(f"  common mode {1e3 * swings[0]:.2f} mV early, {1e3 * swings[1]:.2f} mV 0.4 ns later, "
           f"differential {1e3 * differential:.3f} mV then")
     return swings[1] / swings[0]
@@ -106,16 +110,19 @@ def main(argv=None):
         corner = corner_for(arguments.folder.resolve() / name, name)
         try:
             print(f"{name}: reading windows, band 4, current code {trim.FREQ_CURRENT_CODE}, kick, vtune 1.2 to 0 V")
-            worst = windows_run(corner)
-            print(f"{name}: largest difference {100 * worst:.2f} % (at most {100 * TOLERANCE:.0f} %)")
+            kick, step = windows_run(corner)
+            print(f"{name}: largest difference {100 * kick:.2f} % after the kick, {100 * step:.2f} % after the "
+                  f"vtune step (at most {100 * TOLERANCE:.0f} %)")
             ratio = common_mode_run(corner)
             print(f"{name}: common mode falls to {ratio:.3f} of its early swing (at most {CM_DECAY})")
         except (SimulationError, ValueError) as failure:
             print(f"{name}: {failure}", file=sys.stderr)
             failed.append(name)
             continue
-        if worst > TOLERANCE:
+        if kick > TOLERANCE:
             failed.append(f"{name} windows")
+        if step > TOLERANCE:
+            failed.append(f"{name} vtune step")
         if ratio > CM_DECAY:
             failed.append(f"{name} common mode")
     if failed:

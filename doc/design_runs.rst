@@ -174,15 +174,16 @@ reaches 1.017 V at vtune 1.2 V. No reading was set aside as still moving, so the
 changed by less than 1% between the last two 0.2 ns windows of every level, vtune 0 included.
 The detector settles to 1% within 1.10 ns (slow, code 0, vtune 0) against the 1.5 ns budget.
 The sweep covers the process corners only, and mismatch, which the budget also names, was not
-run. The buffer and detector load the tank with 13.4 fF per side (``make tankload``).
+run. The buffer and detector load the tank with 13.5 fF per side (``make tankload``, buffer at 9.8 mA).
 
 Tail current
 ------------
 
 ``make taildc`` holds the tail node at 0.55 V and reads the tail current. At typical and 27 C the
-current at code 0 is 12.57 mA at vtune 0.6 V with a step of 633 uA, the temperature coefficient
-of code 0 is +1883 ppm/K, and the vtune term takes 0.8% from 0 to 0.3 V and 14.8% from 0 to
-1.2 V. The merged tail gives the same table within 0.1% as the tail of the first cut.
+current at code 0 is 11.54 mA at vtune 0.6 V with a step of 584 uA, and the temperature
+coefficient of code 0 is +2016 ppm/K at vtune 0.6 V. The low-vtune boost raises the current by
+27% at vtune 0 against vtune 1.2 V (14.24 against 11.21 mA at code 0), and most of it acts below
+0.6 V (tail of commit 458153e, schematic).
 
 Mixer LO port
 -------------
@@ -191,7 +192,7 @@ The fixture is a Gilbert switching quad of npn13G2 on the same 1.8 V supply. The
 through 300 fF into the quad, whose bases sit at 1.23 V from their own divider, and the IF loads
 return to vcc. The LO port sits at vcc through the LL coils and draws no DC. At 61 GHz each side
 presents 49 fF with 375 ohm in parallel (``make mixerport``, typical), and the LO load has a
-loaded Q of 2.33 with 7.4 mA in the buffer (``make tankload``).
+loaded Q of 2.33 with 9.8 mA in the buffer (``make tankload``).
 
 Crossings
 ---------
