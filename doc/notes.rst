@@ -258,8 +258,37 @@ trim_high falls to 62.85 GHz at slow, 85 C, 1.71 V. At fast the trim picks code 
   starts at 60.36 GHz, so the fast die would be rejected instead (band bench at slow and fast, not
   merged).
 
+- Attempt 3: a larger bank step and larger varactors, sized first in the extracted netlist of
+  commit 714f3ca with the device sizes scaled and the drawn wiring kept, and read with our own
+  decks as the tester reads (kicked, 0.2 to 0.4 ns, 25 C, 1.8 V, current code 4). At the edges the
+  trim needs the upper end of code 0 at slow over the lower end of code 7 at fast to reach
+  64.8/59.2 = 1.095. With the committed core it is 63.16/58.61 = 1.078.
+
+  - Bank caps and switches 1.4 times larger leave the ratio at 1.079, because a bank branch is
+    only about 1.4 times larger on than off, so its added off capacitance takes back the added
+    step. At fast, code 7 then reaches only 64.73 GHz at its upper end, and the amplitude at
+    slow falls by 12%.
+  - Varactors and coupling caps 1.3 times larger, with 19.2 pH base coils, give 1.101, and all
+    three corners pass the 25 C acceptance with less than 0.2 GHz to spare: slow at code 0
+    (56.86 to 64.97 GHz), typical at code 2 and fast at code 7 (59.01 to 66.72 GHz). The codes span
+    7.15 to 8.55 GHz at typical, but the centres still run over only 2.78 GHz (63.04 to 60.26 GHz).
+  - The same varactors cost about 30% of the amplitude at band 4, current code 7, vtune 0.6 V
+    (kicked runs of 3.2 ns at each corner's own conditions): 0.63 V at slow, 0.82 V at typical and
+    1.02 V at fast, against 0.91, 1.13 and 1.31 V with the committed core. Band 4 at vtune 0.6 V
+    also moves to 64.33 GHz at typical, over the 64 GHz limit.
+  - The loss is mostly the varactor's own. An ideal 14 fF on each base costs 7% of the amplitude
+    at slow, where 1.2 times the varactors (about 19 fF more) cost 21%. Gate resistors four times
+    longer give back 0.03 V, and a 0.3 um varactor gate gives back none.
+  - The sizing of about a 4.2 GHz centre range and 6.4 GHz spans needs roughly twice the bank and
+    1.6 to 1.8 times the varactors. With twice the bank, 1.6 times the varactors and a 13 pH coil
+    the slow core reaches only 0.17 V at vtune 0.6 V and does not oscillate at vtune 0 (25 C,
+    1.8 V).
+
+  Nothing was drawn, because every size that meets the acceptance lowers the amplitude that
+  amp_low and lo_swing already miss.
+
 The centre range of the bank (2.6 to 3.3 GHz over the corners) is narrower than the 3.6 GHz that
-the process moves band 4, so no coil value serves both corners. The bank step must grow by about
-half, and the spans with it so that the larger centring error still leaves both acceptance ends,
-which needs larger bank caps and varactors. The cap row must then split into two rows to keep the
-routes within 15 um. Until then trim_high stays listed.
+the process moves band 4, so no coil value serves both corners. With the present switches a larger
+bank adds no reach, and the reach that larger varactors add costs more amplitude than the core can
+spare. The tank can grow only with more negative conductance from the pair and tail, or with a
+varactor of higher Q. Until then trim_high stays listed.
