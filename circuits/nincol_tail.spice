@@ -6,7 +6,7 @@
 * I0 is ten main units of imain, dI is one DAC unit of idac. Emitter
 * resistors and switch widths follow these values.
 .param imain=1.3m
-.param idac=698u          ; dI of 571 uA at vtune 1.2 V and 27 C
+.param idac=800u          ; dI of 636 uA at vtune 1.2 V and 27 C, for code 7 at slow
 .param iref=336u          ; fitted to hold the vtune 1.2 V current at 27 C
 .param vdeg=0.1           ; drop on every emitter resistor
 .param wsw={4.3u/500u}    ; switch width per ampere, about 85 mV on

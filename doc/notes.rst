@@ -242,6 +242,21 @@ keeps the gate resistance of the 2 um fingers. The core now carries 31 transisto
 bench takes 118 s. The rest of the increase is the per-finger devices that remain and the wiring
 capacitance.
 
+Slow corner short of tail current
+---------------------------------
+
+With settled readings and the low-vtune boost, the trim at slow still reaches current code 7
+without its detector threshold, and the trimmed amplitude fell to 0.895 V at slow, 85 C, 1.89 V,
+vtune 0.3 V, under the 0.9 V of amp_low. Three changes were tried for it:
+
+- I0 raised by 15%, which drove the core Vce to 1.63 V at fast, 1.89 V, code 7 (see above).
+- The low-vtune boost, which lifted the least amplitude at that point from 0.860 to 0.895 V.
+- The DAC step raised from 571 to 636 uA (idac 800 uA), so that code 7 carries 3.1% more current
+  while code 0 stays put. At slow, 85 C, 1.89 V the amplitude then runs 0.924 to 0.943 V and the
+  LO 0.594 V, and at fast, 1.89 V, code 7 the device voltages stay at 1.291 V (sg13_lv) and
+  1.494 V (npn13G2 Vce) (trimmed and volts benches, one point each, extracted core). This is the
+  change kept.
+
 LO buffer short of current
 --------------------------
 
