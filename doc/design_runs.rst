@@ -180,7 +180,7 @@ Tail current
 ------------
 
 ``make taildc`` holds the tail node at 0.55 V and reads the tail current. At typical and 27 C the
-current at code 0 is 11.54 mA at vtune 0.6 V with a step of 584 uA, and the temperature
+current at code 0 is 11.54 mA at vtune 0.6 V with a step of 654 uA, and the temperature
 coefficient of code 0 is +2016 ppm/K at vtune 0.6 V. The low-vtune boost raises the current by
 27% at vtune 0 against vtune 1.2 V (14.24 against 11.21 mA at code 0), and most of it acts below
 0.6 V (tail of commit 458153e, schematic).
