@@ -183,7 +183,7 @@ Tail current
 current at code 0 is 11.54 mA at vtune 0.6 V with a step of 654 uA, and the temperature
 coefficient of code 0 is +2016 ppm/K at vtune 0.6 V. The low-vtune boost raises the current by
 27% at vtune 0 against vtune 1.2 V (14.24 against 11.21 mA at code 0), and most of it acts below
-0.6 V (tail of commit 458153e, schematic).
+0.6 V (tail of commit e0c7bfe, schematic).
 
 Mixer LO port
 -------------
