@@ -171,7 +171,7 @@ status column gives where this change stands, with the run that shows it.
      - high
      - The varactor range was raised with two segments, the bank step cut to about 0.6 GHz, and the tank coil shortened to 34 pH.
      - band bench (span, centre and Kvco per code), trimmed bench (one-sided shift), trim_high
-     - Codes span 6.3 to 8.3 GHz at typical, the centre step is 0.72 GHz and code 1 sits 0.20 GHz from 62 GHz (band bench). Codes 5 to 7 miss the 7.4 GHz budget and the whole span tops out at 66.95 GHz; listed.
+     - Codes span 6.3 to 8.3 GHz at typical, the centre step is 0.72 GHz and code 1 sits 0.20 GHz from 62 GHz (band bench). Codes 5 to 7 miss the 7.4 GHz budget and the whole span tops out at 66.95 GHz; listed. On the extracted core the codes span 5.73 to 6.97 GHz at typical and the slow trim is rejected after three recorded attempts (trim_high, doc/notes.rst); listed.
    * - R3
      - The tank overshoots and dips after the enable edge at slow (t90 3.69 ns), and benches
        read before the envelope settles.
@@ -179,13 +179,13 @@ status column gives where this change stands, with the run that shows it.
      - The dip was the band bank's on switches starting half on (doc/notes.rst, start-up dip).
        Their pull-downs are 3 um wide, so the on nodes sit at 10 to 15 mV.
      - startup; ``make envelope`` (each bench's window against a reading 3 ns later)
-     - t90 at slow is 1.08 ns (startup bench). Windows after a kick meet the 1% budget, windows after a vtune step miss it by up to 3.09% (``make envelope``, doc/design_runs.rst); listed.
+     - t90 at slow is 1.16 ns (startup bench). Every reading now starts from its own operating point, and those windows meet the 1% budget. After a real vtune step the tank still moves by 4.1 to 4.8% 0.6 ns later, because the varactor gates settle through their gate resistors (``make envelope``, doc/design_runs.rst); listed.
    * - R4
      - Amplitude at a fixed code rises 20 to 25% from vtune 0 to 1.2 V.
      - medium
-     - Not fixed in this change. The tail's vtune term is flat below 0.3 V, while the amplitude rises mostly between vtune 0 and 0.6 V, so the term must instead add current at low vtune.
-     - amp_high, amp_mismatch_high
-     - The amplitude still rises 20 to 25% from vtune 0 to 1.2 V on the trimmed code (trimmed bench), which leaves amp_low missed at vtune 0; listed.
+     - A boost in the tail adds 27% of current at vtune 0 and fades out by 0.6 V (doc/notes.rst, benches blind to the tail's vtune term). It shows only since every reading starts from its own operating point.
+     - amp rows, trimmed bench (every vtune level), ``make taildc``
+     - Done. On the trimmed codes the amplitude now varies by 1.4 to 5.6% over vtune at every corner, temperature and supply (trimmed bench, signoff run of commit d26b663, extracted core).
    * - R5
      - vcc carries about 17 mV at the oscillator's harmonics at slow.
      - medium
@@ -213,13 +213,13 @@ status column gives where this change stands, with the run that shows it.
      - ``make films`` runs the trimmed bench at typical with rppd at wcs and rhigh at bcs, and
        the reverse, through design/point.py.
      - recorded run
-     - With rppd at wcs and rhigh at bcs the trimmed amplitude falls to 0.889 V at typical, 25 C (``make films``, doc/design_runs.rst); listed.
+     - Done. Both skews hold the trimmed rows at typical and 25 C, with the tank at 1.009 V least (``make films`` on commit d26b663, doc/design_runs.rst).
    * - R9
      - One trimmed point costs about 900 s of CPU and a whole run 60 minutes.
      - high
      - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn bench has 45 minutes.
      - doc/run_time.rst; CI time
-     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. With the extracted core the macro's signoff run took 68 minutes, over the 60 minutes of the plan; listed (doc/run_time.rst).
+     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. With the readings taken from the operating point, ``make signoff`` of both configurations on the extracted core took 59.6 minutes against 60, and the 30 minute aim is listed (doc/run_time.rst).
    * - R10
      - The detector threshold comes from an ideal sine at typical.
      - medium
@@ -240,7 +240,7 @@ status column gives where this change stands, with the run that shows it.
      - high
      - Two varactor segments with 0.5 um channels and gate biases of 0.65 and 0.75 V, each from 200 kohm of rhigh into 12 pF.
      - band bench (Kvco per code), pn bench (estimate at the vtune of peak Kvco as well)
-     - Peak Kvco over the average fell from about 3 to 1.48 to 1.69 against 1.5, after three recorded attempts; listed. The pn bench estimates at the vtune of peak Kvco too.
+     - Peak Kvco over the average fell from about 3 to 1.48 to 1.69 against 1.5 on the schematic's large-signal deck, after three recorded attempts. The tuning curve read from the operating point on the extracted core gives 2.0 to 2.2 at band 4 (pn bench); listed. The pn bench estimates at the vtune of peak Kvco too, and that estimate is the worse one at every corner.
 
 Review of the revised plan
 --------------------------
@@ -261,13 +261,13 @@ Review of the revised plan
      - high
      - Span budget of 4 GHz + step + 2 x the larger one-sided shift, shift budget 0.8 GHz.
      - band bench, trimmed bench (shift_down_ghz, shift_up_ghz), trim_high
-     - The one-sided shift of the trimmed code is at most 0.30 GHz (trimmed bench). The span budget is missed on codes 5 to 7; listed.
+     - The one-sided shift of the trimmed code is at most 0.32 GHz (trimmed bench). The codes span 5.38 GHz least against 7.4 GHz on the extracted core; listed with trim_high.
    * - S2
      - The amplitude budgets stack past 1.25 V before any reading error.
      - high
      - Vtune flatness 10%, detector error 2%, envelope within 1% from 0.6 ns.
      - amp rows, ``make envelope``, ``make detector``
-     - The flatness over vtune (20 to 25%) misses its 10% budget; listed with R4.
+     - The flatness over vtune is 1.4 to 5.6% against 10% (trimmed bench, signoff run of commit d26b663). The envelope after a vtune step misses its 1% (``make envelope``); listed.
    * - S3
      - The DAC range that lifts the weak corner pushes code 7 of the strong corner past the
        device-voltage rows.
@@ -287,4 +287,4 @@ Review of the revised plan
      - medium
      - Whole run at most 60 minutes, fewer devices where copies never separate.
      - doc/run_time.rst; CI time
-     - The extracted run took 68 minutes for the macro against 60; listed (doc/run_time.rst).
+     - ``make signoff`` of commit d26b663 took 59.6 minutes with the extracted core, inside 60 with little to spare (doc/run_time.rst).

@@ -246,50 +246,43 @@ Reading windows and the common-mode kick
 ----------------------------------------
 
 ``make envelope`` kicks the macro at band 4 and current code 4 with vtune at 1.2 V, steps vtune to
-0 V 3.8 ns later, and compares each bench's reading window with the same window 3 ns later. The
-largest difference is taken over frequency, tank amplitude and det - detref. A second run kicks
-bp and bn together with 80 fC, with 10 ohm across the tank to hold the differential mode down
-(it draws no common-mode current), and compares the common-mode swing 0.4 ns after the kick with
-the swing just after it.
+0 V 3.8 ns later, and compares each reading window with the same window 3 ns later. A frequency
+window is judged on frequency, and the amplitude and detector window on frequency, tank
+amplitude and det - detref. The benches read only from the operating point, so the vtune step
+is held to the plan's budget of 1% from 0.6 ns after the step as a property of the circuit. A
+second run kicks bp and bn together with 80 fC, with 10 ohm across the tank to hold the
+differential mode down (it draws no common-mode current), and compares the common-mode swing
+0.4 ns after the kick with the swing just after it.
 
-.. list-table:: Reading windows against readings 3 ns later (make envelope, schematic)
+.. list-table:: Reading windows against readings 3 ns later (make envelope on commit d26b663, schematic)
    :header-rows: 1
 
    * - Window
      - tt
      - slow
      - fast
-   * - band table, vtune 1.2 V (0.3 to 0.6 ns after the kick)
-     - 0.77%
-     - 0.74%
-     - 0.20%
-   * - trimmed rows, first reading (0.6 to 0.8 ns after the kick)
-     - 0.44%
-     - 0.30%
-     - 0.12%
-   * - band table, vtune 0 V (0.4 to 0.7 ns after the step)
-     - 1.35%
-     - 1.27%
-     - 1.67%
-   * - trimmed rows and tuning curve (0.4 to 0.6 ns after the step)
-     - 0.79%
-     - 2.07%
-     - 3.09%
-   * - trim detector (0.5 to 0.6 ns after the step)
-     - 1.59%
-     - 1.50%
-     - 1.06%
+   * - frequency readings (0.2 to 0.4 ns after the kick)
+     - 0.01%
+     - 0.02%
+     - 0.04%
+   * - amplitude and detector readings (0.6 to 0.8 ns after the kick)
+     - 0.56%
+     - 0.33%
+     - 0.11%
+   * - 0.6 to 0.8 ns after the vtune step
+     - 4.75%
+     - 4.13%
+     - 4.45%
    * - common-mode swing 0.4 ns after the kick
      - 0.24 of early
      - 0.17 of early
-     - 0.34 of early
+     - 0.33 of early
 
-The windows after a kick meet the 1% budget. After a vtune step they do not: the frequency read
-0.4 ns after the step of 1.2 V is still 0.38 GHz high at tt (56.80 against 56.42 GHz) and 0.42 GHz
-high at fast, because vtune settles through its 1 kohm pin resistance and the tail's base line
-settles over nanoseconds. The band table's vtune 0 readings, the trimmed rows below 1.2 V and the
-trim's detector readings therefore carry errors of 1 to 3%, and the item is listed. The
-common-mode kick dies away at every corner.
+The bench windows meet the 1% budget at every corner. After a vtune step of 1.2 V the frequency
+is still 0.39 GHz high at tt 0.6 ns later (59.06 against 58.67 GHz) and the amplitude 4% low,
+because each varactor gate returns to its bias through its 2.6 kohm gate resistor and vtune
+settles through its 1 kohm pin resistance. The plan's envelope budget after a vtune step is
+therefore missed and listed. The common-mode kick dies away at every corner.
 
 Skewed films
 ------------
@@ -297,7 +290,7 @@ Skewed films
 ``make films`` runs the trimmed bench at typical and 25 C with the rppd film at its wcs sheet
 resistance and rhigh at its bcs value, and the reverse, through ``design/point.py``.
 
-.. list-table:: Trimmed bench with the films skewed apart (make films, schematic)
+.. list-table:: Trimmed bench with the films skewed apart (make films on commit d26b663, schematic)
    :header-rows: 1
 
    * - Films
@@ -306,16 +299,15 @@ resistance and rhigh at its bcs value, and the reverse, through ``design/point.p
      - Tank (V)
      - LO (V)
    * - rppd wcs, rhigh bcs
-     - band 1, current 7
-     - 57.99 to 66.20
-     - 0.889 to 1.131
-     - 0.777
+     - band 5, current 7
+     - 58.20 to 66.01
+     - 1.009 to 1.046
+     - 0.961
    * - rppd bcs, rhigh wcs
-     - band 2, current 7
-     - 58.16 to 65.32
-     - 1.013 to 1.196
-     - 0.751
+     - band 6, current 5
+     - 58.13 to 65.25
+     - 1.029 to 1.077
+     - 0.880
 
-With rppd high and rhigh low the trimmed amplitude falls to 0.889 V at vtune 0, under the 0.9 V of
-amp_low, which the corners (both films moved together) do not show at typical. The item is
-listed with the other amplitude misses.
+Both skews hold the trimmed rows at typical and 25 C. Before the low-vtune boost and the settled
+readings, rppd at wcs with rhigh at bcs gave 0.889 V at vtune 0, under the 0.9 V of amp_low.

@@ -267,6 +267,9 @@ gave 0.474 V of LO with xrr at 590 ohm, 0.492 V at 650 ohm, 0.510 V at 720 ohm, 
 and 0.557 V at 1000 ohm, and at fast, 85 C, 1.89 V the LO rose from 0.822 to 0.935 V between 650
 and 900 ohm. Raising the de-Q resistors to 220 ohm gave 0.522 V instead. We took 900 ohm, which
 puts 9.8 mA in the pair at rest at typical (7.4 mA before) and adds about 4 mW.
+The larger LO swing raises the cascode's Vce (xq3) to 1.570 V at tt, 1.89 V, band 0, code 7,
+against the 1.6 V of volts_hbt (volts bench, make signoff of commit d26b663), so the buffer
+current has little room left.
 
 Readings taken while vtune settled
 ----------------------------------
@@ -305,7 +308,10 @@ CI run of commit bb3ed40). Three things add capacitance that does not tune:
 
 At slow the highest code reads 56.92 to 63.16 GHz at 25 C, so the trim rejects every slow die and
 trim_high falls to 62.85 GHz at slow, 85 C, 1.71 V. At fast the trim picks code 6, which reads
-59.18 GHz at its low end at 25 C, only 0.02 GHz inside the acceptance.
+59.18 GHz at its low end at 25 C, only 0.02 GHz inside the acceptance. These readings were taken
+after a vtune step. Read from the operating point, code 0 at slow reads 56.53 to 63.17 GHz and
+code 6 at fast 58.79 to 64.98 GHz (signoff run of commit d26b663), so fast gains 0.4 GHz of room
+at its low end and slow is still short at its high end.
 
 - Attempt 1: the base coils were re-centred to 24 pH plus the 7.2 pH route, which puts band 4 at
   62.26 GHz at typical (osc bench). Typical and fast trim, slow is rejected.

@@ -34,14 +34,28 @@ The osc bench at typical (4 ns from the noise seeds) fell from 98 to 66 s of use
 smaller tail and detector on the first-cut core, both measured side by side under the same load.
 The resized core, with two varactor segments, took it back up by about a quarter.
 
+Readings from the operating point
+---------------------------------
+
+Every tester and bench reading now runs from the operating point at its own vtune and codes,
+kicked near the final amplitude (design notes, readings taken while vtune settled). A frequency
+reading stops at 0.4 ns and an amplitude or detector reading at 0.8 ns, where the old runs
+stepped vtune inside one run and waited 0.4 to 0.5 ns after each step. The 25 C trim is now 16
+frequency readings and 16 detector readings (two vtune ends for each current code), 19.2 ns in
+all against 31.2 ns, and the trimmed rows are five readings of 0.8 ns. On a quiet machine a
+0.4 ns reading takes about 8 s of CPU. In a whole run a trimmed point now takes 11.6 minutes of
+wall time, against 16.9 minutes in the signoff run of commit ecc05fb.
+
 Whole run
 ---------
 
-The signoff run of commit 6e84b7d ran with about ten simulations on the eight cores, because
-design runs shared the machine. The table gives the wall time of each run folder, from its first
-to its last file, which is close to the CPU time of its one ngspice thread.
+The ``make signoff`` of commit d26b663 ran alone on the machine: the layout, the core's
+configuration (under a minute) and the macro's. It took 59.6 minutes of wall time and 320
+minutes of user CPU, and the macro's spec check took 3475 s. The table gives the wall time of
+each run folder, from its first to its last file. With eight simulations at once each one runs
+about 2.4 times slower than alone, so these times are well above the CPU of a run by itself.
 
-.. list-table:: Wall time per run folder, signoff run of commit 6e84b7d, schematic
+.. list-table:: Wall time per run folder, make signoff of commit d26b663, extracted core
    :header-rows: 1
 
    * - Bench
@@ -49,110 +63,86 @@ to its last file, which is close to the CPU time of its one ngspice thread.
      - Mean per point
      - Longest
      - Sum
+     - First start
    * - trimmed
      - 18
-     - 17.6 min
-     - 20.1 min
-     - 318 min
-   * - pn, stopped at its first .noise run
-     - 3
-     - 14.3 min
-     - 15.3 min
-     - 43 min
-   * - band
-     - 3
-     - 7.5 min
-     - 9.3 min
-     - 22 min
-   * - volts
-     - 3
-     - 6.0 min
-     - 8.6 min
-     - 18 min
-   * - startup
-     - 1
-     - 6.2 min
-     - 6.2 min
-     - 6 min
-   * - osc
-     - 3
-     - 2.0 min
-     - 2.8 min
-     - 6 min
-   * - pushing
-     - 1
-     - 1.2 min
-     - 1.2 min
-     - 1 min
-
-The whole run took 71 minutes of wall time and 357 minutes of user CPU, with the pn bench
-starting only after 40 minutes. The trimmed bench holds most of it, because each of its 18
-points repeats the 25 C trim of 16 runs (8 band runs of 1.3 ns and 8 detector runs of 2 ns)
-before the 3.2 ns run of the rows, and benches share no results. The pn bench is the longest
-single command (the trim, a tuning curve, two sets of 11 injections of 1.6 ns and their
-``.noise`` runs), so it is given 45 minutes. In the runs we made, signoff started the benches in
-the order of the locked rows whatever their order in the configuration, so the pn bench started
-after most trimmed points and set the end of the run. On an otherwise idle machine the ``.ci/run`` of commit bb3ed40, with the pn bench mended, took
-47 minutes of wall time and 287 minutes of user CPU, of which the spec check of the macro took
-46 minutes. That is inside the plan's 60 minutes, and the specification's aim of 30 minutes is
-missed and listed in signoff/pending.
-
-Extracted core
---------------
-
-Magic's netlist of the drawn core keeps one transistor per finger, 31 sg13_lv instances where the
-schematic has 10, and adds 241 fF of wiring capacitance. The osc bench at tt took
-87 s of CPU on the schematic and 118 s on the extracted core (doc/layout.rst). The signoff run of
-commit ecc05fb, with the extracted core and two band-bench runs of another worktree sharing the
-machine for about ten minutes, gave the wall times below.
-
-.. list-table:: Wall time per run folder, signoff run of commit ecc05fb, extracted core
-   :header-rows: 1
-
-   * - Bench
-     - Points
-     - Mean per point
-     - Longest
-     - Sum
-   * - trimmed
-     - 18
-     - 16.9 min
-     - 19.4 min
-     - 304 min
+     - 11.6 min
+     - 14.0 min
+     - 208 min
+     - 0 min
    * - pn
      - 3
-     - 23.4 min
-     - 25.3 min
-     - 70 min
-   * - band
-     - 3
-     - 7.5 min
-     - 9.5 min
-     - 23 min
+     - 24.8 min
+     - 29.5 min
+     - 74 min
+     - 25 min
    * - volts
      - 3
-     - 5.5 min
-     - 6.8 min
+     - 5.3 min
+     - 6.9 min
      - 16 min
+     - 24 min
+   * - band
+     - 3
+     - 3.2 min
+     - 4.4 min
+     - 10 min
+     - 0 min
    * - osc
      - 3
-     - 2.5 min
-     - 3.2 min
-     - 8 min
+     - 1.9 min
+     - 2.6 min
+     - 6 min
+     - 0 min
    * - startup
      - 1
-     - 6.0 min
-     - 6.0 min
-     - 6 min
+     - 5.2 min
+     - 5.2 min
+     - 5 min
+     - 24 min
    * - pushing
      - 1
-     - 0.8 min
-     - 0.8 min
+     - 0.9 min
+     - 0.9 min
      - 1 min
+     - 29 min
 
-The spec check of the macro took 68 minutes of wall time (4078 s), and the core's own
-configuration takes under a minute. The sum is about 430 minutes of CPU, so eight cores need at
-least 54 minutes even when fully packed, and the pn bench, which signoff started 42 minutes into
-the run, set the end. The plan's 60 minutes is missed and listed in signoff/pending with the
-30 minute aim. The trimmed bench is the lever left, because each of its 18 points repeats the
-25 C trim, which is about 90% of its cost.
+Signoff starts the benches in the order of the locked rows, so the pn bench starts after every
+trimmed point, 25 minutes in, and sets the end of the run. Within it the 25 C trim took 12
+minutes and the two sets of 11 injections about 16 minutes (fast). The plan's 60 minutes is met
+with little to spare, and the specification's aim of 30 minutes is missed and listed in
+signoff/pending. The injection runs (1.6 ns each from the operating point) are the next lever.
+
+Earlier runs
+------------
+
+.. list-table:: Whole runs
+   :header-rows: 1
+
+   * - Run
+     - Core
+     - Wall time
+     - User CPU
+   * - .ci/run of the first cut
+     - schematic
+     - 82 min
+     - 466 min
+   * - .ci/run of commit bb3ed40
+     - schematic
+     - 47 min
+     - 287 min
+   * - .ci/run of commit 7b176d6
+     - extracted
+     - 72 min
+     - 436 min
+   * - make signoff of commit d26b663
+     - extracted
+     - 60 min
+     - 320 min
+
+The extracted core costs more per step than the schematic, because Magic's netlist keeps one
+transistor per finger (31 sg13_lv instances where the schematic has 10) and adds 241 fF of
+wiring capacitance. The osc bench at tt took 87 s of CPU on the schematic and 118 s on the
+extracted core (doc/layout.rst). Before the readings were taken from the operating point, each
+trimmed point repeated a trim of 8 band runs of 1.9 ns and 8 detector runs of 2 ns, about 90% of
+its cost.

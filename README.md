@@ -29,47 +29,46 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 ## Results
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist, with the
-tail, bias, buffer and detector on their schematics. The figures come from
-`signoff run signoff/nincol.toml` and `signoff run signoff/nincol_core.toml` of commit ecc05fb.
-That run ended SIGNOFF FAIL because trim_high, newly missed on the extracted core, was not yet
-listed and amp_mismatch_high, now met, still was; the next commit lists the one and drops the
-other. Rows that are not met are listed in `signoff/pending` with their reasons.
+tail, bias, buffer and detector on their schematics. The figures come from `make signoff` of
+commit d26b663 (`signoff run` of signoff/nincol_core.toml and signoff/nincol.toml). That run
+ended SIGNOFF FAIL only because amp_low and lo_swing, now met, were still listed; the next commit
+drops them. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.26 GHz | tt | extracted core | met |
-| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.860 V | slow | extracted core | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.34 GHz | tt | extracted core | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.785 V | slow | extracted core | met |
 | common_mode, cm_ratio | at most 0.2 | 0.0036 | slow | extracted core | met |
-| power at code 7 | at most 80 mW | 47.2 mW | tt | extracted core | met |
-| band_low | at most 57 GHz | 56.47 GHz | tt | extracted core | met |
-| band_high | at least 64 GHz | 65.43 GHz | tt | extracted core | met |
-| band_gaps | at least 0 GHz | 5.22 GHz | tt | extracted core | met |
-| trim_low | at most 60 GHz | 59.20 GHz | fast, 85 C, 1.71 V | extracted core | met |
+| power at code 7 | at most 80 mW | 49.5 mW | tt | extracted core | met |
+| band_low | at most 57 GHz | 56.21 GHz | tt | extracted core | met |
+| band_high | at least 64 GHz | 65.41 GHz | tt | extracted core | met |
+| band_gaps | at least 0 GHz | 5.52 GHz | tt | extracted core | met |
+| trim_low | at most 60 GHz | 58.84 GHz | fast, 85 C, 1.71 V | extracted core | met |
 | trim_high | at least 64 GHz | 62.85 GHz | slow, 85 C, 1.71 V | extracted core | pending |
-| amp_low | at least 0.9 V | 0.771 V | slow, 85 C, 1.89 V | extracted core | pending |
-| amp_high | at most 1.25 V | 1.227 V | tt, 0 C, 1.71 V | extracted core | met |
-| amp_mismatch_low | at least 0.9 V | 0.991 V | tt, sample 5 | extracted core | met |
-| amp_mismatch_high | at most 1.25 V | 1.241 V | tt, sample 4 | extracted core | met |
-| lo_swing | at least 0.5 V | 0.446 V | slow, 85 C, 1.71 V | extracted core | pending |
-| startup, t90 | at most 2 ns | 1.10 ns | slow | extracted core | met |
+| amp_low | at least 0.9 V | 0.924 V | slow, 85 C, 1.89 V | extracted core | met |
+| amp_high | at most 1.25 V | 1.091 V | slow, 0 C, 1.71 V | extracted core | met |
+| amp_mismatch_low | at least 0.9 V | 1.013 V | tt, sample 3 | extracted core | met |
+| amp_mismatch_high | at most 1.25 V | 1.077 V | tt, sample 1 | extracted core | met |
+| lo_swing | at least 0.5 V | 0.561 V | slow, 85 C, 1.71 V | extracted core | met |
+| startup, t90 | at most 2 ns | 1.16 ns | slow | extracted core | met |
 | volts_lv | at most 1.32 V | 1.291 V | fast, 1.89 V | extracted core | met |
-| volts_hbt | at most 1.6 V | 1.463 V | tt, 1.89 V | extracted core | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -83.6 dBc/Hz | fast | extracted core | met |
-| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -85.4 dBc/Hz | tt | extracted core | missed |
-| pushing (stretch) | at most 1 GHz/V | 0.25 GHz/V | tt | extracted core | met |
+| volts_hbt | at most 1.6 V | 1.570 V | tt, 1.89 V | extracted core | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -85.2 dBc/Hz | fast | extracted core | met |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -87.0 dBc/Hz | tt | extracted core | missed |
+| pushing (stretch) | at most 1 GHz/V | 0.35 GHz/V | tt | extracted core | met |
 | model_agreement | at most 1.5% | no model yet | | | pending |
 | core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.960 V | slow | extracted core | met |
 | core_area (reported) | | 11,396 um2 | | drawn core | |
 
-The phase-noise figures are estimates from impulse sensitivity and `.noise`, and the tuning
-path (Kvco up to 14.1 GHz/V at band 4 and vtune 0.6 V) sets them at every corner. At slow the
-trim rejects the die, because the highest band code reads only up to 63.16 GHz at 25 C, and
-it reaches current code 7 without its detector threshold. The benches go on measuring the
-chosen codes.
+The phase-noise figures are estimates from impulse sensitivity and `.noise`. The tuning path
+sets them at every corner, and the worst estimate is at the vtune of peak Kvco (10.6 to
+11.3 GHz/V near 0.43 V at band 4). At slow the trim rejects the die, because the highest band
+code reads only up to 63.17 GHz at 25 C, and it reaches current code 7 without its detector
+threshold. The benches go on measuring the chosen codes.
 
 ![Band table at typical, extracted core](doc/figures/band.png)
 
-The band table at typical and 25 C (band bench of the signoff run of commit ecc05fb, extracted
+The band table at typical and 25 C (band bench of the make signoff of commit d26b663, extracted
 core; drawn by `design/plot_band.py` from the bench's log). The shaded part is the 57 to 64 GHz
 of the specification. The design runs outside CI (start-up margin, detector transfer, crossings
 and the others) are recorded in doc/design_runs.rst, and most of them were made on the schematic
