@@ -277,9 +277,9 @@ Readings taken while vtune settled
 The tester benches stepped vtune inside one run and read each level 0.4 to 0.5 ns after the
 step. A vtune step pushes each varactor gate through its coupling cap, and the gate returns to
 its bias through the 2.6 kohm gate resistor in about half a nanosecond, with a slower tail. The
-band table therefore read the vtune 0 end of every code 0.3 to 0.9 GHz high, depending on the
-window, and the detector read 0.186 V at vtune 0 where the settled value is 0.215 V (slow, band
-0, current code 7, 25 C, extracted core). The trimmed rows read the lowest amplitude 0.4 ns after
+band table therefore read the vtune 0 end of every code about 0.4 GHz high (56.92 against
+56.53 GHz for code 0 at slow), and the detector read 0.186 V at vtune 0 where the settled value
+is 0.215 V (slow, band 0, current code 7, 25 C, extracted core). The trimmed rows read the lowest amplitude 0.4 ns after
 the last step, still moving. The same runs also spent most of their time waiting for the steps.
 
 Every reading now runs from its own operating point at its vtune and codes, kicked near the final
@@ -288,7 +288,7 @@ amplitude, as a tester that waits microseconds after setting a pin. Frequency is
 operating point shows both within 0.2% of their later values (slow, band 0, vtune 0 and 1.2 V,
 extracted core). The detector is read at the two vtune ends only, because the 0.6 V reading was
 never the lowest of the three in any trim of the signoff run of commit ecc05fb (it sat at least
-33 mV above). A trimmed point fell from about 17 to 7.4 minutes of CPU.
+33 mV above). In a whole run a trimmed point now takes 11.6 minutes against 16.9 (run-time note).
 
 The varactor gates still settle slowly after a real vtune step, which the plan's envelope budget
 names; ``make envelope`` records it.
