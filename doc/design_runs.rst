@@ -2,8 +2,10 @@ Design runs
 ===========
 
 These runs sit outside CI, because they are too long for it or because they look at points that
-no signoff corner has. Each is a make target, and every figure here is from the schematic. The
-design state is the one of the signoff run named in the README unless a run says otherwise.
+no signoff corner has. Each is a make target, and every figure here is from the schematic. A run
+made after commit ecc05fb names its commit. The others were made on the design of commit ecc05fb
+or earlier, before the low-vtune boost, the buffer's larger current and the wider DAC step, and
+were not run again.
 
 Start-up margin
 ---------------
@@ -104,12 +106,11 @@ Band table
      - 58.768
      - 5.28
 
-On the extracted core the table narrows to spans of 5.49 to 6.44 GHz and code centres of 62.21
-to 59.21 GHz (see the design notes). On the schematic core the largest step between code
+On the extracted core the table narrows to spans of 5.73 to 6.97 GHz and code centres of 61.93
+to 59.08 GHz (band bench, make signoff of commit d26b663, see the design notes). On the schematic core the largest step between code
 centres is 0.72 GHz, inside the 1.0 GHz budget, and code 1 is centred 0.20 GHz from 62 GHz. Codes 5 to 7 span less than the 7.4 GHz budget, and the whole span
-(55.60 to 66.95 GHz) misses the 68.5 GHz top of the budget. The vtune 0 readings of the high codes
-are taken while the tank decays (see the reading windows below), so they are listed with that
-caveat.
+(55.60 to 66.95 GHz) misses the 68.5 GHz top of the budget. The vtune 0 readings of this table
+were taken 0.4 ns after a vtune step, which reads them about 0.4 GHz high (design notes).
 
 Varactor C-V
 ------------
@@ -174,7 +175,8 @@ reaches 1.017 V at vtune 1.2 V. No reading was set aside as still moving, so the
 changed by less than 1% between the last two 0.2 ns windows of every level, vtune 0 included.
 The detector settles to 1% within 1.10 ns (slow, code 0, vtune 0) against the 1.5 ns budget.
 The sweep covers the process corners only, and mismatch, which the budget also names, was not
-run. The buffer and detector load the tank with 13.5 fF per side (``make tankload``, buffer at 9.8 mA).
+run. The buffer and detector load the tank with 13.5 fF per side (``make tankload`` on commit 458153e,
+buffer at 9.8 mA).
 
 Tail current
 ------------
@@ -192,7 +194,7 @@ The fixture is a Gilbert switching quad of npn13G2 on the same 1.8 V supply. The
 through 300 fF into the quad, whose bases sit at 1.23 V from their own divider, and the IF loads
 return to vcc. The LO port sits at vcc through the LL coils and draws no DC. At 61 GHz each side
 presents 49 fF with 375 ohm in parallel (``make mixerport``, typical), and the LO load has a
-loaded Q of 2.33 with 9.8 mA in the buffer (``make tankload``).
+loaded Q of 2.33 with 9.8 mA in the buffer (``make tankload`` on commit 458153e).
 
 Crossings
 ---------
