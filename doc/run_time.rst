@@ -52,8 +52,10 @@ Whole run
 The ``make signoff`` of commit d26b663 ran alone on the machine: the layout, the core's
 configuration (under a minute) and the macro's. It took 59.6 minutes of wall time and 320
 minutes of user CPU, and the macro's spec check took 3475 s. The table gives the wall time of
-each run folder, from its first to its last file. With eight simulations at once each one runs
-about 2.4 times slower than alone, so these times are well above the CPU of a run by itself.
+each run folder, from its first to its last file, which is close to the CPU time of its one
+ngspice thread, because every simulation has a core to itself. With eight simulations at once
+each one runs about 2.4 times slower than alone (a 0.4 ns reading takes 8 s alone and about 19 s
+in the run).
 
 .. list-table:: Wall time per run folder, make signoff of commit d26b663, extracted core
    :header-rows: 1
