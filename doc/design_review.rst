@@ -219,7 +219,7 @@ status column gives where this change stands, with the run that shows it.
      - high
      - The tail's always-together copies are one instance each, the DAC bits one instance a bit, the detector replica one instance, the bias copies merged; the pn bench has 45 minutes.
      - doc/run_time.rst; CI time
-     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. With the readings taken from the operating point, ``make signoff`` of both configurations on the extracted core took 59.6 minutes against 60, and the 30 minute aim is listed (doc/run_time.rst).
+     - The osc bench fell from 98 to 66 s of CPU with the first-cut core, and the resized core added about a quarter again. With the readings taken from the operating point, ``make signoff`` of both configurations on the extracted core took 59.6 minutes alone and the ``.ci/run`` of commit 12e6ad6 65.9 minutes, against 60; listed with the 30 minute aim (doc/run_time.rst).
    * - R10
      - The detector threshold comes from an ideal sine at typical.
      - medium
@@ -287,4 +287,4 @@ Review of the revised plan
      - medium
      - Whole run at most 60 minutes, fewer devices where copies never separate.
      - doc/run_time.rst; CI time
-     - ``make signoff`` of commit d26b663 took 59.6 minutes with the extracted core, inside 60 with little to spare (doc/run_time.rst).
+     - ``make signoff`` of commit d26b663 took 59.6 minutes with the extracted core and the ``.ci/run`` of commit 12e6ad6 65.9 minutes, against 60; listed (doc/run_time.rst).

@@ -112,8 +112,11 @@ in the run).
 Signoff starts the benches in the order of the locked rows, so the pn bench starts after every
 trimmed point, 25 minutes in, and sets the end of the run. Within it the 25 C trim took 12
 minutes and the two sets of 11 injections about 16 minutes (fast). The plan's 60 minutes is met
-with little to spare, and the specification's aim of 30 minutes is missed and listed in
-signoff/pending. The injection runs (1.6 ns each from the operating point) are the next lever.
+with little to spare in this run, but the ``.ci/run`` of commit 12e6ad6 on a clean clone with an
+empty HOME took 65.9 minutes (353 minutes of user CPU, the macro's spec check 3817 s), where the
+last pn point ran 30 minutes from 28 minutes in. The plan's 60 minutes is therefore not held, and
+it is listed in signoff/pending with the specification's aim of 30 minutes. The injection runs
+(1.6 ns each from the operating point) are the next lever.
 
 Earlier runs
 ------------
@@ -141,6 +144,10 @@ Earlier runs
      - extracted
      - 60 min
      - 320 min
+   * - .ci/run of commit 12e6ad6
+     - extracted
+     - 66 min
+     - 353 min
 
 The extracted core costs more per step than the schematic, because Magic's netlist keeps one
 transistor per finger (31 sg13_lv instances where the schematic has 10) and adds 241 fF of
