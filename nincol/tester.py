@@ -16,7 +16,6 @@ STEP = "0.5p"
 # be read while the varactor gates settle through their gate resistors (design notes).
 FREQUENCY_WINDOW = (0.2e-9, 0.4e-9)   # frequency settles within a few MHz 0.2 ns after the kick
 LEVEL_WINDOW = (0.6e-9, 0.8e-9)       # amplitude and detector, 0.6 ns after the kick (plan's envelope budget)
-TRIM_VTUNE = (1.2, 0.0)               # detector readings of the trim, at the vtune ends
 
 
 class TesterTrim(NamedTuple):
@@ -55,18 +54,25 @@ def band_table(corner, header):
             for code in trim.CODES}
 
 
-def detector_table(corner, header, band):
-    """det - detref of every current code at the chosen band code, at each trim vtune point."""
+def detector_readings(corner, header, band, cur):
+    """det - detref of one current code at the chosen band code, at each vtune point of the trim."""
     vectors = ["v(det)", "v(detref)"]
+    readings = {}
+    for level in trim.DETECTOR_VTUNE:
+        wave = reading(corner, f"detector{cur}_vtune{level:g}", "trim detector", band, cur, level, vectors,
+                       LEVEL_WINDOW[1], header)
+        detected = wave["v(det)"] - wave["v(detref)"]
+        readings[level] = float(np.mean(window(wave["time"], detected, t_from=LEVEL_WINDOW[0],
+                                               t_to=LEVEL_WINDOW[1])[1]))
+    return readings
+
+
+def detector_table(corner, header, band):
+    """Detector readings of the current codes that the trim's search asks for, in the order it asks."""
     table = {}
-    for code in trim.CODES:
-        table[code] = {}
-        for level in TRIM_VTUNE:
-            wave = reading(corner, f"detector{code}_vtune{level:g}", "trim detector", band, code, level, vectors,
-                           LEVEL_WINDOW[1], header)
-            detected = wave["v(det)"] - wave["v(detref)"]
-            table[code][level] = float(np.mean(window(wave["time"], detected, t_from=LEVEL_WINDOW[0],
-                                                      t_to=LEVEL_WINDOW[1])[1]))
+    while (cur := trim.next_current_code(table, trim.DETECTOR_THRESHOLD_V)) is not None:
+        table[cur] = detector_readings(corner, header, band, cur)
+        print(f"trim: current code {cur}, lowest detector reading {min(table[cur].values()):.4f} V")
     return table
 
 
@@ -74,7 +80,7 @@ def write_table(path, header, table):
     with open(path, "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(header)
-        for code, readings in sorted(table.items()):
+        for code, readings in table.items():
             for vtune, value in sorted(readings.items()):
                 writer.writerow([code, f"{vtune:g}", f"{value:.6f}"])
 

@@ -12,6 +12,7 @@ CODE_LEVEL_V = 1.2
 FREQ_CURRENT_CODE = 4  # current code held for every frequency reading
 CODES = tuple(range(8))
 VTUNE_ENDS = (0.0, 1.2)
+DETECTOR_VTUNE = (0.0, 0.6, 1.2)  # detector readings of every current code that is read
 VTUNE_TOLERANCE = 1e-6
 TARGET_GHZ = 62.0
 
@@ -90,7 +91,6 @@ def _read_table(path, header, value_name, value_range, unit, likely_causes):
         if any(abs(vtune - other) <= VTUNE_TOLERANCE for other in readings):
             raise TrimError(f"{where}: second reading for {header[0]} {code} at vtune {vtune} V")
         readings[vtune] = value
-    _check_complete(table, path, header[0])
     return table
 
 
@@ -104,36 +104,45 @@ def _number(text, where, name):
     return value
 
 
-def _check_complete(table, source, kind):
-    for code in CODES:
-        readings = table.get(code)
-        if not readings:
-            raise TrimError(f"{source}: no readings for {kind} code {code}")
-        for end in VTUNE_ENDS:
-            if not any(abs(vtune - end) <= VTUNE_TOLERANCE for vtune in readings):
-                raise TrimError(f"{source}: no reading for {kind} code {code} at vtune {end} V")
+def _check_complete(table, source, kind, levels, codes=CODES):
+    """Every code of codes has a reading at each of levels; no code lies outside CODES."""
     extra = sorted(set(table) - set(CODES))
     if extra:
         raise TrimError(f"{source}: unknown {kind} codes {extra}")
+    for code in codes:
+        readings = table.get(code)
+        if not readings:
+            raise TrimError(f"{source}: no readings for {kind} code {code}")
+        for level in levels:
+            if not any(abs(vtune - level) <= VTUNE_TOLERANCE for vtune in readings):
+                raise TrimError(f"{source}: no reading for {kind} code {code} at vtune {level:g} V")
 
 
 def read_band_table(path):
-    """Band table (band,vtune,f_ghz) as {band: {vtune: f_ghz}}."""
-    return _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz", FREQUENCY_RANGE_GHZ, "GHz",
-                       ("does the tester count a divided or missing signal?", "does the tester write Hz or MHz?"))
+    """Band table (band,vtune,f_ghz) as {band: {vtune: f_ghz}}, every code at both vtune ends."""
+    table = _read_table(path, ("band", "vtune", "f_ghz"), "f_ghz", FREQUENCY_RANGE_GHZ, "GHz",
+                        ("does the tester count a divided or missing signal?", "does the tester write Hz or MHz?"))
+    _check_complete(table, path, "band", VTUNE_ENDS)
+    return table
 
 
 def read_detector_table(path):
-    """Detector readings (cur,vtune,det_v) as {cur: {vtune: det_v}}."""
-    return _read_table(path, ("cur", "vtune", "det_v"), "det_v", DETECTOR_RANGE_V, "V",
-                       ("does the tester swap det and detref?", "does the tester write mV?"))
+    """Detector readings (cur,vtune,det_v) as {cur: {vtune: det_v}}, each code read at every DETECTOR_VTUNE.
+
+    The search reads only some current codes, so a code may be absent; choose_current refuses a
+    table that leaves the choice open.
+    """
+    table = _read_table(path, ("cur", "vtune", "det_v"), "det_v", DETECTOR_RANGE_V, "V",
+                        ("does the tester swap det and detref?", "does the tester write mV?"))
+    _check_complete(table, path, "cur", DETECTOR_VTUNE, codes=sorted(table))
+    return table
 
 
 # CHOICE
 
 def choose_band(table):
     """Band code whose span centre lies closest to 62 GHz, the lower code on a tie."""
-    _check_complete(table, "band table", "band")
+    _check_complete(table, "band table", "band", VTUNE_ENDS)
     best, best_distance = None, None
     for code in CODES:
         readings = table[code].values()
@@ -154,7 +163,7 @@ def end_readings(table, band):
 
 def rejection(table, band):
     """Why a die must be rejected at the chosen band code, or None when the code covers the band."""
-    _check_complete(table, "band table", "band")
+    _check_complete(table, "band table", "band", VTUNE_ENDS)
     low, high = end_readings(table, band)
     if low <= COVER_LOW_GHZ and high >= COVER_HIGH_GHZ:
         return None
@@ -163,15 +172,42 @@ def rejection(table, band):
             f"with the {DRIFT_ALLOWANCE_GHZ:g} GHz drift allowance")
 
 
-def choose_current(table, threshold):
-    """Lowest current code whose lowest detector reading over vtune meets threshold, else code 7 unreached."""
+# CURRENT SEARCH
+# The tail current rises with the code, and so does the amplitude, so a code that reaches the
+# threshold while the code below it falls short is the answer. The tester reads only the codes
+# that next_current_code asks for, three or four in a binary search, and where the readings rise
+# with the code the choice equals that of all eight.
+
+def _search_bounds(table, threshold):
+    """(low, high): the answer lies in low to high, where high = 8 stands for no code reaching threshold."""
     if not math.isfinite(threshold):
         raise TrimError(f"detector threshold {threshold} is not a number")
-    _check_complete(table, "detector table", "cur")
-    for code in CODES:
-        if min(table[code].values()) >= threshold:
-            return CurrentChoice(code, True)
-    return CurrentChoice(CODES[-1], False)
+    _check_complete(table, "detector table", "cur", DETECTOR_VTUNE, codes=sorted(table))
+    reached = [code for code in sorted(table) if min(table[code].values()) >= threshold]
+    high = reached[0] if reached else len(CODES)
+    short = [code for code in table if code < high]
+    return (max(short) + 1 if short else 0), high
+
+
+def next_current_code(table, threshold):
+    """The current code to read next, or None once the readings decide the choice."""
+    low, high = _search_bounds(table, threshold)
+    return None if low >= high else (low + high) // 2
+
+
+def choose_current(table, threshold):
+    """Lowest current code whose lowest detector reading over vtune meets threshold, else code 7 unreached.
+
+    The table may leave out codes, but not one that the choice rests on.
+    """
+    low, high = _search_bounds(table, threshold)
+    if low < high:
+        options = [str(code) if code < len(CODES) else "none" for code in range(low, high + 1)]
+        raise TrimError(f"detector table leaves the current code open ({', '.join(options[:-1])} or {options[-1]}); "
+                        f"code {(low + high) // 2} is the next to read")
+    if high == len(CODES):
+        return CurrentChoice(CODES[-1], False)
+    return CurrentChoice(high, True)
 
 
 def trim(band_path, detector_path, threshold):

@@ -139,6 +139,64 @@ def test_current_rejects_bad_threshold():
         current_of("detector_low_last.csv", float("nan"))
 
 
+# CURRENT SEARCH
+
+@pytest.mark.parametrize("name, threshold, choice", [
+    ("detector_search_rising.csv", 0.25, (3, True)),
+    ("detector_search_falling.csv", 0.25, (3, True)),
+    ("detector_search_top.csv", 0.25, (7, False)),
+    ("detector_search_zero.csv", 0.25, (0, True)),
+    ("detector_missing_code.csv", 0.25, (4, True)),
+])
+def test_partial_table_known_answers(name, threshold, choice):
+    assert current_of(name, threshold) == choice
+
+
+@pytest.mark.parametrize("name, threshold, between", [
+    ("detector_undecided_below.csv", 0.25, r"open \(3 or 4\); code 3 is the next"),
+    ("detector_undecided_below_reversed.csv", 0.25, r"open \(3 or 4\); code 3 is the next"),
+    ("detector_undecided_top.csv", 0.25, r"open \(7 or none\); code 7 is the next"),
+    ("detector_undecided_alone.csv", 0.25, r"open \(0, 1, 2 or 3\); code 1 is the next"),
+    ("detector_undecided_alone.csv", 0.3, r"open \(4, 5, 6, 7 or none\); code 6 is the next"),
+    ("detector_missing_code.csv", 0.32, r"open \(7 or none\); code 7 is the next"),
+])
+def test_partial_table_left_open_fails(name, threshold, between):
+    with pytest.raises(trim.TrimError, match=between):
+        current_of(name, threshold)
+
+
+def search(table, threshold):
+    """Codes in the order that the tester reads them, and the choice from those readings alone."""
+    read = {}
+    order = []
+    while (code := trim.next_current_code(read, threshold)) is not None:
+        assert code not in read
+        read[code] = table[code]
+        order.append(code)
+    return order, trim.choose_current(read, threshold)
+
+
+@pytest.mark.parametrize("name", ["detector_low_last.csv", "detector_low_first.csv", "detector_low_at_zero.csv",
+                                  "detector_interior.csv", "detector_unreached.csv"])
+def test_search_agrees_with_full_table(name):
+    table = trim.read_detector_table(CASES / name)
+    for threshold in (0.0, 0.1, 0.17, 0.2, 0.23, 0.25, 0.2501, 0.29, 0.31, 0.32, 0.5):
+        order, choice = search(table, threshold)
+        assert choice == trim.choose_current(table, threshold)
+        assert 3 <= len(order) <= 4
+
+
+def test_search_order():
+    table = trim.read_detector_table(CASES / "detector_low_last.csv")
+    assert search(table, 0.25) == ([4, 2, 3], (4, True))
+    assert search(table, 0.1) == ([4, 2, 1, 0], (0, True))
+    assert search(table, 0.32) == ([4, 6, 7], (7, False))
+
+
+def test_search_starts_at_the_middle():
+    assert trim.next_current_code({}, 0.25) == 4
+
+
 # GARBLED FILES
 
 BAD_BANDS = [
@@ -149,7 +207,7 @@ BAD_BANDS = [
 ]
 BAD_DETECTOR = [
     "missing.csv", "empty.csv", "detector_wrong_header.csv", "detector_text.csv", "detector_nan.csv",
-    "detector_negative_code.csv", "detector_missing_code.csv", "detector_missing_end.csv",
+    "detector_negative_code.csv", "detector_missing_end.csv", "detector_missing_middle.csv",
     "detector_vtune_negative.csv",
 ]
 OUT_OF_RANGE = [
@@ -239,6 +297,20 @@ def test_cli_fails_on_reading_out_of_range(bands, detector, hint):
     assert result.stdout == ""
     message = result.stderr.strip().splitlines()
     assert len(message) == 1 and message[0].startswith("trim: error:") and hint in message[0]
+
+
+def test_cli_fails_on_open_detector_table():
+    result = run_cli(CASES / "bands_centred.csv", CASES / "detector_undecided_below.csv", "--threshold", "0.25")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1 and message[0].startswith("trim: error:") and "open" in message[0]
+
+
+def test_cli_trims_partial_detector_table():
+    result = run_cli(CASES / "bands_centred.csv", CASES / "detector_search_falling.csv", "--threshold", "0.25")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["band = 4", "cur = 3"]
 
 
 @pytest.mark.parametrize("bands, detector", [

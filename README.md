@@ -123,21 +123,30 @@ pending list.
 
 The tester measures at 25 C, 1.8 V and 1.2 V code level. It reads the frequency of every band code
 at vtune 0 and 1.2 V with the current code held at 4, and the trim picks the band code whose span
-is centred closest to 62 GHz. The tester then reads det - detref for every current code at that
-band code, at vtune 0, 0.6 and 1.2 V, and the trim picks the lowest current code whose lowest
-reading reaches the detector voltage of 1.0 V differential peak (0.2359 V, from the macro at typical and 25 C). Both files are CSV
-(`band,vtune,f_ghz` and `cur,vtune,det_v`).
+is centred closest to 62 GHz. At that band code the tester then reads det - detref at vtune 0, 0.6
+and 1.2 V for the current codes that the trim asks for, and the trim picks the lowest current code
+whose lowest reading reaches the detector voltage of 1.0 V differential peak (0.2359 V, from the
+macro at typical and 25 C). Both files are CSV (`band,vtune,f_ghz` and `cur,vtune,det_v`).
+
+The tail current rises with the code, so the answer is the code that reaches the threshold while
+the code below it falls short. The tester therefore reads three or four current codes in a binary
+search that starts at code 4 (`nincol.trim.next_current_code` gives the next code from the readings
+so far), and the detector file may leave out the codes that were not read. Every code in the file
+must have all three readings. A file that leaves the answer open (code 4 reached and code 2 short
+with code 3 missing, say) is unusable, and the message names the code to read next.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | trimmed, band and current codes printed |
-| 2 | unusable input: a missing, empty, garbled or incomplete file, or a reading outside what the macro produces (a frequency outside 40 to 90 GHz, a detector voltage outside 0 to 1.2 V, as a tester writing Hz or mV would give) |
+| 2 | unusable input: a missing, empty, garbled or incomplete file, a detector file that leaves the current code open, or a reading outside what the macro produces (a frequency outside 40 to 90 GHz, a detector voltage outside 0 to 1.2 V, as a tester writing Hz or mV would give) |
 | 3 | no current code reaches the threshold; code 7 is printed |
 | 4 | die rejected: the chosen band code does not read 59.2 GHz or less at one vtune end and 64.8 GHz or more at the other (60 to 64 GHz with 0.8 GHz of drift allowance each side), and no codes are printed |
 
-The trimmed bench runs this same code at 25 C and then holds the codes at each corner's
-temperature and supply. A rejection is printed by the bench, which still measures the chosen
-codes so that the rows show their figures.
+The trimmed bench runs this same code once for each die, at 25 C, 1.8 V and nominal code level,
+and then holds the codes at 0 and 85 C, each at 1.71 and 1.89 V, with the corner's own code level.
+It reads vtune 0, 0.3, 0.6, 0.9 and 1.2 V at each of the four conditions and prints the worst of
+each figure with the temperature and supply where it occurs. A rejection is printed by the bench,
+which still measures the chosen codes so that the rows show their figures.
 
 ## Layout of the repository
 
