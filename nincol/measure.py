@@ -205,6 +205,19 @@ def max_forward_vbc(waveforms, devices, names):
     return worst, worst_device
 
 
+# WORST OF SEVERAL READINGS
+
+def worst(values, highest):
+    """(key, value) of the highest or the lowest of {key: value}, the first key on a tie."""
+    if not values:
+        raise ValueError("no values given")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"value at {key} is {value}")
+    key = (max if highest else min)(values, key=values.get)
+    return key, float(values[key])
+
+
 # TUNING AND PUSHING
 
 def kvco(vtune, freq):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MIN_CYCLES, amplitude, frequency, rising_crossings
+from .measure import MIN_CYCLES, amplitude, frequency, rising_crossings, worst
 from .sim import run_ngspice
 from .waveform import check_waveform, read_wrdata, window
 
@@ -103,13 +103,7 @@ def add_dbc(*levels):
 
 def worst_dbc(estimates):
     """(label, level) of the highest of {label: dBc/Hz}, the first label on a tie."""
-    if not estimates:
-        raise ValueError("no estimates given")
-    for label, level in estimates.items():
-        if not math.isfinite(level):
-            raise ValueError(f"estimate {label} is {level}")
-    label = max(estimates, key=lambda label: estimates[label])
-    return label, float(estimates[label])
+    return worst(estimates, highest=True)
 
 
 def thermal_noise_psd(resistance, temperature_k=300.15):

@@ -5,36 +5,65 @@ from .waveform import window
 
 ROW_VTUNE = (1.2, 0.9, 0.6, 0.3, 0.0)
 
+# CONDITIONS
+# The die is trimmed once, at 25 C and 1.8 V, and its codes are held at the ends of the
+# temperature and supply ranges. Each condition's decks take the corner's header with the .temp
+# and vdd lines replaced, so process, passives, mismatch seed and code level stay the corner's.
+CONDITIONS = ((0.0, 1.71), (0.0, 1.89), (85.0, 1.71), (85.0, 1.89))  # temperature in C, supply in V
+
+
+def condition_readings(corner, temp, vdd, band, cur):
+    """{vtune: (frequency in GHz, tank and LO amplitude in V)} of the trimmed codes at one condition."""
+    header = corner.header_at(temp=temp, vdd=vdd, vcode=corner.vcode)
+    vectors = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
+    readings = {}
+    for level in ROW_VTUNE:
+        wave = reading(corner, f"trimmed_{temp:g}c_{vdd:g}v_vtune{level:g}", f"trimmed codes at {temp:g} C, {vdd:g} V",
+                       band, cur, level, vectors, LEVEL_WINDOW[1], header)
+        t = wave["time"]
+        tank = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+        lo = window(t, wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+        readings[level] = (measure.frequency(*tank) / 1e9, measure.amplitude(*tank), measure.amplitude(*lo))
+        print(f"{temp:g} C, {vdd:g} V, vtune {level:.1f} V: {readings[level][0]:.3f} GHz, "
+              f"tank {readings[level][1]:.4f} V, LO {readings[level][2]:.4f} V")
+    return readings
+
+
+def print_worst(name, values, highest, unit, places=("temp_c", "vdd_v", "vtune_v")):
+    """The worst of {(temp, vdd[, vtune]): value} as name = value, and where it occurs."""
+    where, value = measure.worst(values, highest)
+    print(f"{name}_{unit} = {value:.4f}")
+    for place, level in zip(places, where):
+        print(f"{name}_{place} = {level:g}")
+
 
 def trimmed():
     corner = Corner()
     tester = production_trim(corner)
     band, cur = tester.band, tester.current
-    vectors = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
-    frequencies, tanks, los, readings = [], [], [], {}
-    for level in ROW_VTUNE:
-        wave = reading(corner, f"trimmed_vtune{level:g}", "trimmed codes at the corner", band, cur, level, vectors,
-                       LEVEL_WINDOW[1])
-        t = wave["time"]
-        tank = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-        lo = window(t, wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-        frequencies.append(measure.frequency(*tank) / 1e9)
-        readings[level] = frequencies[-1]
-        tanks.append(measure.amplitude(*tank))
-        los.append(measure.amplitude(*lo))
-        print(f"vtune {level:.1f} V: {frequencies[-1]:.3f} GHz, tank {tanks[-1]:.4f} V, LO {los[-1]:.4f} V")
+    lows, highs, tanks, los, downs, ups = {}, {}, {}, {}, {}, {}
+    for temp, vdd in CONDITIONS:
+        readings = condition_readings(corner, temp, vdd, band, cur)
+        frequencies = {level: frequency for level, (frequency, _, _) in readings.items()}
+        lows[temp, vdd] = min(frequencies.values())
+        highs[temp, vdd] = max(frequencies.values())
+        for level, (_, tank, lo) in readings.items():
+            tanks[temp, vdd, level] = tank
+            los[temp, vdd, level] = lo
+
+        # SHIFT FROM THE TESTER READING
+        downs[temp, vdd], ups[temp, vdd] = measure.one_sided_shift(tester.bands[band], frequencies,
+                                                                  trim.VTUNE_ENDS)
+
     print(f"band_code = {band}")
     print(f"current_code = {cur}")
-    print(f"f_low_ghz = {min(frequencies):.4f}")
-    print(f"f_high_ghz = {max(frequencies):.4f}")
-    print(f"tank_min_vpk = {min(tanks):.4f}")
-    print(f"tank_max_vpk = {max(tanks):.4f}")
-    print(f"lo_vpk = {min(los):.4f}")
-
-    # SHIFT FROM THE TESTER READING
-    down, up = measure.one_sided_shift(tester.bands[band], readings, trim.VTUNE_ENDS)
-    print(f"shift_down_ghz = {down:.4f}")
-    print(f"shift_up_ghz = {up:.4f}")
+    print_worst("f_low", lows, True, "ghz")
+    print_worst("f_high", highs, False, "ghz")
+    print_worst("tank_min", tanks, False, "vpk")
+    print_worst("tank_max", tanks, True, "vpk")
+    print_worst("lo", los, False, "vpk")
+    print_worst("shift_down", downs, True, "ghz")
+    print_worst("shift_up", ups, True, "ghz")
 
 
 if __name__ == "__main__":

@@ -407,3 +407,27 @@ def test_centre_failures():
         measure.largest_centre_step(spans_of({0: 60.0}))
     with pytest.raises(ValueError):
         measure.nearest_centre({}, 62.0)
+
+
+# WORST OF SEVERAL READINGS
+
+@pytest.mark.parametrize("values, highest, key", [
+    ({(0, 1.71): 59.4, (85, 1.89): 60.2}, True, (85, 1.89)),
+    ({(85, 1.89): 60.2, (0, 1.71): 59.4}, True, (85, 1.89)),
+    ({(0, 1.71): 59.4, (85, 1.89): 60.2}, False, (0, 1.71)),
+    ({(85, 1.89): 60.2, (0, 1.71): 59.4}, False, (0, 1.71)),
+])
+def test_worst(values, highest, key):
+    assert measure.worst(values, highest) == (key, values[key])
+
+
+def test_worst_takes_the_first_on_a_tie():
+    assert measure.worst({"a": 1.0, "b": 1.0}, True) == ("a", 1.0)
+    assert measure.worst({"b": 1.0, "a": 1.0}, False) == ("b", 1.0)
+
+
+def test_worst_failures():
+    with pytest.raises(ValueError):
+        measure.worst({}, True)
+    with pytest.raises(ValueError, match="85"):
+        measure.worst({(0, 1.71): 0.95, (85, 1.71): float("nan")}, False)
