@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport
+.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases
 
 # MAIN JOB
 run:
@@ -91,6 +91,25 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
 	$(POINT) $(DESIGN)/crossing_$* $($*) osc
+
+# RUNS ON THE SIGNOFF NETLIST (extracted core)
+# The trimmed bench at typical, then one of its condition readings against the header that
+# signoff sim --at writes for that condition, and the injection phases of the pn bench
+TRIMMED_TT := $(DESIGN)/trimmed_tt/spec/trimmed/tt
+AT_RUN := $(DESIGN)/conditions_at/spec/pushing/tt_temp_85.0_vdd_1.71
+
+trimmed-tt: layout
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner tt --samples 0 --out $(DESIGN)/trimmed_tt
+
+$(TRIMMED_TT)/command.log:
+	$(MAKE) trimmed-tt
+
+conditions: $(TRIMMED_TT)/command.log
+	$(SIGNOFF) sim $(CONFIG) pushing --corner tt --at temp=85 --at vdd=1.71 --out $(DESIGN)/conditions_at
+	$(PYTHON) design/conditions.py $(TRIMMED_TT) $(AT_RUN) $(DESIGN)/conditions
+
+isfphases: $(TRIMMED_TT)/command.log
+	$(PYTHON) design/isf_phases.py $(TRIMMED_TT) $(DESIGN)/isf_phases --cur $$(sed -n 's/^current_code = //p' $<)
 
 seeds:
 	$(PYTHON) benches/seeds.py

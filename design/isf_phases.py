@@ -1,0 +1,66 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nincol import pn  # noqa: E402
+from nincol.phase_noise import phase_noise_dbc, run_injections  # noqa: E402
+from nincol.sim import Corner, SimulationError  # noqa: E402
+
+PHASES = 10
+
+
+def corner_from(run, folder):
+    """A Corner on the header and netlist of a signoff command run, working in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = run.parent.parent.parent / "spice/.spiceinit"
+    if not spiceinit.is_file():
+        raise SystemExit(f"isf_phases: {spiceinit} is missing; give a run folder of signoff sim")
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    header = (run / "header.spice").read_text()
+    temp = float(header.split(".temp ")[1].split()[0])
+    return Corner({"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": "0", "SIGNOFF_VCODE": "0"})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 design/isf_phases.py")
+    parser.add_argument("run", type=Path, help="run folder of a signoff command bench (header.spice, cells.spice)")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--cur", type=int, required=True)
+    parser.add_argument("--vtune", type=float, default=pn.PN_VTUNE)
+    arguments = parser.parse_args(argv)
+
+    corner = corner_from(arguments.run.resolve(), arguments.folder.resolve())
+    try:
+        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune), ("v(bp)", "v(bn)"),
+                             pn.INJECTED, 0.5e-9, 1.2e-9, corner.folder / "isf", phases=PHASES)
+    except (SimulationError, ValueError) as failure:
+        raise SystemExit(f"isf_phases: {failure}")
+
+    # A differential charge half a period later sees the other half of a symmetric pair, so
+    # s(theta + pi) = -s(theta), and five phases 72 degrees apart sample s^2 as ten do.
+    s = isf.s
+    half = PHASES // 2
+    print(f"f0 {isf.f0 / 1e9:.4f} GHz, amplitude {isf.amplitude:.4f} V")
+    for index in range(half):
+        print(f"theta {math.degrees(isf.theta[index]):5.1f} deg: s {s[index]:+.4e} rad/C, "
+              f"half a period later {s[index + half]:+.4e} rad/C")
+    reference = phase_noise_dbc(s, 1.0, pn.OFFSET)
+    for label, subset in (("every 36 deg, 10 phases", s), ("even phases, 5 at 72 deg", s[0::2]),
+                          ("odd phases, 5 at 72 deg", s[1::2])):
+        print(f"{label}: rms s {np.sqrt(np.mean(subset ** 2)):.4e} rad/C, "
+              f"{phase_noise_dbc(subset, 1.0, pn.OFFSET) - reference:+.3f} dB against ten")
+    antisymmetry = np.max(np.abs(s[:half] + s[half:])) / np.sqrt(np.mean(s ** 2))
+    print(f"largest |s(theta) + s(theta + pi)| over rms s: {antisymmetry:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
