@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases
+.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
 
 # MAIN JOB
 run:
@@ -94,7 +94,8 @@ crossing-%:
 
 # RUNS ON THE SIGNOFF NETLIST (extracted core)
 # The trimmed bench at typical, then one of its condition readings against the header that
-# signoff sim --at writes for that condition, and the injection phases of the pn bench
+# signoff sim --at writes for that condition, the step-control levers on one reading and the
+# injection phases of the pn bench
 TRIMMED_TT := $(DESIGN)/trimmed_tt/spec/trimmed/tt
 AT_RUN := $(DESIGN)/conditions_at/spec/pushing/tt_temp_85.0_vdd_1.71
 
@@ -107,6 +108,9 @@ $(TRIMMED_TT)/command.log:
 conditions: $(TRIMMED_TT)/command.log
 	$(SIGNOFF) sim $(CONFIG) pushing --corner tt --at temp=85 --at vdd=1.71 --out $(DESIGN)/conditions_at
 	$(PYTHON) design/conditions.py $(TRIMMED_TT) $(AT_RUN) $(DESIGN)/conditions
+
+steps: $(TRIMMED_TT)/command.log
+	$(PYTHON) design/step_control.py $(TRIMMED_TT) $(DESIGN)/steps
 
 isfphases: $(TRIMMED_TT)/command.log
 	$(PYTHON) design/isf_phases.py $(TRIMMED_TT) $(DESIGN)/isf_phases --cur $$(sed -n 's/^current_code = //p' $<)

@@ -9,10 +9,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nincol import pn  # noqa: E402
-from nincol.phase_noise import phase_noise_dbc, run_injections  # noqa: E402
+from nincol.phase_noise import _signal, phase_noise_dbc, phase_shift, run_injections  # noqa: E402
 from nincol.sim import Corner, SimulationError  # noqa: E402
 
 PHASES = 10
+SIGNAL = ("v(bp)", "v(bn)")
+T_SETTLE, T_MEASURE = 0.5e-9, 1.2e-9  # the pn bench's
+WINDOWS = ((0.8e-9, 1.0e-9), (1.0e-9, 1.2e-9), (1.2e-9, 1.4e-9), (1.4e-9, 1.6e-9))
 
 
 def corner_from(run, folder):
@@ -39,8 +42,8 @@ def main(argv=None):
 
     corner = corner_from(arguments.run.resolve(), arguments.folder.resolve())
     try:
-        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune), ("v(bp)", "v(bn)"),
-                             pn.INJECTED, 0.5e-9, 1.2e-9, corner.folder / "isf", phases=PHASES)
+        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune), SIGNAL,
+                             pn.INJECTED, T_SETTLE, T_MEASURE, corner.folder / "isf", phases=PHASES)
     except (SimulationError, ValueError) as failure:
         raise SystemExit(f"isf_phases: {failure}")
 
@@ -59,6 +62,19 @@ def main(argv=None):
               f"{phase_noise_dbc(subset, 1.0, pn.OFFSET) - reference:+.3f} dB against ten")
     antisymmetry = np.max(np.abs(s[:half] + s[half:])) / np.sqrt(np.mean(s ** 2))
     print(f"largest |s(theta) + s(theta + pi)| over rms s: {antisymmetry:.4f}")
+
+    # SHORTER RUNS
+    # The same runs read in 0.2 ns windows, each cut off at its end, against the bench's reading
+    # from 1.2 ns to the end of the run at 1.6 ns
+    t_ref, v_ref = _signal(corner.folder / "isf/reference.txt", SIGNAL)
+    for start, stop in WINDOWS:
+        dphi = []
+        for index in range(PHASES):
+            t, v = _signal(corner.folder / f"isf/inject{index:02d}.txt", SIGNAL)
+            dphi.append(phase_shift(t_ref[t_ref <= stop], v_ref[t_ref <= stop], v[t <= stop], isf.f0, start,
+                                    t_pert=t[t <= stop]))
+        print(f"phase read {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+              f"{phase_noise_dbc(np.array(dphi) / isf.charge, 1.0, pn.OFFSET) - reference:+.3f} dB against the bench")
     return 0
 
 

@@ -286,6 +286,49 @@ because each varactor gate returns to its bias through its 2.6 kohm gate resisto
 settles through its 1 kohm pin resistance. The plan's envelope budget after a vtune step is
 therefore missed and listed. The common-mode kick dies away at every corner.
 
+Trimmed conditions against signoff --at
+---------------------------------------
+
+The trimmed bench sets each of its four conditions in its own decks, from the corner's header
+with the ``.temp`` and ``vdd`` lines replaced. ``make conditions`` checks one condition against
+the header that ``signoff sim --at`` writes for it. It runs the trimmed bench at typical, then
+the pushing bench with ``--at temp=85 --at vdd=1.71`` for signoff's header at that condition,
+and reads the trimmed codes at vtune 0 and 1.2 V once with each header.
+
+.. list-table:: One condition, bench header against signoff --at (make conditions on commit 9c7a209, extracted core, tt, 85 C, 1.71 V, band 0, current code 2)
+   :header-rows: 1
+
+   * - vtune
+     - Header
+     - Frequency (GHz)
+     - Tank (V)
+     - LO (V)
+   * - 0
+     - bench
+     - 58.3307
+     - 1.0208
+     - 0.7313
+   * - 0
+     - signoff --at
+     - 58.3307
+     - 1.0208
+     - 0.7313
+   * - 1.2 V
+     - bench
+     - 65.1833
+     - 1.0212
+     - 0.7587
+   * - 1.2 V
+     - signoff --at
+     - 65.1833
+     - 1.0212
+     - 0.7587
+
+The two headers differ only in the title comment and in how the temperature is written (85
+against 85.0), and the readings agree to the last digit. They also equal the trimmed bench's own
+readings at that condition in the same run. The other three conditions were not checked this
+way.
+
 Skewed films
 ------------
 

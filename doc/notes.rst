@@ -354,3 +354,32 @@ the process moves band 4, so no coil value serves both corners. With the present
 bank adds no reach, and the reach that larger varactors add costs more amplitude than the core can
 spare. The tank can grow only with more negative conductance from the pair and tail, or with a
 varactor of higher Q. Until then trim_high stays listed.
+
+Detector read at the vtune ends only
+------------------------------------
+
+The trim read det - detref at vtune 0 and 1.2 V alone, on the strength of the signoff run of
+commit ecc05fb, where the 0.6 V reading was never the lowest. With the low-vtune boost and the
+wider DAC step that no longer holds. At typical and 25 C, band 0, current code 2, the detector
+reads 0.2558 V at vtune 0, 0.2433 V at 0.6 V and 0.2477 V at 1.2 V (trimmed bench at tt, commit
+9a9137b, extracted core), so the boost lifts the low end and the rise of Rp with frequency lifts
+the top, and the least amplitude sits in the middle. A trim at the ends would settle a code low
+wherever the middle reading decides it. The trim now reads vtune 0, 0.6 and 1.2 V, as the plan
+has it, and refuses a detector file in which a code lacks one of the three.
+
+Reading all eight current codes at three vtune levels costs 24 readings of 0.8 ns, where the
+ends alone cost 16. Because the tail current rises with the code, the trim instead asks for the
+codes of a binary search (three or four), and accepts a file that decides the code without the
+others. A file that leaves the code open is refused with the code to read next.
+
+Trimmed bench repeated the trim
+-------------------------------
+
+The trimmed rows took their temperature and supply from signoff's ``at``, which runs each
+combination as a separate point, so every one of the 12 corner points and 6 mismatch samples
+repeated the same 25 C trim of 19.2 ns before its own 4 ns of readings. A tester trims a die once
+and the system then sees it at every temperature and supply. The bench now trims once and reads
+the held codes at the four conditions in its own decks (0 and 85 C, each at 1.71 and 1.89 V,
+with the corner's code level), and prints the worst of each figure with where it occurs. A point
+is then about 31 ns of simulation for a whole die, and the run has 9 such points instead of 18
+of 23 ns.
