@@ -329,6 +329,43 @@ against 85.0), and the readings agree to the last digit. They also equal the tri
 readings at that condition in the same run. The other three conditions were not checked this
 way.
 
+Injection phases of the pn bench
+--------------------------------
+
+The pn bench estimates the impulse sensitivity from one reference run and ten charge injections
+36 degrees apart, each a run of 1.6 ns from the operating point whose phase is read from 1.2 ns
+on. Together they are about two thirds of the bench. ``make isfphases`` runs the same
+injections at typical (band 4, vtune 0.6 V, the trimmed current code 2) and asks whether fewer
+or shorter runs give the same estimate. A differential charge half a period later meets the
+other half of a symmetric pair, so s(theta + pi) should equal -s(theta), and five phases 72
+degrees apart would then sample s squared as well as ten.
+
+.. list-table:: Injection subsets against the pn bench's ten (make isfphases on commit 18ada61, extracted core, tt)
+   :header-rows: 1
+
+   * - Injections read
+     - Device share against the bench
+   * - 5 phases, 0 to 288 degrees
+     - -0.94 dB
+   * - 5 phases, 36 to 324 degrees
+     - +0.78 dB
+   * - phase read 0.8 to 1.0 ns
+     - -0.62 dB
+   * - phase read 1.0 to 1.2 ns
+     - +0.37 dB
+   * - phase read 1.2 to 1.4 ns
+     - -0.10 dB
+   * - phase read 1.4 to 1.6 ns
+     - +0.16 dB
+
+The symmetry does not hold sample by sample (at 72 degrees s is -0.9e12 rad/C, and +6.3e12
+rad/C half a period later), and the five-phase sets sit almost 1 dB either side of the ten. The
+phase also still drifts by up to 5 mrad between 1.0 and 1.6 ns, about half of the shift that a
+1 fC injection makes. Each injection run takes its own time steps after the injection, so part
+of that drift is numerical, and it sets a floor of a few tenths of a dB under the estimate
+itself. Neither fewer phases nor shorter runs hold the estimate, and the pn bench keeps ten
+injections of 1.6 ns.
+
 Skewed films
 ------------
 

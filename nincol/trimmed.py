@@ -10,6 +10,7 @@ ROW_VTUNE = (1.2, 0.9, 0.6, 0.3, 0.0)
 # temperature and supply ranges. Each condition's decks take the corner's header with the .temp
 # and vdd lines replaced, so process, passives, mismatch seed and code level stay the corner's.
 CONDITIONS = ((0.0, 1.71), (0.0, 1.89), (85.0, 1.71), (85.0, 1.89))  # temperature in C, supply in V
+PLACES = ("temp_c", "vdd_v", "vtune_v")  # where a worst reading occurs
 
 
 def condition_readings(corner, temp, vdd, band, cur):
@@ -29,11 +30,11 @@ def condition_readings(corner, temp, vdd, band, cur):
     return readings
 
 
-def print_worst(name, values, highest, unit, places=("temp_c", "vdd_v", "vtune_v")):
+def print_worst(name, values, highest, unit):
     """The worst of {(temp, vdd[, vtune]): value} as name = value, and where it occurs."""
     where, value = measure.worst(values, highest)
     print(f"{name}_{unit} = {value:.4f}")
-    for place, level in zip(places, where):
+    for place, level in zip(PLACES, where):
         print(f"{name}_{place} = {level:g}")
 
 
