@@ -287,4 +287,30 @@ Review of the revised plan
      - medium
      - Whole run at most 60 minutes, fewer devices where copies never separate.
      - doc/run_time.rst; CI time
-     - ``make signoff`` of commit d26b663 took 59.6 minutes with the extracted core and the ``.ci/run`` of commit 12e6ad6 65.9 minutes, against 60; listed (doc/run_time.rst).
+     - The ``.ci/run`` of commit e25d1df on a clean clone took 25.9 minutes with the extracted core, against 60 (65.9 minutes at commit 12e6ad6), with one trim for each die in the trimmed bench (doc/run_time.rst).
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D8
+     - On 2 cores the clean-clone run (344 minutes of user CPU, 63 minutes on 8) would take about
+       170 minutes, past CI's 120. The trimmed bench is 60% of it, and 19.2 of each point's
+       23.2 ns repeat the same 25 C trim, because ``at`` runs every temperature and supply as a
+       separate die.
+     - high
+     - The trimmed bench trims each die once and judges its four conditions itself, the
+       trimmed rows lose ``at``, and the trim searches the current codes. Whole run at most
+       200 minutes of user CPU, no run past 45 minutes.
+     - doc/run_time.rst; CI time
+     - The ``.ci/run`` of commit e25d1df took 132.8 minutes of user CPU and 25.9 minutes on 8
+       cores, its longest run 13.8 minutes; about 70 to 75 minutes estimated on 2 cores.

@@ -2,8 +2,9 @@ Design runs
 ===========
 
 These runs sit outside CI, because they are too long for it or because they look at points that
-no signoff corner has. Each is a make target, and every figure here is from the schematic. A run
-made after commit ecc05fb names its commit. The others were made on the design of commit ecc05fb
+no signoff corner has. Each is a make target. Most figures here are from the schematic, and the
+runs on signoff's netlist with the extracted core say so in their table titles. A run made after
+commit ecc05fb names its commit. The others were made on the design of commit ecc05fb
 or earlier, before the low-vtune boost, the buffer's larger current and the wider DAC step, and
 were not run again.
 

@@ -37,27 +37,136 @@ The resized core, with two varactor segments, took it back up by about a quarter
 Readings from the operating point
 ---------------------------------
 
-Every tester and bench reading now runs from the operating point at its own vtune and codes,
-kicked near the final amplitude (design notes, readings taken while vtune settled). A frequency
-reading stops at 0.4 ns and an amplitude or detector reading at 0.8 ns, where the old runs
-stepped vtune inside one run and waited 0.4 to 0.5 ns after each step. The 25 C trim is now 16
-frequency readings and 16 detector readings (two vtune ends for each current code), 19.2 ns in
-all against 31.2 ns, and the trimmed rows are five readings of 0.8 ns. On a quiet machine a
-0.4 ns reading takes about 8 s of CPU. In a whole run a trimmed point now takes 11.6 minutes of
-wall time, against 16.9 minutes in the signoff run of commit ecc05fb.
+Every tester and bench reading runs from the operating point at its own vtune and codes, kicked
+near the final amplitude (design notes, readings taken while vtune settled). A frequency reading
+stops at 0.4 ns and an amplitude or detector reading at 0.8 ns. The 25 C trim is 16 frequency
+readings and the detector readings at vtune 0, 0.6 and 1.2 V of the three or four current codes
+that the trim's search asks for, 13.6 to 16 ns in all (16 detector readings at the two vtune ends
+before the search, 19.2 ns).
+
+One trim for each die
+---------------------
+
+The trimmed bench trims a die once and reads the held codes at 0 and 85 C, each at 1.71 and
+1.89 V, five vtune levels each (design notes, trimmed bench repeated the trim). Signoff runs it
+at the three corners and for the six mismatch samples at typical.
+
+.. list-table:: Simulated time of one run of each bench
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a signoff run
+     - Readings of one run
+     - Simulated
+   * - trimmed
+     - 9 (was 18)
+     - the trim, then 20 readings of 0.8 ns
+     - 29.6 to 32 ns (was 23.2 ns)
+   * - pn
+     - 3
+     - the trim, 6 frequency readings, 2 x 11 injection runs of 1.6 ns, 4 .noise runs
+     - 51 to 54 ns (was 57 ns)
+   * - volts
+     - 3
+     - 4 runs of 3 ns from the enable edge
+     - 12 ns
+   * - band
+     - 3
+     - 16 frequency readings
+     - 6.4 ns
+   * - osc
+     - 3, and 1 for the planted fault
+     - 4 ns from the noise seeds
+     - 4 ns
+   * - startup
+     - 1
+     - 12 ns from the enable edge
+     - 12 ns
+   * - pushing
+     - 1
+     - 2 readings of 0.8 ns
+     - 1.6 ns
+
+Levers that were measured
+-------------------------
+
+``make steps`` reads one kicked reading of 0.8 ns (band 4, current code 4, vtune 0.6 V) on the
+trimmed bench's netlist at typical with the step options of the benches and with others.
+
+.. list-table:: One reading under other step options (make steps on commit 18ada61, extracted core, tt)
+   :header-rows: 1
+
+   * - Options
+     - Iterations
+     - Time points
+     - Frequency, 0.6 to 0.8 ns (GHz)
+     - Tank (V)
+     - det - detref (V)
+   * - trtol 1, 0.1 ps step
+     - 26,698
+     - 8,348
+     - 62.6002
+     - 0.95595
+     - 0.22174
+   * - trtol 2, 0.25 ps step
+     - 25,359
+     - 7,691
+     - 62.5443
+     - 0.95377
+     - 0.22088
+   * - benches (trtol 7, 0.5 ps step)
+     - 18,723
+     - 5,381
+     - 62.4328
+     - 0.94856
+     - 0.21951
+   * - benches with KLU
+     - 18,747
+     - 5,394
+     - 62.4291
+     - 0.94853
+     - 0.21950
+   * - trtol 10
+     - 16,051
+     - 4,579
+     - 62.3490
+     - 0.94364
+     - 0.21822
+   * - chgtol 1e-13
+     - 13,403
+     - 3,596
+     - 62.3256
+     - 0.94497
+     - 0.21856
+
+The benches' step already reads 0.27% low in frequency, 0.8% low in tank amplitude and 1.0% low
+in the detector against the tightest step, and the two loosened settings that save 14% and 28%
+of the iterations add another 0.13 to 0.17% and 0.4 to 0.5% to that. Neither was taken. KLU
+takes the same iterations and moves the frequency by 60 ppm. It breaks ``.noise`` and the osc
+bench's operating point, so it was not taken either.
+
+The pn bench's injections were read at five phases and in shorter windows (``make isfphases``,
+design runs). Each moves the device share by 0.1 to 0.9 dB, so the bench keeps ten injections of
+1.6 ns. Fewer instances where copies never separate was the first lever of the first cut (table
+above), and no further group of copies was found.
+
+A CPU second is not a fixed amount of work on this machine. In the same ``make steps`` run the
+benches' reading took 16.8 s of CPU among the variants and 15.1 s alone a minute later, and with
+2, 4 and 8 copies at once it took 17.1, 16.8 and 16.7 s on average. Eight simulations at once
+cost each one about a tenth more than one alone, and the same deck run alone twice differed by as
+much, so figures in CPU minutes carry about a tenth of spread.
 
 Whole run
 ---------
 
-The ``make signoff`` of commit d26b663 ran alone on the machine: the layout, the core's
-configuration (under a minute) and the macro's. It took 59.6 minutes of wall time and 320
-minutes of user CPU, and the macro's spec check took 3475 s. The table gives the wall time of
-each run folder, from its first to its last file, which is close to the CPU time of its one
-ngspice thread, because every simulation has a core to itself. With eight simulations at once
-each one runs about 2.4 times slower than alone (a 0.4 ns reading takes 8 s alone and about 19 s
-in the run).
+The ``.ci/run`` of commit e25d1df ran on a clean clone with an empty HOME, alone on the machine:
+the Python tests, the layout, the core's configuration and the macro's. It took 25.9 minutes of
+wall time and 132.8 minutes of user CPU (0.9 minutes of system time), and the macro's spec check
+took 1482 s. The table gives the wall time of each run folder from its first to its last file
+(``design/run_times.py``), which is close to the CPU time of its one ngspice thread, because no
+more simulations ran than there are cores.
 
-.. list-table:: Wall time per run folder, make signoff of commit d26b663, extracted core
+.. list-table:: Wall time per run folder, .ci/run of commit e25d1df, extracted core
    :header-rows: 1
 
    * - Bench
@@ -67,56 +176,54 @@ in the run).
      - Sum
      - First start
    * - trimmed
-     - 18
-     - 11.6 min
-     - 14.0 min
-     - 208 min
+     - 9
+     - 8.4 min
+     - 9.5 min
+     - 75.8 min
      - 0 min
    * - pn
      - 3
-     - 24.8 min
-     - 29.5 min
-     - 74 min
-     - 25 min
+     - 11.8 min
+     - 13.8 min
+     - 35.3 min
+     - 9.5 min
    * - volts
      - 3
-     - 5.3 min
-     - 6.9 min
-     - 16 min
-     - 24 min
+     - 2.9 min
+     - 3.6 min
+     - 8.6 min
+     - 8.9 min
    * - band
      - 3
-     - 3.2 min
-     - 4.4 min
-     - 10 min
+     - 1.7 min
+     - 2.2 min
+     - 5.1 min
      - 0 min
    * - osc
      - 3
-     - 1.9 min
-     - 2.6 min
-     - 6 min
+     - 1.2 min
+     - 1.5 min
+     - 3.5 min
      - 0 min
    * - startup
      - 1
-     - 5.2 min
-     - 5.2 min
-     - 5 min
-     - 24 min
+     - 3.0 min
+     - 3.0 min
+     - 3.0 min
+     - 8.3 min
    * - pushing
      - 1
-     - 0.9 min
-     - 0.9 min
-     - 1 min
-     - 29 min
+     - 0.5 min
+     - 0.5 min
+     - 0.5 min
+     - 11.3 min
 
-Signoff starts the benches in the order of the locked rows, so the pn bench starts after every
-trimmed point, 25 minutes in, and sets the end of the run. Within it the 25 C trim took 12
-minutes and the two sets of 11 injections about 16 minutes (fast). The plan's 60 minutes is met
-with little to spare in this run, but the ``.ci/run`` of commit 12e6ad6 on a clean clone with an
-empty HOME took 65.9 minutes (353 minutes of user CPU, the macro's spec check 3817 s), where the
-last pn point ran 30 minutes from 28 minutes in. The plan's 60 minutes is therefore not held, and
-it is listed in signoff/pending with the specification's aim of 30 minutes. The injection runs
-(1.6 ns each from the operating point) are the next lever.
+The run folders add up to 131.8 minutes, the trimmed bench 58% of it and the pn bench 27%. The
+longest single run is a pn point of 13.8 minutes, against the 45 minutes allowed. On 2 cores the
+same work would take about 133 / 2 = 67 minutes of simulation, and the three pn points, which
+start last, can leave one core idle for up to one point, so we estimate 70 to 75 minutes there
+against CI's 120. This takes the CPU time of a run to be the same with two simulations at once as
+with eight, which ``make steps`` supports (17.1 against 16.7 s).
 
 Earlier runs
 ------------
@@ -148,10 +255,15 @@ Earlier runs
      - extracted
      - 66 min
      - 353 min
+   * - .ci/run of commit e25d1df
+     - extracted
+     - 26 min
+     - 133 min
 
 The extracted core costs more per step than the schematic, because Magic's netlist keeps one
 transistor per finger (31 sg13_lv instances where the schematic has 10) and adds 241 fF of
 wiring capacitance. The osc bench at tt took 87 s of CPU on the schematic and 118 s on the
 extracted core (doc/layout.rst). Before the readings were taken from the operating point, each
 trimmed point repeated a trim of 8 band runs of 1.9 ns and 8 detector runs of 2 ns, about 90% of
-its cost.
+its cost. The drop from commit 12e6ad6 to e25d1df comes from one trim for each die (18 trimmed
+points of 23.2 ns became 9 of about 31 ns) and from the search over current codes in every trim.

@@ -29,10 +29,11 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 ## Results
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist, with the
-tail, bias, buffer and detector on their schematics. The figures come from `make signoff` of
-commit d26b663 (`signoff run` of signoff/nincol_core.toml and signoff/nincol.toml). That run
-ended SIGNOFF FAIL only because amp_low and lo_swing, now met, were still listed; the next commit
-drops them. Rows that are not met are listed in `signoff/pending` with their reasons.
+tail, bias, buffer and detector on their schematics. The figures come from the `.ci/run` of
+commit e25d1df on a clean clone (`signoff run` of signoff/nincol_core.toml and
+signoff/nincol.toml), which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. Rows
+that are not met are listed in `signoff/pending` with their reasons. The trimmed rows give the
+corner and the condition of the trimmed bench where the worst figure occurs.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -43,13 +44,13 @@ drops them. Rows that are not met are listed in `signoff/pending` with their rea
 | band_low | at most 57 GHz | 56.21 GHz | tt | extracted core | met |
 | band_high | at least 64 GHz | 65.41 GHz | tt | extracted core | met |
 | band_gaps | at least 0 GHz | 5.52 GHz | tt | extracted core | met |
-| trim_low | at most 60 GHz | 58.84 GHz | fast, 85 C, 1.71 V | extracted core | met |
+| trim_low | at most 60 GHz | 58.84 GHz | fast, 0 C, 1.71 V | extracted core | met |
 | trim_high | at least 64 GHz | 62.85 GHz | slow, 85 C, 1.71 V | extracted core | pending |
-| amp_low | at least 0.9 V | 0.924 V | slow, 85 C, 1.89 V | extracted core | met |
-| amp_high | at most 1.25 V | 1.091 V | slow, 0 C, 1.71 V | extracted core | met |
-| amp_mismatch_low | at least 0.9 V | 1.013 V | tt, sample 3 | extracted core | met |
-| amp_mismatch_high | at most 1.25 V | 1.077 V | tt, sample 1 | extracted core | met |
-| lo_swing | at least 0.5 V | 0.561 V | slow, 85 C, 1.71 V | extracted core | met |
+| amp_low | at least 0.9 V | 0.924 V | slow, 85 C, 1.89 V, vtune 0.3 V | extracted core | met |
+| amp_high | at most 1.25 V | 1.091 V | slow, 0 C, 1.71 V, vtune 0 | extracted core | met |
+| amp_mismatch_low | at least 0.9 V | 0.969 V | tt, sample 3, 85 C, 1.89 V, vtune 0.3 V | extracted core | met |
+| amp_mismatch_high | at most 1.25 V | 1.084 V | tt, sample 1, 0 C, 1.71 V, vtune 0 | extracted core | met |
+| lo_swing | at least 0.5 V | 0.561 V | slow, 85 C, 1.71 V, vtune 1.2 V | extracted core | met |
 | startup, t90 | at most 2 ns | 1.16 ns | slow | extracted core | met |
 | volts_lv | at most 1.32 V | 1.291 V | fast, 1.89 V | extracted core | met |
 | volts_hbt | at most 1.6 V | 1.570 V | tt, 1.89 V | extracted core | met |
@@ -64,7 +65,13 @@ The phase-noise figures are estimates from impulse sensitivity and `.noise`. The
 sets them at every corner, and the worst estimate is at the vtune of peak Kvco (10.6 to
 11.3 GHz/V near 0.43 V at band 4). At slow the trim rejects the die, because the highest band
 code reads only up to 63.17 GHz at 25 C, and it reaches current code 7 without its detector
-threshold. The benches go on measuring the chosen codes.
+threshold. The benches go on measuring the chosen codes. The mismatch samples are now judged at
+the four conditions of the trimmed bench, where before they were read at 25 C and 1.8 V alone.
+Their least amplitude is now 0.969 V at 85 C and 1.89 V, against 1.013 V at 25 C before.
+
+The whole `.ci/run` took 25.9 minutes on 8 cores and 132.8 minutes of user CPU, and its longest
+single run was a pn point of 13.8 minutes (doc/run_time.rst, with the per-bench CPU and the
+estimate for 2 cores).
 
 ![Band table at typical, extracted core](doc/figures/band.png)
 
