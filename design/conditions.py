@@ -1,29 +1,17 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design"))
 from nincol import measure, trim  # noqa: E402
-from nincol.sim import Corner, SimulationError  # noqa: E402
+from nincol.sim import SimulationError  # noqa: E402
 from nincol.tester import LEVEL_WINDOW, reading  # noqa: E402
 from nincol.waveform import window  # noqa: E402
+from point import run_corner  # noqa: E402
 
 VECTORS = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
-
-
-def corner_on(run, folder):
-    """A Corner on the header and netlist of a signoff command run, working in folder."""
-    environ = {"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
-               "SIGNOFF_DIR": str(folder)}
-    for name, line in (("SIGNOFF_TEMP", ".temp "), ("SIGNOFF_VDD", ".param vdd="), ("SIGNOFF_VCODE", ".param vcode=")):
-        values = [text[len(line):].strip() for text in (run / "header.spice").read_text().splitlines()
-                  if text.startswith(line)]
-        if len(values) != 1:
-            raise SystemExit(f"conditions: {run / 'header.spice'} has {len(values)} lines starting {line!r}")
-        environ[name] = values[0]
-    return Corner(environ)
 
 
 def figures(corner, name, band, cur, vtune, header):
@@ -41,12 +29,8 @@ def main(argv=None):
     parser.add_argument("--vtune", type=float, nargs="+", default=[0.0, 1.2])
     arguments = parser.parse_args(argv)
 
-    folder = arguments.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((arguments.trimmed.resolve().parents[2] / "spice/.spiceinit").read_text())
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    bench = corner_on(arguments.trimmed.resolve(), folder)
-    signoff = corner_on(arguments.at.resolve(), folder)
+    bench = run_corner(arguments.trimmed, arguments.folder)
+    signoff = run_corner(arguments.at, arguments.folder)
     band, current, _ = trim.trim(arguments.trimmed / "tester_bands.csv", arguments.trimmed / "tester_detector.csv",
                                  trim.DETECTOR_THRESHOLD_V)
 

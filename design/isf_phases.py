@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -8,28 +7,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design"))
 from nincol import pn  # noqa: E402
 from nincol.phase_noise import _signal, phase_noise_dbc, phase_shift, run_injections  # noqa: E402
-from nincol.sim import Corner, SimulationError  # noqa: E402
+from nincol.sim import SimulationError  # noqa: E402
+from point import run_corner  # noqa: E402
 
 PHASES = 10
 SIGNAL = ("v(bp)", "v(bn)")
-T_SETTLE, T_MEASURE = 0.5e-9, 1.2e-9  # the pn bench's
 WINDOWS = ((0.8e-9, 1.0e-9), (1.0e-9, 1.2e-9), (1.2e-9, 1.4e-9), (1.4e-9, 1.6e-9))
-
-
-def corner_from(run, folder):
-    """A Corner on the header and netlist of a signoff command run, working in folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = run.parent.parent.parent / "spice/.spiceinit"
-    if not spiceinit.is_file():
-        raise SystemExit(f"isf_phases: {spiceinit} is missing; give a run folder of signoff sim")
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    header = (run / "header.spice").read_text()
-    temp = float(header.split(".temp ")[1].split()[0])
-    return Corner({"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
-                   "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": "0", "SIGNOFF_VCODE": "0"})
 
 
 def main(argv=None):
@@ -40,10 +26,10 @@ def main(argv=None):
     parser.add_argument("--vtune", type=float, default=pn.PN_VTUNE)
     arguments = parser.parse_args(argv)
 
-    corner = corner_from(arguments.run.resolve(), arguments.folder.resolve())
+    corner = run_corner(arguments.run, arguments.folder)
     try:
         isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune), SIGNAL,
-                             pn.INJECTED, T_SETTLE, T_MEASURE, corner.folder / "isf", phases=PHASES)
+                             pn.INJECTED, pn.SETTLE, pn.READ_FROM, corner.folder / "isf", phases=PHASES)
     except (SimulationError, ValueError) as failure:
         raise SystemExit(f"isf_phases: {failure}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from nincol.sim import SimulationError, run_ngspice  # noqa: E402
+from nincol.sim import Corner, SimulationError, run_ngspice  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CELLS = ("nincol_core", "nincol_tail", "nincol_bias", "nincol_buffer", "nincol_detector")
@@ -68,6 +68,26 @@ def prepare(folder, text):
     (folder / "header.spice").write_text(text)
     (folder / "cells.spice").write_text("".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
     (folder / ".spiceinit").write_text(spiceinit())
+
+
+def run_corner(run, folder):
+    """A Corner on the header and netlist of a signoff command run folder, working in folder with signoff's .spiceinit."""
+    run, folder = Path(run).resolve(), Path(folder).resolve()
+    spiceinit = run.parents[2] / "spice/.spiceinit"
+    if not spiceinit.is_file():
+        raise SystemExit(f"point: {spiceinit} is missing; give a run folder of signoff sim")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    environ = {"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
+               "SIGNOFF_DIR": str(folder)}
+    lines = (run / "header.spice").read_text().splitlines()
+    for name, start in (("SIGNOFF_TEMP", ".temp "), ("SIGNOFF_VDD", ".param vdd="), ("SIGNOFF_VCODE", ".param vcode=")):
+        values = [line[len(start):].strip() for line in lines if line.startswith(start)]
+        if len(values) != 1:
+            raise SystemExit(f"point: {run / 'header.spice'} has {len(values)} lines starting {start!r}")
+        environ[name] = values[0]
+    return Corner(environ)
 
 
 def deck_text(folder, bench):

@@ -9,11 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
-from conditions import corner_on  # noqa: E402
 from nincol import measure  # noqa: E402
 from nincol.sim import control  # noqa: E402
 from nincol.tester import FREQUENCY_WINDOW, LEVEL_WINDOW, STEP, bench_line  # noqa: E402
 from nincol.waveform import read_wrdata, window  # noqa: E402
+from point import run_corner  # noqa: E402
 
 VECTORS = ["v(bp)", "v(bn)", "v(det)", "v(detref)"]
 BAND, CURRENT, VTUNE = 4, 4, 0.6
@@ -67,11 +67,8 @@ def main(argv=None):
     parser.add_argument("--copies", type=int, nargs="+", default=[1, 2, 4, 8])
     arguments = parser.parse_args(argv)
 
-    folder = arguments.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((arguments.run.resolve().parents[2] / "spice/.spiceinit").read_text())
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    corner = corner_on(arguments.run.resolve(), folder)
+    corner = run_corner(arguments.run, arguments.folder)
+    folder = corner.folder
 
     # ACCURACY AND CPU OF ONE READING
     print(f"band {BAND}, current code {CURRENT}, vtune {VTUNE:g} V, kicked, {LEVEL_WINDOW[1] * 1e9:g} ns")

@@ -7,6 +7,7 @@ from .tester import STEP, bench_line, frequency_reading, production_trim
 
 OFFSET = 1e6
 INJECTED = 1e-15        # against about 80 fC of tank charge
+SETTLE, READ_FROM = 0.5e-9, 1.2e-9  # from the kick to the first injection, and to the phase reading
 PN_BAND, PN_VTUNE = 4, 0.6
 KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
 
@@ -47,7 +48,7 @@ def injection_template(corner, cur, vtune):
 
 def estimate(corner, cur, vtune, kvco, label):
     """Phase noise at OFFSET from the devices (impulse sensitivity) and the tuning path (Kvco) at one vtune."""
-    isf = run_injections(injection_template(corner, cur, vtune), ("v(bp)", "v(bn)"), INJECTED, 0.5e-9, 1.2e-9,
+    isf = run_injections(injection_template(corner, cur, vtune), ("v(bp)", "v(bn)"), INJECTED, SETTLE, READ_FROM,
                          corner.folder / f"isf_{label}", phases=10)
     tank_noise = noise_density(corner, cur, vtune, label, "v(bp,bn)", "iinj", isf.f0)
     device = isf.phase_noise_dbc(tank_noise, OFFSET)
