@@ -96,6 +96,10 @@ core before it was drawn.
 | Tank load of buffer and detector, LO load Q | `make tankload` |
 | The trimmed bench with rppd and rhigh skewed apart | `make films` |
 | The osc bench at the crossings of process, temperature, supply and passives | `make crossings` |
+| The trimmed bench at typical alone, on the extracted core | `make trimmed-tt` |
+| One condition of the trimmed bench against `signoff sim --at` at that condition | `make conditions` |
+| One reading under looser and tighter step control, and several copies at once | `make steps` |
+| The pn bench's injections at five phases and in shorter windows | `make isfphases` |
 | Draw the core into build/gds/nincol_core.gds (KLayout, the kit's PCells) | `make layout` |
 | Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
 
