@@ -152,9 +152,11 @@ above), and no further group of copies was found.
 
 A CPU second is not a fixed amount of work on this machine. In the same ``make steps`` run the
 benches' reading took 16.8 s of CPU among the variants and 15.1 s alone a minute later, and with
-2, 4 and 8 copies at once it took 17.1, 16.8 and 16.7 s on average. Eight simulations at once
-cost each one about a tenth more than one alone, and the same deck run alone twice differed by as
-much, so figures in CPU minutes carry about a tenth of spread.
+2, 4 and 8 copies at once it took 17.1, 16.8 and 16.7 s on average, so eight simulations at
+once cost each one about a tenth more than one alone. The same script about an hour later
+(``design/step_control.py`` of commit 015133d, same netlist) read the same iterations and figures
+in 10.9 s of CPU. Figures in CPU minutes therefore move by a third between runs with the load on
+the machine, and the iteration counts are the steadier measure.
 
 Whole run
 ---------
