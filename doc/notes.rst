@@ -359,13 +359,15 @@ Detector read at the vtune ends only
 ------------------------------------
 
 The trim read det - detref at vtune 0 and 1.2 V alone, on the strength of the signoff run of
-commit ecc05fb, where the 0.6 V reading was never the lowest. With the low-vtune boost and the
-wider DAC step that no longer holds. At typical and 25 C, band 0, current code 2, the detector
-reads 0.2558 V at vtune 0, 0.2433 V at 0.6 V and 0.2477 V at 1.2 V (trimmed bench at tt, commit
-9a9137b, extracted core), so the boost lifts the low end and the rise of Rp with frequency lifts
-the top, and the least amplitude sits in the middle. A trim at the ends would settle a code low
-wherever the middle reading decides it. The trim now reads vtune 0, 0.6 and 1.2 V, as the plan
-has it, and refuses a detector file in which a code lacks one of the three.
+commit ecc05fb, where the 0.6 V reading was never the lowest. That run read each level shortly
+after a vtune step, before the varactor gates had settled (readings taken while vtune settled,
+above), and the settled readings do not bear it out. At typical and 25 C, band 0, current code 2,
+the detector reads 0.2558 V at vtune 0, 0.2433 V at 0.6 V and 0.2477 V at 1.2 V (trimmed bench
+at tt in the .ci/run of commit e25d1df, extracted core). The low-vtune boost lifts the low end
+and the rise of Rp with frequency the top, so the least amplitude sits in the middle. A trim at
+the ends would settle a code low wherever the middle reading decides it. The trim now reads
+vtune 0, 0.6 and 1.2 V, as the plan has it, and refuses a detector file in which a code lacks
+one of the three.
 
 Reading all eight current codes at three vtune levels costs 24 readings of 0.8 ns, where the
 ends alone cost 16. Because the tail current rises with the code, the trim instead asks for the
