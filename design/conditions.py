@@ -5,20 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
-from nincol import measure, trim  # noqa: E402
+from nincol import trim  # noqa: E402
 from nincol.sim import SimulationError  # noqa: E402
-from nincol.tester import LEVEL_WINDOW, reading  # noqa: E402
-from nincol.waveform import window  # noqa: E402
+from nincol.trimmed import held_reading  # noqa: E402
 from point import run_corner  # noqa: E402
-
-VECTORS = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
-
-
-def figures(corner, name, band, cur, vtune, header):
-    wave = reading(corner, name, "trimmed codes, condition check", band, cur, vtune, VECTORS, LEVEL_WINDOW[1], header)
-    tank = window(wave["time"], wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-    lo = window(wave["time"], wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-    return measure.frequency(*tank) / 1e9, measure.amplitude(*tank), measure.amplitude(*lo)
 
 
 def main(argv=None):
@@ -49,8 +39,10 @@ def main(argv=None):
     worst = 0.0
     try:
         for vtune in arguments.vtune:
-            ours = figures(bench, f"bench_vtune{vtune:g}", band, current.code, vtune, built)
-            theirs = figures(signoff, f"signoff_at_vtune{vtune:g}", band, current.code, vtune, signoff.text)
+            ours = held_reading(bench, f"bench_vtune{vtune:g}", "condition check, bench header", band,
+                                current.code, vtune, built)
+            theirs = held_reading(signoff, f"signoff_at_vtune{vtune:g}", "condition check, signoff --at header",
+                                  band, current.code, vtune, signoff.text)
             print(f"vtune {vtune:g} V: bench {ours[0]:.4f} GHz, tank {ours[1]:.4f} V, LO {ours[2]:.4f} V; "
                   f"signoff --at {theirs[0]:.4f} GHz, tank {theirs[1]:.4f} V, LO {theirs[2]:.4f} V")
             worst = max([worst] + [abs(a - b) / abs(b) for a, b in zip(ours, theirs)])

@@ -13,18 +13,23 @@ CONDITIONS = ((0.0, 1.71), (0.0, 1.89), (85.0, 1.71), (85.0, 1.89))  # temperatu
 PLACES = ("temp_c", "vdd_v", "vtune_v")  # where a worst reading occurs
 
 
+def held_reading(corner, name, title, band, cur, vtune, header):
+    """Frequency in GHz, tank and LO amplitude in V of the held codes at one vtune, in LEVEL_WINDOW."""
+    vectors = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
+    wave = reading(corner, name, title, band, cur, vtune, vectors, LEVEL_WINDOW[1], header)
+    t = wave["time"]
+    tank = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+    lo = window(t, wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
+    return measure.frequency(*tank) / 1e9, measure.amplitude(*tank), measure.amplitude(*lo)
+
+
 def condition_readings(corner, temp, vdd, band, cur):
     """{vtune: (frequency in GHz, tank and LO amplitude in V)} of the trimmed codes at one condition."""
     header = corner.header_at(temp=temp, vdd=vdd, vcode=corner.vcode)
-    vectors = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
     readings = {}
     for level in ROW_VTUNE:
-        wave = reading(corner, f"trimmed_{temp:g}c_{vdd:g}v_vtune{level:g}", f"trimmed codes at {temp:g} C, {vdd:g} V",
-                       band, cur, level, vectors, LEVEL_WINDOW[1], header)
-        t = wave["time"]
-        tank = window(t, wave["v(bp)"] - wave["v(bn)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-        lo = window(t, wave["v(lop)"] - wave["v(lon)"], t_from=LEVEL_WINDOW[0], t_to=LEVEL_WINDOW[1])
-        readings[level] = (measure.frequency(*tank) / 1e9, measure.amplitude(*tank), measure.amplitude(*lo))
+        readings[level] = held_reading(corner, f"trimmed_{temp:g}c_{vdd:g}v_vtune{level:g}",
+                                       f"trimmed codes at {temp:g} C, {vdd:g} V", band, cur, level, header)
         print(f"{temp:g} C, {vdd:g} V, vtune {level:.1f} V: {readings[level][0]:.3f} GHz, "
               f"tank {readings[level][1]:.4f} V, LO {readings[level][2]:.4f} V")
     return readings
