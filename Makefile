@@ -8,25 +8,40 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit layout signoff pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
+.PHONY: run test unit layout routes strap bracket trimmed-crossings signoff extracted pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
 
 # MAIN JOB
-run:
+run: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 
 # TESTS
-test: unit signoff pending
+test: unit routes signoff extracted pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The core's GDS is built here and never committed
+# The core's GDS is built here and never committed. The route tree is generated with it, and
+# the committed copy must equal a fresh one.
 layout:
-	$(KLAYOUT_PYTHON) layout/nincol_core.py build/gds/nincol_core.gds
+	$(KLAYOUT_PYTHON) layout/nincol_core.py build/gds/nincol_core.gds build/routes/nincol_routes.spice
+
+routes: layout
+	cmp circuits/nincol_routes.spice build/routes/nincol_routes.spice || \
+	  { echo "circuits/nincol_routes.spice differs from the tree of the drawn core; run make layout and copy it"; exit 1; }
 
 signoff: layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# signoff labels the macro's rows "on the schematic" whatever the core's netlist (a 'tool:' row of
+# signoff/pending), so this stands in: every run folder must hold the extracted core.
+extracted:
+	@found=0; for run in build/signoff/nincol/spec/*/*/cells.spice; do \
+	  test -f "$$run" || continue; found=$$((found + 1)); \
+	  grep -q "pre_layout=0" "$$run" || { echo "$$run: the core in this run is not the extracted one"; exit 1; }; \
+	done; \
+	test $$found -gt 0 || { echo "extracted: no run folder of signoff/nincol.toml in build/signoff/nincol"; exit 1; }; \
+	echo "extracted: the core is the extracted one in all $$found run folders of signoff/nincol.toml"
 
 pending:
 	@echo "signoff/pending:"
@@ -92,6 +107,7 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 crossing-%:
 	$(POINT) $(DESIGN)/crossing_$* $($*) osc
 
+
 # RUNS ON THE SIGNOFF NETLIST (extracted core)
 # The trimmed bench at typical, then one of its condition readings against the header that
 # signoff sim --at writes for that condition, the step-control levers on one reading and the
@@ -112,11 +128,55 @@ conditions: $(TRIMMED_TT)/command.log
 steps: $(TRIMMED_TT)/command.log
 	$(PYTHON) design/step_control.py $(TRIMMED_TT) $(DESIGN)/steps
 
+# The trimmed bench at the two passive crossings, on the extracted core of a signoff run folder
+EXTRACTED ?= $(TRIMMED_TT)/cells.spice
+trimmed-crossings: trimmed-crossing-slow_fast_passives trimmed-crossing-fast_slow_passives
+
+trimmed-crossing-%: $(TRIMMED_TT)/command.log
+	$(POINT) $(DESIGN)/trimmed_crossing_$* $($*) --cells $(EXTRACTED) trimmed
+
 isfphases: $(TRIMMED_TT)/command.log
 	$(PYTHON) design/isf_phases.py $(TRIMMED_TT) $(DESIGN)/isf_phases --cur $$(sed -n 's/^current_code = //p' $<)
+
+# ROUTE TREE
+# The core bench with the varactors' old source-drain path beside the strap, and the band
+# bench with every route inductance at half and at twice its estimate. A missed row of the
+# bracket runs (code_span, say) still leaves the band table that the record needs.
+STRAP_RUN := $(DESIGN)/strap_core/spec/core/tt
+
+strap: layout
+	$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt --out $(DESIGN)/strap_core
+	$(PYTHON) design/strap.py $(STRAP_RUN) $(DESIGN)/strap_old
+
+bracket: bracket-0.5 bracket-2
+
+bracket-%: layout
+	$(KLAYOUT_PYTHON) layout/nincol_core.py $(DESIGN)/bracket_tree_$*/nincol_core.gds $(DESIGN)/bracket_tree_$*/routes.spice $*
+	-NINCOL_ROUTES=$(abspath $(DESIGN))/bracket_tree_$*/routes.spice $(SIGNOFF) sim $(CONFIG) band --corner tt --out $(DESIGN)/bracket_$*
 
 seeds:
 	$(PYTHON) benches/seeds.py
 
 clean:
 	rm -rf build
+
+# BIAS AND TAIL LOOPS
+.PHONY: loops
+loops:
+	$(PYTHON) design/loops.py $(DESIGN)/loops
+
+# BIAS-LINE NOISE
+# .noise of every bias line at tt, slow and fast on the schematic macro, at current code 7, or at
+# the codes and vtune of the pn runs given in PN_RUNS (spec/pn/CORNER folders), in dBc/Hz
+.PHONY: biasnoise
+biasnoise:
+	$(PYTHON) design/bias_noise.py $(DESIGN)/bias_noise $(PN_RUNS)
+
+# BAND BANK
+# Con, Coff and Q of each bank bit at 62 GHz, typical, 25 C, on the schematic core and on the
+# extracted one. The extraction goes to a folder of its own and leaves build/extracted alone.
+.PHONY: bank
+bank: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) nincol_core -j 1 --out $(DESIGN)/bank/extract --to $(DESIGN)/bank/extracted
+	$(PYTHON) design/bank.py $(DESIGN)/bank/schematic circuits/nincol_core.spice
+	$(PYTHON) design/bank.py $(DESIGN)/bank/layout $(DESIGN)/bank/extracted/nincol_core.spice

@@ -1,9 +1,20 @@
-NINCOL core alone with its coils and bench bias, kicked at band 4, vtune 0.6 V
+NINCOL core alone with its coils and bench bias, kicked at band 4, vtune 0.6 V, then at band 7, vtune 0
+
+* KLU, because the route tree's mutual couplings slow Sparse 1.3 about fourfold, and 1 Gohm
+* on every node, because under KLU gmin stepping can fail at the operating point
+.option klu rshunt=1e9
 
 .include circuits/coil.spice
+.include circuits/nincol_routes.spice
 .include circuits/nincol.spice
 
-xcore vcc 0 bp bn emp emn xp xn vtune vvarlow vvarhigh vbank band0 band1 band2 nincol_core
+xcore vcc 0 cp cn bp_q bn_q emp_q emn_q bp_c1 bn_c1 emp_c1 emn_c1 xp xn gp_c2 gn_c2
++ bp_cl bn_cl glp_c gln_c glp gln vlp vln bp_ch bn_ch ghp_c ghn_c ghp ghn vhp vhn vs
++ bp_b0 bn_b0 s0p_c s0n_c s0p s0n bp_b1 bn_b1 s1p_c s1n_c s1p s1n bp_b2 bn_b2 s2p_c s2n_c s2p s2n
++ vtune vvarlow vvarhigh vbank band0 band1 band2 nincol_core
+xroutes bp bn emp emn vcc 0 cp cn bp_q bn_q emp_q emn_q bp_c1 bn_c1 emp_c1 emn_c1 gp_c2 gn_c2
++ bp_cl bn_cl glp_c gln_c glp gln vlp vln bp_ch bn_ch ghp_c ghn_c ghp ghn vhp vhn vs
++ bp_b0 bn_b0 s0p_c s0n_c s0p s0n bp_b1 bn_b1 s1p_c s1n_c s1p s1n bp_b2 bn_b2 s2p_c s2n_c s2p s2n nincol_routes
 
 * COILS
 xtank 0 bp bn vb emp emn xp xn tail nincol_tank
@@ -29,7 +40,7 @@ cvarhigh vvarhigh 0 12p
 vvbank sbank 0 0.55
 rvbank sbank vbank 2k
 cvbank vbank 0 3p
-itail tail 0 dc 15m
+itail tail 0 dc 22m
 rtail tail 0 20k
 
 * PINS
@@ -47,11 +58,20 @@ ikick bn bp pwl(0 0 1p 16u 6p 16u 7p 0)
 
 .tran 0.5p 1.6n 0 0.5p
 
+* The second run is the lossiest state, every bank bit on and the varactors at their largest.
+* It starts from the same small kick, so it runs longer and shows that the core starts there.
+.csparam level={vcode}
+
 .control
 save v(bp) v(bn)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(bp) v(bn)
+alter vband0 dc = $&level
+alter vband1 dc = $&level
+alter vvt dc = 0
+tran 0.5p 3n 0 0.5p
+wrdata core_band7.dat v(bp) v(bn)
 .endc
 .end

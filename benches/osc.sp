@@ -1,6 +1,11 @@
 NINCOL oscillator at band 4, current code 7, vtune 0.6 V
 
+* KLU, because the route tree's mutual couplings slow Sparse 1.3 about fourfold, and 1 Gohm
+* on every node, because under KLU gmin stepping can fail at the operating point
+.option klu rshunt=1e9
+
 .include circuits/coil.spice
+.include circuits/nincol_routes.spice
 .include circuits/nincol.spice
 .include benches/mixer_lo.spice
 .include benches/harness.spice

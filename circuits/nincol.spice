@@ -5,7 +5,13 @@
 * bp and bn are pinned out for probes and the bench noise seeds only
 
 * BLOCKS
-xcore vcc gnd bp bn emp emn xp xn vtune vvarlow vvarhigh vbank band0 band1 band2 nincol_core
+xcore vcc gnd cp cn bp_q bn_q emp_q emn_q bp_c1 bn_c1 emp_c1 emn_c1 xp xn gp_c2 gn_c2
++ bp_cl bn_cl glp_c gln_c glp gln vlp vln bp_ch bn_ch ghp_c ghn_c ghp ghn vhp vhn vs
++ bp_b0 bn_b0 s0p_c s0n_c s0p s0n bp_b1 bn_b1 s1p_c s1n_c s1p s1n bp_b2 bn_b2 s2p_c s2n_c s2p s2n
++ vtune vvarlow vvarhigh vbank band0 band1 band2 nincol_core
+xroutes bp bn emp emn vcc gnd cp cn bp_q bn_q emp_q emn_q bp_c1 bn_c1 emp_c1 emn_c1 gp_c2 gn_c2
++ bp_cl bn_cl glp_c gln_c glp gln vlp vln bp_ch bn_ch ghp_c ghn_c ghp ghn vhp vhn vs
++ bp_b0 bn_b0 s0p_c s0n_c s0p s0n bp_b1 bn_b1 s1p_c s1n_c s1p s1n bp_b2 bn_b2 s2p_c s2n_c s2p s2n nincol_routes
 xtail vcc gnd tail itail vtune en cur0 cur1 cur2 nincol_tail
 xbias vcc gnd iref en vb vvarlow vvarhigh vbank vbuf vcas idet itail nincol_bias
 xbuffer vcc gnd bp bn vbuf vcas en lop lon nincol_buffer
@@ -23,23 +29,14 @@ xcll vcc gnd cap_cmim w=36u l=36u       ; 2 pF at the returns, undamped
 .subckt nincol_tank gnd bp bn vb emp emn xp xn tail
 
 * BASE COILS
-* Each coil is drawn to the tank inductance less its route inside the core.
-* Extraction gives capacitance only, so the route is carried here.
-xlbp bpc cm coil l=24p                 ; 31.2 pH with the route, 62 GHz at band 4 extracted
-xlbn bnc cm coil l=24p
-lrbp bp bpr 7.2p                       ; base route, 14.3 um from the port to the far caps
-lrbn bn bnr 7.2p
-rrbp bpr bpc 0.14                      ; TopMetal1 route, Q of 20 at 62 GHz
-rrbn bnr bnc 0.14
+* The coils end on the coil ports of the core's route tree (circuits/nincol_routes.spice).
+xlbp bp cm coil l=24p                  ; re-centred against the route tree, 62 GHz at band 4 extracted
+xlbn bn cm coil l=24p
 xrcm cm vb gnd rppd w=2u l=0.8u        ; Rcm 104 ohm, damps the common mode only
 
 * EMITTER COILS
-xlep empc xp coil l=8.7p               ; LE degeneration, 10 pH with the route
-xlen emnc xn coil l=8.7p
-lrep emp empr 1.3p                     ; emitter route, 2.6 um
-lren emn emnr 1.3p
-rrep empr empc 0.025
-rren emnr emnc 0.025
+xlep emp xp coil l=9.1p                ; LE degeneration, 10 pH with the 0.9 pH emitter route
+xlen emn xn coil l=9.1p
 xleep xp tail coil l=400p              ; LEE choke, xp stays capacitive above 23 GHz
 xleen xn tail coil l=400p
 .ends nincol_tank

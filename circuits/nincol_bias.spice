@@ -21,20 +21,31 @@ xmpz pz pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8
 xmdet idet pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8    ; 100 uA
 xmbuf vbuf pz vcc vcc sg13_lv_pmos w=95u l=2u ng=19   ; 240 uA
 xmw1 w1 pz vcc vcc sg13_lv_pmos w=20u l=2u ng=4       ; 50 uA
-xmzt itail pz vcc vcc sg13_lv_pmos w=12u l=2u ng=6    ; 30 uA zero-TC share of itail
+xrfz pz pzt gnd rhigh w=1u l=368u                     ; 500 kohm, as xrfw
+xcfz pzt vcc cap_cmim w=82u l=82u                     ; 10 pF
+xmzt itail pzt vcc vcc sg13_lv_pmos w=144u l=2u ng=72 ; 360 uA zero-TC share of itail, for the TC of the tail
 xmx nb pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA
 xmv vs pz vcc vcc sg13_lv_pmos w=4u l=2u ng=2         ; 10 uA
 
 * PTAT SHARE OF ITAIL
 * Widlar pair from the 50 uA zero-TC current; delta-Vbe over xrw sets the
-* current, so its TC comes from the rppd film alone. The tail mirror loses
-* about 350 ppm/K to base current, so itail runs near +2230 ppm/K.
+* current, so its TC comes from the rppd film alone. With the zero-TC
+* share itail runs near +1920 ppm/K, and the tail mirror, at a ratio of 10
+* to 14, passes that on nearly unchanged.
+* The tail mirror multiplies every noise current in itail by that ratio, so
+* the PMOS mirrors here are degenerated or filtered at their gates. Gate
+* leakage drops a few millivolts across each filter resistor, which is why
+* the resistors are not larger.
 xrw1 w1 wb gnd rppd w=1u l=22u                        ; keeps the PMOS under 1.25 V
 xqw1 wb wb gnd gnd npn13G2 Nx=1
 xqw2 pw wb we gnd npn13G2 Nx=10 m=3                   ; three of Nx 10 against Nx 1
 xrw we gnd gnd rppd w=2u l=18.68u                     ; 38 uA, sets itail
-xmpw pw pw vcc vcc sg13_lv_pmos w=16u l=2u ng=4
-xmwt itail pw vcc vcc sg13_lv_pmos w=108u l=2u ng=27  ; 6.75 times the Widlar current
+xrsw vcc sw gnd rppd w=1u l=30u                       ; 0.3 V at 38 uA, cuts the channel noise of the pair
+xmpw pw pw sw sw sg13_lv_pmos w=16u l=2u ng=4
+xrfw pw pwf gnd rhigh w=1u l=368u                     ; 500 kohm, 3.8 mV of gate leakage at fast
+xcfw pwf vcc cap_cmim w=82u l=82u                     ; 10 pF, a pole near 32 kHz
+xrst vcc st gnd rppd w=36u l=30u                      ; xrsw over 36
+xmwt itail pwf st st sg13_lv_pmos w=576u l=2u ng=144  ; 36 times the Widlar current
 
 * BASE BIAS
 * A replica sets the shunt PMOS gate so that vb sits one resistor drop
@@ -66,12 +77,12 @@ xckv vbank gnd cap_cmim w=40u l=40u
 
 * VARACTOR GATE BIASES
 * The 10.4 uA into a tapped rppd string sets 0.75 V and 0.65 V. Each tap
-* reaches its gates through rhigh into a MIM, a pole near 70 kHz.
+* reaches its gates through rhigh into a MIM, a pole near 6 kHz.
 xrvs vs va gnd rppd w=1u l=115u                       ; keeps the PMOS under 1.25 V
 xrvt va vl gnd rppd w=1u l=36.7u                      ; 9.6 kohm
 xrvb vl gnd gnd rppd w=1u l=240u                      ; 62.5 kohm
-xrfh va vvarhigh gnd rhigh w=1u l=147u                ; 200 kohm
-xrfl vl vvarlow gnd rhigh w=1u l=147u
-xcvh vvarhigh gnd cap_cmim w=90u l=90u                ; 12 pF
-xcvl vvarlow gnd cap_cmim w=90u l=90u
+xrfh va vvarhigh gnd rhigh w=1u l=735u                ; 1 Mohm, its own noise sets the line
+xrfl vl vvarlow gnd rhigh w=1u l=735u
+xcvh vvarhigh gnd cap_cmim w=130u l=130u              ; 25 pF
+xcvl vvarlow gnd cap_cmim w=130u l=130u
 .ends nincol_bias

@@ -5,17 +5,17 @@
 * SCALING
 * I0 is ten main units of imain, dI is one DAC unit of idac. Emitter
 * resistors and switch widths follow these values.
-.param imain=1.3m
-.param idac=800u          ; dI of 636 uA at vtune 1.2 V and 27 C, for code 7 at slow
-.param iref=336u          ; fitted to hold the vtune 1.2 V current at 27 C
+.param imain=2.27m         ; 1.7 times the lumped-route plan, for the loss of the carried routes
+.param idac=1.30m         ; dI of 980 uA at vtune 1.2 V and 27 C, for code 7 at slow
+.param iref=2016u         ; fitted to hold the vtune 1.2 V current at 27 C
 .param vdeg=0.1           ; drop on every emitter resistor
 .param wsw={4.3u/500u}    ; switch width per ampere, about 85 mV on
-.param iboost=120u        ; 27 % more tail at vtune 0
+.param iboost=720u        ; 27 % more tail at vtune 0
 .param rvtop=750k         ; vref near 0.25 V from the base line
 .param rvbot=250k
-.param rdrop=2.6k         ; 0.31 V off the copy
-.param rpair=2k           ; spreads the boost over 0 to 0.6 V
-.param wpair=20u
+.param rdrop=433          ; 0.31 V off the copy
+.param rpair=333          ; spreads the boost over 0 to 0.6 V
+.param wpair=120u
 
 * LOGIC RAIL
 * The enable driver swings to vlogic, which also gates the reference replica,
@@ -32,9 +32,14 @@ xmonp gon enb vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4    ; drives 196 um o
 xmonn gon enb gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
 
 * REFERENCE
-xqref itail itail eref gnd npn13G2 Nx=3                          ; 95 uA per Nx, near the outputs
-xrref eref fref gnd rppd w=1u l={(vdeg/iref-66)*1u/260}
-xmref fref vlogic gnd gnd sg13_lv_nmos w={wsw*iref} l=0.13u ng=1 ; replica of the branch switches
+* The reference runs at about 1.8 mA, so that the mirror ratio stays near
+* 12. Its thermal and flicker noise reach the core tail multiplied by the
+* ratio, and the noise current in a resistor of a given drop falls with the
+* square root of its current.
+xqref itail itail eref gnd npn13G2 Nx=6 m=3                     ; 112 uA per Nx, near the outputs
+xrref eref fref gnd rppd w=4u l={(vdeg/iref-66/4)*4u/260}          ; one main unit, so the end resistance keeps the same TC
+xmrefa fref vlogic mref gnd sg13_lv_nmos w={wsw*iref} l=0.13u ng=1 m=3 ; replica of the branch switches, two in series as in the DAC bits
+xmrefb mref vlogic gnd gnd sg13_lv_nmos w={wsw*iref} l=0.13u ng=1 m=3  ; six units cut the flicker of one by 7.8 dB
 xcline itail gnd cap_cmim w=80u l=80u                            ; holds the base line at an enable edge
 
 * LOW-VTUNE BOOST
@@ -50,11 +55,12 @@ xcline itail gnd cap_cmim w=80u l=80u                            ; holds the bas
 * across.
 xrvtop itail vref gnd rhigh w=1u l={rvtop*1u/1360}
 xrvbot vref gnd gnd rhigh w=1u l={rvbot*1u/1360}
-xqboost pdiode itail eboost gnd npn13G2 Nx=1                   ; copy of itail, so the boost keeps its TC
-xrboost eboost fboost gnd rppd w=1u l={(vdeg/iboost-66)*1u/260}
+xcvref vref gnd cap_cmim w=60u l=60u                  ; 5.3 pF, filters the divider noise above 160 kHz
+xqboost pdiode itail eboost gnd npn13G2 Nx=6                   ; copy of itail, so the boost keeps its TC
+xrboost eboost fboost gnd rppd w=4u l={(vdeg/iboost-66/4)*4u/260}
 xmboost fboost vlogic gnd gnd sg13_lv_nmos w={wsw*iboost} l=0.13u ng=1
-xmpdiode pdiode pdiode vcc vcc sg13_lv_pmos w=8u l=0.5u ng=2
-xmpcopy pcopy pdiode vcc vcc sg13_lv_pmos w=8u l=0.5u ng=2
+xmpdiode pdiode pdiode vcc vcc sg13_lv_pmos w=192u l=2u ng=48  ; 2 um long against flicker
+xmpcopy pcopy pdiode vcc vcc sg13_lv_pmos w=192u l=2u ng=48
 xrpcopy pcopy common gnd rppd w=1u l={(rdrop-66)*1u/260}     ; keeps the copy under 1 V across at vtune 0
 xmpv eref vtune sv common sg13_lv_pmos w=wpair l=0.5u ng=4
 xmpr gnd vref sr common sg13_lv_pmos w=wpair l=0.5u ng=4
@@ -64,7 +70,7 @@ xrpr sr common gnd rppd w=1u l={(rpair-66)*1u/260}
 * MAIN BRANCH
 * The ten units are always on together, so they share one instance and
 * one mismatch draw.
-xq0 tail itail e0 gnd npn13G2 Nx=10 m=10                        ; 130 uA per Nx, low Vce at 0.55 V tail
+xq0 tail itail e0 gnd npn13G2 Nx=17 m=10                        ; 134 uA per Nx, low Vce at 0.55 V tail
 xr0 e0 f0 gnd rppd w=4u l={(vdeg/imain-66/4)*4u/260} m=10
 xm0 f0 gon gnd gnd sg13_lv_nmos w={wsw*imain} l=0.13u ng=1 m=10
 
@@ -75,9 +81,9 @@ xm0 f0 gon gnd gnd sg13_lv_nmos w={wsw*imain} l=0.13u ng=1 m=10
 * bottom, so the emitter node, which floats high while en is low, cannot
 * kick the code pin above its level at the enable edge. Its gate takes the
 * pin level itself, up to 1.26 V, as the band switches of the core do.
-xqd0 tail itail d0 gnd npn13G2 Nx=5 m=1                         ; 130 uA per Nx
-xqd1 tail itail d1 gnd npn13G2 Nx=5 m=2
-xqd2 tail itail d2 gnd npn13G2 Nx=5 m=4
+xqd0 tail itail d0 gnd npn13G2 Nx=9 m=1                         ; 144 uA per Nx
+xqd1 tail itail d1 gnd npn13G2 Nx=9 m=2
+xqd2 tail itail d2 gnd npn13G2 Nx=9 m=4
 xrd0 d0 g0 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=1
 xrd1 d1 g1 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=2
 xrd2 d2 g2 gnd rppd w=2u l={(vdeg/idac-66/2)*2u/260} m=4

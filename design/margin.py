@@ -32,7 +32,7 @@ def split_core(text):
     for line in text.splitlines():
         words = line.split()
         for group, devices in GROUPS.items():
-            if words and words[0] in devices:
+            if words and words[0] in devices and "bp" in words:
                 line = " ".join(f"sense{group}" if word == "bp" else word for word in words)
                 found.add(words[0])
         if words and words[0] == ".ends":
@@ -40,7 +40,7 @@ def split_core(text):
         lines.append(line)
     missing = {device for devices in GROUPS.values() for device in devices} - found
     if missing:
-        raise SystemExit(f"margin: the core has no {', '.join(sorted(missing))}")
+        raise SystemExit(f"margin: no {', '.join(sorted(missing))} on bp in the core")
     return "\n".join(lines) + "\n"
 
 

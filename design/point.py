@@ -63,10 +63,12 @@ def spiceinit():
     return "set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi)
 
 
-def prepare(folder, text):
+def prepare(folder, text, cells=None):
+    """A run folder with the header and the cells, the schematics unless cells names a netlist (an extracted one)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(text)
-    (folder / "cells.spice").write_text("".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
+    netlist = cells.read_text() if cells else "".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS)
+    (folder / "cells.spice").write_text(netlist)
     (folder / ".spiceinit").write_text(spiceinit())
 
 
@@ -110,12 +112,13 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vcode", type=float, required=True)
+    parser.add_argument("--cells", type=Path, help="the cells' netlist of a signoff run folder, for the extracted core")
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder.resolve()
     hbt = arguments.hbt or {process: hbt for process, _, hbt in CORNERS.values()}[arguments.process]
     prepare(folder, header(arguments.process, arguments.passives, hbt, arguments.temp, arguments.vdd,
-                           arguments.vcode, arguments.rppd, arguments.rhigh))
+                           arguments.vcode, arguments.rppd, arguments.rhigh), arguments.cells)
     environ = dict(os.environ, SPICE_USERINIT_DIR=str(folder), SIGNOFF_DIR=str(folder),
                    SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                    SIGNOFF_TEMP=f"{arguments.temp:g}", SIGNOFF_VDD=f"{arguments.vdd:g}",

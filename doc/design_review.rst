@@ -281,7 +281,7 @@ Review of the revised plan
      - high
      - Routes of at most 15 um with their estimated inductance in the top netlist.
      - layout script, band rows on the extracted core
-     - Drawn. Every route from a coil port is 15 um or less (14.3 um longest), and the base and emitter routes (7.2 and 1.3 pH) sit beside their coils, which are drawn to the tank inductance less the route (doc/layout.rst). Every row runs on the extracted core.
+     - Replaced by the per-device route tree of D1 and D2 below.
    * - S5
      - Halving the run time still leaves the extracted run near CI's limit.
      - medium
@@ -302,6 +302,71 @@ Review of the drawn core
      - Fix
      - Covered by
      - Status
+   * - D1
+     - The varactors' source-drain strips of the two halves met only through a 0.6 um Metal2
+       drop of about 75 um on each side and the bottom rail (about 2 x 12 ohm and 2 x 80 pH),
+       and vtune was one ideal node in every run.
+     - high
+     - Each segment's p and n devices side by side across the axis on one Metal2 strap, the two
+       straps tied on the axis and fed from vtune through one 200 ohm rppd, and every route
+       carried in the route tree.
+     - core bench at band 7, vtune 0 (core_band7); ``make strap``
+     - Drawn. ``make strap`` (core bench at tt, extracted core) reads 63.38 GHz and 0.962 V at
+       band 4 and 0.6 V, and 57.12 GHz and 0.705 V at band 7 and vtune 0 with the strap. With
+       the old path in its place the same deck reads 62.63 GHz and 0.748 V, and the core does
+       not start at band 7 and vtune 0.
+   * - D2
+     - The base route was one 7.2 pH ahead of every device and LB was cut against it; a
+       per-device tree reads band 4 near 71.5 GHz (review estimate).
+     - high
+     - Every RF path carried as a per-device tree of L and R from the drawn geometry, with the
+       mutual coupling of all parallel segments, written by the layout script and checked in
+       CI; LB re-centred; bracket run at 0.5 and 2 times every route L.
+     - ``make routes``; tests/test_routes.py; band bench; ``make bracket``
+     - Done. On the first tree the core bench read band 4 at 69.77 GHz with LB at 24 pH, as the
+       review expected. With the redrawn core LB is 24 pH again and the band bench at tt reads
+       code centres of 59.19 to 61.63 GHz. ``make bracket`` moves them by +1.18 to +1.25 GHz
+       (0.5 times) and -2.39 to -2.44 GHz (2 times); the band then misses 57 GHz at 0.5 times
+       (57.72 GHz) and 64 GHz at 2 times (62.52 GHz), so the plan's bracket budget is listed.
+   * - D3
+     - The phase-noise estimate left out bias-line noise converted to FM; the tail alone gives
+       about -77 to -80 dBc/Hz.
+     - high
+     - A term per bias line in the pn bench (sensitivity from two readings times the line's
+       .noise density), and the tail mirror's gate lines, the PTAT mirror and vvar filtered.
+     - pn bench shares at every corner; pn_worst, pn_typical
+     - D3_STATUS
+   * - D4
+     - The bank's off capacitance is mostly drawn; its ratio and Q_on were never measured.
+     - medium
+     - A small-signal deck per band bit, schematic and extracted; the bank redraw (switch under
+       its MIM) is a later change.
+     - ``make bank``
+     - Recorded (doc/design_runs.rst). Extracted, Con/Coff reads 1.50, 1.61 and 1.66 for bits
+       0 to 2 against 1.8, and Q_on 12.4, 10.7 and 10.3 against 12; listed. The redraw is not
+       made.
+   * - D5
+     - The device-voltage budgets (1.25 V for sg13_lv pairs, 1.5 V Vce at code 7) were missed
+       and not listed.
+     - medium
+     - Met or listed with the figure.
+     - volts bench
+     - D5_STATUS
+   * - D6
+     - The passive crossings ran the osc bench only, so whether the trim accepts a die there was
+       not known.
+     - medium
+     - The trimmed bench once at each passive crossing, outside CI.
+     - ``make trimmed-crossings``
+     - D6_STATUS
+   * - D7
+     - The kit's npn13G2 leaves the HBT's excess phase off (sw_nqs = 0).
+     - low
+     - None; recorded.
+     - the review's three osc runs
+     - Recorded as the review read it, on the core before this redraw: with sw_nqs = 1 on the
+       core pair the osc bench at tt read 62.07 GHz and 1.042 V against 62.34 GHz and 1.017 V,
+       and 62.09 GHz at half the time step. Not run again on the redrawn core.
    * - D8
      - On 2 cores the clean-clone run (344 minutes of user CPU, 63 minutes on 8) would take about
        170 minutes, past CI's 120. The trimmed bench is 60% of it, and 19.2 of each point's

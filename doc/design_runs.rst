@@ -394,3 +394,205 @@ resistance and rhigh at its bcs value, and the reverse, through ``design/point.p
 
 Both skews hold the trimmed rows at typical and 25 C. Before the low-vtune boost and the settled
 readings, rppd at wcs with rhigh at bcs gave 0.889 V at vtune 0, under the 0.9 V of amp_low.
+
+Bias and tail loops
+-------------------
+
+``make loops`` reads the loop gain and the step response of every feedback loop in the bias
+block and the tail. The whole macro is simulated at band 4 and current code 7, so the tail feeds
+the core's emitter network and vb and vcas carry the base currents of the core and the buffer.
+A 10 ohm resistor across the tank holds the differential mode down, so the core sits at rest.
+The runs cover tt (25 C, 1.8 V), slow (ss with wcs passives and HBT, 0 C, 1.71 V) and fast (ff
+with bcs, 85 C, 1.89 V). The table below is from the schematic of commit 47ed193, with the bias
+and tail of that commit (``python3 design/loops.py`` on that commit's circuits/).
+
+We found these loops:
+
+- The low-vtune boost. The base line (itail) sets vref through xrvtop and xrvbot, and its
+  copy xqboost sets the boost current through xmpdiode and xmpcopy. Both paths feed the share
+  of xmpv into eref, which lifts the base line, so the boost is a positive feedback loop.
+- The base line itself, held by the diode-connected xqref against the bias currents and the
+  base currents of every tail branch.
+- The vb and vcas shunts (xmob, xmoc) and the vbank follower (xqkf).
+- The diode connections xmpb, xmpc, xmin, xmpz, xmpw, xqw1 and xqkd, each a one-node loop.
+
+The enable driver, the vlogic divider, the varactor gate string, the Widlar pair and the supply
+damping close no loop. xmpdiode sits inside the boost loop, which makes the rest of its node a
+negative conductance, so it is read through the boost cut and not on its own.
+
+The loops with a device output (the boost at the drain of xmpv, the base line at the collector of
+xqref, the diodes at their drains) are cut by a series voltage probe with a current injection
+beside it, and the two AC runs are combined by Middlebrook's double-injection formula. At vtune 0
+a second cut of the boost with 1 kH and 1 F, read at the xmpv drain, gave the same loop gain
+within 0.3%. A follower senses its own source, so no cut separates the sense from the drive. At
+vb, vcas and vbank we split the node at the follower's source and take the follower's admittance
+over that of the rest of the node as the loop gain, whose Nyquist plot decides stability in the
+same way. The boost is read at vtune 0 to 1.2 V in 0.15 V steps, the others at vtune 0 and 1.2 V,
+and the tables give the least margin.
+
+For the settling time, a 20 mV vtune step through the 1 kohm pin at 0, 0.3 and 0.6 V and a 3 uA
+step into the base line are read on itail over 10 us each. 10 uA out of vb, vcas and vbank and
+about 1% of the current of each diode node are read on the node stepped over 200 ns. Each node
+settles to within 1% of its own change in the time given, and the longest of the three vtune
+levels is shown.
+
+.. list-table:: Loop gain and settling (make loops on commit 47ed193, schematic)
+   :header-rows: 1
+
+   * - Loop
+     - Corner
+     - Unity gain
+     - Phase margin
+     - Settling to 1%
+   * - boost
+     - tt
+     - none, loop gain -0.16
+     - gain margin 15.9 dB
+     - 76.3 ns
+   * - boost
+     - slow
+     - none, loop gain -0.15
+     - gain margin 16.3 dB
+     - 100.5 ns
+   * - boost
+     - fast
+     - none, loop gain -0.16
+     - gain margin 15.8 dB
+     - 54.9 ns
+   * - base line
+     - tt
+     - 21.1 MHz
+     - 95.5 degrees
+     - 34.8 ns
+   * - base line
+     - slow
+     - 16.4 MHz
+     - 97.7 degrees
+     - 43.1 ns
+   * - base line
+     - fast
+     - 24.4 MHz
+     - 94.6 degrees
+     - 32.3 ns
+   * - vb
+     - tt
+     - 10.6 MHz
+     - 143.8 degrees
+     - 21.6 ns
+   * - vb
+     - slow
+     - 13.3 MHz
+     - 131.2 degrees
+     - 22.7 ns
+   * - vb
+     - fast
+     - none, loop gain 0.95
+     - none
+     - 21.4 ns
+   * - vcas
+     - tt
+     - 12.9 MHz
+     - 131.2 degrees
+     - 22.9 ns
+   * - vcas
+     - slow
+     - 15.0 MHz
+     - 120.8 degrees
+     - 23.0 ns
+   * - vcas
+     - fast
+     - 7.9 MHz
+     - 149.7 degrees
+     - 24.2 ns
+   * - vbank
+     - tt
+     - 335 MHz
+     - 93.3 degrees
+     - 2.0 ns
+   * - vbank
+     - slow
+     - 317 MHz
+     - 93.2 degrees
+     - 6.8 ns
+   * - vbank
+     - fast
+     - 323 MHz
+     - 93.5 degrees
+     - 5.9 ns
+
+Every loop is stable at the three corners, and no phase margin is under 45 degrees. The boost
+loop gain is largest at vtune 0 and falls to zero at 1.2 V. It never reaches 1 in magnitude, so
+the loop has no unity-gain crossing and its gain margin is read at DC. The diode loops have 71.1
+degrees (xmpb at slow) to 99.9 degrees and settle in 1.1 to 47 ns, except the input mirror, which
+takes up to 113 ns (fast) because the bench's 100 kohm reference shunt and the gates of the five
+long mirror devices sit on its node.
+
+The shunts hold vb and vcas with a loop gain near 1 only, so the DC impedance of vb is about
+510 ohm and that of vcas about 360 ohm. At the fast corner the vb loop gain stays under 1. Both
+nodes overshoot a load step, vb by 17 to 19% and vcas by 38 to 43%, without ringing. The follower
+gates (gb, gc) sit on the replica diodes and their source resistors, so above about 10 MHz the
+source step reaches the gate through Cgs and the follower loses its transconductance before xcvb
+and xcvc take over. The node impedance peaks near 30 MHz at 1.2 (vb) and 1.6 (vcas) times its DC
+value. A series resistor in the gate line of xmob or xmoc can be expected to lower that frequency
+and raise the peaking, unless its capacitor returns the gate to vcc.
+
+We ran ``make loops`` again on the final bias and tail of this change (working tree over commit
+47ed193, with the reference at about 1.8 mA, the tail outputs at 1.7 times the first plan, the
+gate filters behind pz and pw, 5.3 pF on vref and the route tree of the drawn core). Every loop is
+still stable. The least phase margin is 71.4 degrees (xmpb at slow), the boost loop gain at
+vtune 0 is -0.134 to -0.141 (gain margin 17.0 to 17.4 dB), the base line crosses at 122 to
+165 MHz with 91 to 92 degrees, and the PTAT mirror at 56 to 64 MHz with 77 degrees. About 95% of
+a boost step arrives within 20 ns, and the rest follows vref through its filter, so itail takes
+5.4 us (tt), 6.9 us (slow) and 3.0 us (fast) to come within 1% of a 20 mV vtune step. The base
+line step settles in 2.8 us at tt, 6.0 us at slow (2.9% overshoot) and 10.9 ns at fast. The
+shunts are unchanged (vb 17 to 18% and vcas 38 to 43% overshoot). Every bench reads from the
+operating point, so these microsecond tails sit outside them, as they would on a tester that
+waits after setting vtune.
+
+Route tree: old varactor path and bracket
+-----------------------------------------
+
+``make strap`` runs the core bench at typical on the extracted core with the route tree, then
+the same deck with the four strap segments replaced by the varactors' old source-drain path, each
+side's drop and rail taken at 12 ohm and 80 pH as the design review estimated it.
+
+.. list-table:: Core bench at tt, extracted core (make strap, working tree over commit 47ed193 with the redrawn core)
+   :header-rows: 1
+
+   * - Varactor source-drain path
+     - Band 4, vtune 0.6 V
+     - Band 7, vtune 0
+   * - strap across the axis, as drawn
+     - 63.73 GHz, 0.970 V
+     - 57.35 GHz, 0.713 V
+   * - old drop and rail, 12 ohm and 80 pH a side
+     - 63.08 GHz, 0.811 V
+     - does not start (0.0000 V after 2.4 ns)
+
+``make bracket`` writes the route tree with every inductance at 0.5 and 2 times its estimate (the
+couplings and resistances unchanged) and runs the band bench at typical on each.
+
+.. list-table:: Band bench at tt, extracted core (make bracket, working tree over commit 47ed193, before the varactor biases were lowered)
+   :header-rows: 1
+
+   * - Route L
+     - Code 0 centre
+     - Code 7 centre
+     - Band
+   * - 0.5 times
+     - 62.88 GHz
+     - 60.37 GHz
+     - 57.72 to 65.99 GHz
+   * - as estimated
+     - 61.63 GHz
+     - 59.19 GHz
+     - 56.45 to 64.85 GHz
+   * - 2 times
+     - 59.19 GHz
+     - 56.79 GHz
+     - 53.85 to 62.52 GHz
+
+The code centres move by +1.18 to +1.25 GHz at half the route inductance and by -2.39 to
+-2.44 GHz at twice it, about as much as the process moves them. The band misses 57 GHz at half and
+64 GHz at twice, so the plan's budget that the band plan holds over the bracket is not met; it is
+listed in signoff/pending.

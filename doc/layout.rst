@@ -4,7 +4,8 @@ Drawn core
 The Colpitts core (``nincol_core``) is drawn by ``layout/nincol_core.py`` with the kit's PCells
 of the SG13_dev library and the kit's npn13G2, and ``make layout`` writes
 ``build/gds/nincol_core.gds`` with ``$PYTHON_EXE``. The GDS is rebuilt in CI and never committed.
-``layout/plot_core.py`` draws ``doc/figures/core_layout.png`` from it.
+``layout/plot_core.py`` draws ``doc/figures/core_layout.png`` from the routed cell
+(``$PYTHON_EXE layout/plot_core.py build/gds/nincol_core_routed.gds doc/figures/core_layout.png``).
 
 .. image:: figures/core_layout.png
    :width: 240
@@ -17,14 +18,16 @@ the pair, C1, C2, the varactors, their gate resistors and the bank capacitors ar
 From the top:
 
 - the 2 pF collector decoupling (36 by 36 um cap_cmim, vcc on TopMetal1, gnd on Metal5), with
-  C2 of each side beside it and the xp and xn ports on C2's top plate,
-- the pair, Q1 and Q2 side by side 1.8 um apart across the axis, with C1 at the outer end of
-  each and the emp and emn ports on Metal5 between the emitter and C1,
-- the base bar of each side on TopMetal1, 2 um wide, with the bp and bn ports at its middle,
+  C2 (11 by 11 um) of each side beside it and the xp and xn ports on C2's top plate,
+- the pair, Q1 and Q2 (Nx 8) side by side 2.2 um apart across the axis, with C1 (10 by 10 um) at
+  the outer end of each and the emp and emn coil ports between the emitter and C1,
+- the base bar of each side on TopMetal1, 2 um wide, with the bp and bn coil ports on it,
 - one row of caps under each bar with their top plates strapped to it (bank LSB nearest the
   axis, then the two other bank caps, then the high and low varactor segments),
-- the varactor transistors under their caps, each with its gate resistor and a substrate tie,
-- the three band switches straddling the axis, one row each, with the pull-downs on the p side,
+- the varactors in two rows across the axis under the bank caps, the p and n devices of each
+  segment side by side on one Metal2 strap, with the strap feed resistor on the axis above them,
+- the three band switches straddling the axis, one row each with the MSB at the top, nearest
+  its cap, and the pull-downs on the p side,
 - the six 40 um bank bias resistors on the axis, and the vtune, vvarlow, vvarhigh and gnd rails
   at the bottom edge.
 
@@ -33,43 +36,46 @@ not load the tank. The varactor fingers are 4 um (low segment) and 3.5 um (high 
 gate contacted at both ends, which gives the gate resistance of 2 um fingers contacted at one end
 with half the instances.
 
-Routes
-------
+Each varactor segment's p and n devices share one strap, so their differential current closes
+across the axis in about 5 um of Metal2 as wide as the devices are tall. The two straps meet on
+a Metal3 line down the axis, and vtune reaches that line through one rppd of about 200 ohm, so
+the vtune line carries DC only. Before the redraw each side's strips reached the other side only
+through a 0.6 um Metal2 drop of about 75 um and the bottom rail (design review D1).
 
-Every RF route from a coil port to its devices stays within 15 um, and the script fails if one
-does not. Its printed lengths run from the port label along the route to the device terminal.
+Routes and the route tree
+-------------------------
 
-.. list-table:: Routes from the coil ports (make layout)
-   :header-rows: 1
+Extraction gives capacitance only, so a route inside the core would be one ideal node in every
+run. Every RF terminal of a device is therefore a port of the core (49 of them besides the
+supplies, pins and biases), and the routes between them are drawn in a second cell,
+``nincol_core_routed``, which places the core and draws the base bars, the collector and emitter
+straps, C2's ground stub, the bank lines from each cap to its switch, the varactor gate routes
+and straps, and the strap tie. The core cell alone is what signoff checks; the routed cell is
+written to ``build/gds/nincol_core_routed.gds`` for the picture.
 
-   * - Port
-     - Device
-     - Length
-   * - bp, bn
-     - pair base
-     - 7.9 um
-   * - bp, bn
-     - C1
-     - 4.7 um
-   * - bp, bn
-     - bank caps, LSB to MSB
-     - 14.1, 8.6, 1.7 um
-   * - bp, bn
-     - varactor caps, high and low segment
-     - 4.1, 14.3 um
-   * - emp, emn
-     - pair emitter, C1
-     - 2.6, 1.0 um
-   * - xp, xn
-     - C2
-     - 0 um
+The script records every route it draws as a straight segment between two nodes of the tree,
+with its drawn length, width and layer, and writes ``circuits/nincol_routes.spice`` from them
+through ``nincol/routes.py``. Each segment gets its partial self-inductance, the exact mutual
+inductance of two parallel filaments of its length at the bar's geometric mean distance
+0.2235 (w + t) (Grover, Inductance Calculations, the straight rectangular bar), and its
+resistance at 62 GHz with the current one skin depth deep, never below DC, with the metal's
+temperature coefficient. Every pair of parallel segments, in one half or across the axis, is
+coupled by a K element where |k| is at least 0.001. Metal thicknesses and sheet resistances are
+the SG13G2 Process Specification's typical values (sections 2.13 and 2.16). Vias are not
+carried, and the decoupling cap's plates are taken as an ideal return. A base or cap strap taps
+the bar at its middle, and the four base and collector risers of the pair each land on their
+own node, so the pair's base and collector are small meshes rather than single branches.
 
-Extraction gives capacitance only, so each route's inductance is estimated at 0.5 pH per um and
-carried in ``circuits/nincol.spice`` beside the coil it extends. The base route is taken at its
-longest (14.3 um, 7.2 pH) and the emitter route at 2.6 um (1.3 pH), each with the series
-resistance of a Q of 20 at 62 GHz, our estimate for TopMetal1 at that width with skin effect.
-Each coil is drawn to its tank inductance less the route, so LB is 24 pH for a total of 31.2 pH
-and LE is 8.7 pH for 10 pH.
+The file is generated and committed. ``make routes`` (part of ``make test`` in CI) fails when
+the committed file differs from a fresh one. ``make bracket`` writes trees with every inductance
+at 0.5 and 2 times its estimate and runs the band bench at typical on each.
+
+The plan budgets each route from a coil port to a device at 15 um. The script prints the drawn
+length along the tree from each coil port to each device terminal; every one is within it except
+the low varactor segment's cap, 19.0 um from bp (measured to the middle of its strap; the old
+table measured to the nearest edge). The bank lines (15.7 to 37.7 um of Metal3 from cap to switch)
+and the low segment's gate route (36.6 um) are longer than the plan wants, which the bank's
+redraw (design review D4) is to remove.
 
 Checks
 ------

@@ -385,3 +385,104 @@ the held codes at the four conditions in its own decks (0 and 85 C, each at 1.71
 with the corner's code level), and prints the worst of each figure with where it occurs. A point
 is then about 31 ns of simulation for a whole die, and the run has 9 such points instead of 18
 of 23 ns.
+
+Route tree moved the band 7 GHz up
+----------------------------------
+
+The base route was carried as one 7.2 pH in series ahead of every device, and the coil was cut
+to 24 pH against it. Once every route was carried as a per-device tree from the drawn geometry,
+most devices sat behind 1 to 5 pH instead of 7.2, and the core bench read band 4 at 69.77 GHz
+against 62 GHz before (signoff run of the core on the first tree, tt, extracted). The tree itself
+is right. The coil was the part sized against a wrong route, and LB was re-centred on the tree
+(band bench at typical, doc/layout.rst).
+
+Carried routes took a quarter of the amplitude
+----------------------------------------------
+
+With its routes carried, the core bench read 0.595 V at tt and 0.43 V at slow, where the
+uncarried core read 1.053 and 0.960 V. Setting each group of route resistances to zero in turn
+(core bench at tt, hand-edited copies of its deck) put most of the loss in the bank lines, which
+ran up to 32 um of 0.6 um Metal3 from the MSB cap to a switch at the far row, and next in the
+varactor gate routes. The MSB switch now sits in the row nearest its cap, the bank lines are 2 and
+3 um wide, the gate routes 3 um, and the base risers and the vias at the pair and the gates are
+larger. That brought the core to 0.84 V at tt with the same tail. The rest is the real loss of
+the routes, and the tail was scaled by 1.5 to restore the amplitude at code 7 (66.2 mW at code 7,
+tt, osc bench).
+
+Mutual couplings made each step ten times dearer
+------------------------------------------------
+
+The route tree carries 1807 couplings between its 86 segments. With them, Sparse 1.3 took
+105 to 194 s of CPU for the 1.6 ns core bench that takes 8.5 s without them, and the osc bench
+went from 57 to 314 s. Keeping only couplings with k of 0.1 or more saved half of that and
+moved the frequency by 0.07%, and keeping those of 0.2 or more moved it by 0.7%, so no threshold
+was both cheap and safe. KLU runs the whole tree in 13.8 s (core bench) and 81 s (osc bench)
+with the same figures to 1e-4. Transients now run under KLU. KLU breaks ``.noise``, so the noise
+decks keep Sparse 1.3, where a single operating point and two frequencies cost little.
+
+Band 7 at vtune 0 did not start
+-------------------------------
+
+With the carried routes the core did not start at band 7 and vtune 0, the lossiest state, at
+any tail current (core bench at tt from a small kick, 15 to 25 mA). An AC run of the same deck
+put the pair's negative conductance at 7.16 mS against 7.66 mS of tank loss at 56 GHz, a margin
+of 0.94. The coils take 4.6 mS of that, the varactors 1.44 mS at vtune 0 (0.46 mS at 0.6 V) and
+the bank 1.27 mS. The band bench still read a frequency there, because it reads 0.2 to 0.4 ns
+after a kick of 80 fC, and a ring that decays from 0.40 to 0.17 V in that time still has a
+frequency (band bench at tt on the first tree, codes 4 to 7 at vtune 0). The tail current did
+not help, because the pair's conductance no longer grows with it. Larger C1 (10 um, 150 fF) and C2
+(11 um, 180 fF) with the pair at Nx 8 raised it to 10.4 mS at 53.4 GHz, a margin of 1.33 before
+LB was re-centred. The core bench now also starts the core at band 7 and vtune 0 from a small
+kick and reads its amplitude after 2.4 ns (core_band7).
+
+Bias-line noise missing from the phase-noise estimate
+-----------------------------------------------------
+
+The pn bench counted only the devices' noise at f0 and the tuning path. Every bias line that
+moves the frequency also turns its own low-frequency noise into FM. The bench now adds a term
+for the tail, vb, vbank, vcas, vvarlow and vvarhigh at both vtune points it estimates. A DC test
+current moves the line by 10 mV either way at the operating point, two kicked readings give
+df/dV, and a ``.noise`` deck gives the line's density at 1 MHz. The terms are quasi-static,
+because 1 MHz lies far below the envelope's bandwidth, and the lines are added as uncorrelated.
+The tail is read against the centre tap of the base coils, because the pair follows that tap at
+its emitters, and the sensitivity is taken at the operating point, because in oscillation the
+tail node's impedance falls from 14 ohm to 3.4 to 6.2 ohm and a per-volt figure read there
+would overstate the tail by up to 12 dB.
+
+With the lines in, the estimate read -81.56, -82.46 and -81.11 dBc/Hz at tt, slow and fast (pn
+bench on the core of commit 47ed193 with the new bench code, extracted), and the tail line came
+within 0.6 to 1.7 dB of the total. The tail mirror multiplied every noise current in itail by 40
+to 64, and xcline filtered the base line only above 44 MHz. The PMOS gates that feed itail are
+now filtered (500 kohm into 10 pF), the PTAT mirror is degenerated by 0.3 V, the replica switch
+is split into units, the reference runs at about 1.8 mA so that the tail ratio stays near 12,
+and the varactor lines get 1 Mohm into 25 pF. On that core the estimate then read -89.17,
+-89.87 and -89.81 dBc/Hz with every line at least 6.95 dB under the total. The figures of the
+redrawn core are in the README. The filters' own settling at power-up is not simulated, because
+every bench starts from the operating point (5 us for the gate filters, 25 us for vvar).
+
+KLU lost the operating point
+----------------------------
+
+Under KLU, gmin stepping and source stepping both failed at the operating point of some readings
+(trimmed bench at tt, 85 C and 1.71 V, vtune 0.6 V; trimmed bench at slow, band 0, vtune 0; volts
+bench at fast, band 0, vtune 1.2 V), and ngspice stopped with "timestep too small" at the first
+time point. Sparse 1.3 finds the same points. A shunt from every node to ground (``rshunt``)
+lets KLU find them too: 1 Tohm fixed the first, 10 Gohm the second, and the third needed 1 Gohm
+(1 nS, a thousandth of the 1 Mohm varactor bias filters), which the transients now carry. The
+first reading came out unchanged (63.32 GHz and 0.99 V where its neighbours read 63.29 GHz and
+0.99 V). A command bench's reading that still fails under KLU is run once more under Sparse 1.3,
+which costs about five times the CPU of that reading. The deck benches (osc, startup, core) have
+no such second run.
+
+Varactor gates over the sg13_lv limit at code 7
+-----------------------------------------------
+
+With the tail scaled for the carried routes, the low varactor segment's gate reached 1.355 V
+against the bulk at fast, 1.89 V, band 0, vtune 1.2 V and current code 7 (volts bench, extracted
+core), over the 1.32 V of the specification. The gate sits at vvarlow plus the part of the tank
+swing that the coupling cap passes, about 0.7 V there, and its strap sits at vtune. Lowering the
+varactor biases trades the gate-to-bulk pair for the drain-to-gate pair: with vvarlow at 0.575 V
+the worst pair was 1.370 V drain to gate, and at 0.6 V 1.358 V (volts bench at fast, same
+point). No bias puts both under 1.32 V while the gate swings 0.7 V, so the biases stay at 0.65
+and 0.75 V and the row is listed. Less swing at the gate means smaller coupling caps and less
+tuning range, or less current at code 7 of the fast corner, which the slow corner needs.

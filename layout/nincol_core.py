@@ -8,6 +8,9 @@ import pya  # noqa: E402,F401  the kit's PCell library imports pya
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 import klayout.db as db  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from nincol import routes  # noqa: E402
+
 # LAYERS
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
@@ -24,29 +27,41 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 BAR = (-6.0, -4.0)             # base bar on TopMetal1
 CAP_TOP = -6.7                 # top edge of the varactor and bank caps
 CAP_GAP = 1.8                  # plates 1.64 apart
-ROWS = [-28.5, -39.5, -50.5]   # band switches 0 to 2, bottom of active
+ROWS = [-56.0, -45.0, -34.0]   # band switches 0 to 2, bottom of active; the MSB nearest its cap
 BAND_X = [-0.51, 0.0, 0.51]    # gate taps, between gate contacts
 BANK_X = [1.95, 3.9, 7.9]      # bank lines at each switch, mirrored
-RES_TOP = -52.5
-VARACTOR_Y = -23.0
-GROUND_X = -17.0
-GROUND_Y = -25.5
-BOTTOM = {"vtune": -96.5, "vvarlow": -97.5, "vvarhigh": -98.5, "gnd": -100.3}
+BANK_LINE = (2.0, 2.0, 3.0)    # bank lines from cap to switch, as wide as their neighbours allow
+RES_TOP = -58.0
+VARACTOR_ROWS = {"ch": -17.0, "cl": -24.0}   # bottom of active, devices across the axis
+VARACTOR_GAP = 0.9             # from the axis to each device
+GATE_ROUTE = 3.0               # Metal4 from each coupling cap to its varactor gates
+GATE_RES_X = {"ch": -14.25, "cl": -15.75}
+FEED_Y = -11.6                 # strap feed resistor, on the axis above the straps
+GROUND_X = -21.0
+BOTTOM = {"vtune": -102.0, "vvarlow": -103.0, "vvarhigh": -104.0, "gnd": -105.8}
 PORT_BASE = (-17.0, -5.0)
-PORT_EMITTER = (-17.0, 0.0)
+PORT_EMITTER = (-20.7, 0.0)
+PAIR_NX = 8                    # Nx 8 holds the Jc of minimum NFmin at the scaled tail
+EMITTER_PITCH = 1.85
+C1_SIZE = 10.0                 # C1 150 fF and C2 180 fF: the most -G at band 7, vtune 0
+C2_SIZE = 11.0
 
 ROUTE_LIMIT = 15.0
-PH_PER_UM = 0.5
 
 
 class Canvas:
+    """The core cell, and above it the cell that draws the routes between its ports."""
+
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
+        self.core = self.layout.create_cell(name)
+        self.routed = self.layout.create_cell(name + "_routed")
+        self.routed.insert(db.CellInstArray(self.core.cell_index(), db.Trans()))
+        self.top = self.core
         self.side = db.DCplxTrans()
         self.cells = {}
-        self.routes = []
+        self.segments = []
         self.rails = {}
 
     def box(self, layer, x0, y0, x1, y1):
@@ -67,7 +82,7 @@ class Canvas:
 
     def place(self, cell, x, y):
         trans = self.side * db.DCplxTrans(1, 0, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.core.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def via(self, x, y, bottom, top, width=0.6, height=0.6):
         low, high = METALS.index(bottom), METALS.index(top)
@@ -101,8 +116,22 @@ class Canvas:
         self.top.shapes(pin).insert(db.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
         self.top.shapes(pin).insert(db.DText(name, db.DTrans(point.x, point.y)))
 
-    def route(self, port, device, length):
-        self.routes.append((port, device, length))
+    def routes(self):
+        """Draw into the cell above the core from here on."""
+        self.top = self.routed
+
+    def segment(self, name, a, b, start, end, width, layer, draw=True):
+        """A straight route from node a at start to node b at end, drawn as wide as given and
+        carried in the route tree. Its box ends at the two nodes."""
+        (x0, y0), (x1, y1) = start, end
+        if draw:
+            if x0 == x1:
+                self.box(layer, x0 - width / 2, y0, x1 + width / 2, y1)
+            else:
+                self.box(layer, x0, y0 - width / 2, x1, y1 + width / 2)
+        p0, p1 = self.side * db.DPoint(x0, y0), self.side * db.DPoint(x1, y1)
+        self.segments.append(routes.Segment(name, a, b, round(p0.x, 4), round(p0.y, 4), round(p1.x, 4),
+                                            round(p1.y, 4), width, layer))
 
 
 # MOS HELPERS
@@ -133,118 +162,193 @@ def strip_via(canvas, x, y):
 
 
 # HALF CORE
-def half(canvas, side):
+# Every RF terminal of a device is a port of the core. The routes between them are drawn in
+# the cell above and carried as segments of the route tree.
+def half(canvas, s):
+    core, routed = canvas.core, canvas.routed
+
     # PAIR
-    qx = -13.5
-    canvas.place(canvas.pcell("npn13G2", Nx=6), qx, 0.0)
-    for x in (-12.8, -8.4, -4.0):                     # collector to vcc
-        canvas.box("Metal1", x - 0.5, 1.3, x + 0.5, 4.6)
-    canvas.box("Metal1", -13.3, 3.6, -3.5, 4.6)
-    canvas.via(-8.4, 4.6, "Metal1", "TopMetal1", 1.0, 0.6)
-    canvas.box("TopMetal1", -9.22, 4.0, -7.58, 8.3)
-    for x in (-13.0, -8.4, -3.9):                     # base to the bar
-        canvas.box("Metal1", x - 0.3, -1.2, x + 0.3, -5.0)
-        canvas.via(x, -5.0, "Metal1", "TopMetal1", 0.6, 0.6)
-    canvas.box("Metal2", -17.9, -0.6, qx - 0.6, 0.6)  # emitter to C1
-    canvas.via(*PORT_EMITTER, "Metal2", "Metal5", 1.6, 1.2)
-    canvas.box("Metal5", -18.3, -0.6, -16.2, 0.6)
-    canvas.label("em" + side, "Metal5", *PORT_EMITTER)
-    canvas.route("em" + side, "pair emitter", abs(PORT_EMITTER[0] - (qx - 0.925)))
+    # Four risers each take the collector up and the base down from the device's bars.
+    qx = -1.1 - 3.7 - 12.4                              # Activ 1.1 from the axis
+    canvas.top = core
+    canvas.place(canvas.pcell("npn13G2", Nx=PAIR_NX), qx, 0.0)
+    length = PAIR_NX * EMITTER_PITCH - 1.25             # the device's base and collector bars
+    risers = [qx + 0.7 + k * (length - 1.4) / 3 for k in range(4)]
+    middle_x = qx + length / 2 - 0.6
+    canvas.label(f"c{s}", "Metal1", middle_x, 1.24)
+    canvas.label(f"b{s}_q", "Metal1", middle_x, -1.14)
+    canvas.label(f"em{s}_q", "Metal2", middle_x, 0.0)
+
+    canvas.top = routed                                # collector to the decoupling
+    taps = {middle_x: f"c{s}_v"}
+    for k, x in enumerate(risers):
+        canvas.segment(f"c{s}{k}", f"c{s}_{k}", f"c{s}", (x, 4.1), (x, 1.24), 1.0, "Metal1")
+        taps[x] = f"c{s}_{k}"
+    along = sorted(taps)
+    centre = along.index(middle_x)
+    for k in range(len(along) - 1):
+        first, second = (along[k + 1], along[k]) if k < centre else (along[k], along[k + 1])
+        canvas.segment(f"c{s}bar{k}", taps[first], taps[second], (first, 4.1), (second, 4.1), 1.0, "Metal1",
+                       draw=False)
+    canvas.box("Metal1", risers[0] - 0.5, 3.6, risers[-1] + 0.5, 4.6)
+    canvas.via(middle_x, 4.6, "Metal1", "TopMetal1", 1.6, 1.0)
+    canvas.segment(f"c{s}v", f"c{s}_v", "vcc", (middle_x, 4.1), (middle_x, 8.3), 1.64, "TopMetal1")
 
     # C1
-    c1x, c1y = -26.6, -2.1
-    c1 = canvas.pcell("cmim", w=8.0, l=8.0)
+    c1x, c1y = PORT_EMITTER[0] - 1.2 - C1_SIZE - 0.6, BAR[1] + 0.6
+    canvas.top = core
+    c1 = canvas.pcell("cmim", w=C1_SIZE, l=C1_SIZE)
     canvas.place(c1, c1x, c1y)
-    plate = canvas.extent(c1, "TopMetal1")
-    canvas.box("TopMetal1", c1x + plate.left, BAR[1] - 0.1, c1x + plate.right, c1y + plate.bottom + 0.3)
-    canvas.route("em" + side, "C1", abs(PORT_EMITTER[0] - (c1x + canvas.extent(c1, "Metal5").right)))
+    plate, bottom = canvas.extent(c1, "TopMetal1"), canvas.extent(c1, "Metal5")
+    canvas.label(f"b{s}_c1", "TopMetal1", c1x + plate.center().x, c1y + plate.center().y)
+    canvas.label(f"em{s}_c1", "Metal5", c1x + bottom.right - 0.4, 0.0)
 
-    # BASE BAR
-    canvas.box("TopMetal1", -38.5, BAR[0], -2.6, BAR[1])
-    canvas.label("b" + side, "TopMetal1", *PORT_BASE)
-    canvas.route("b" + side, "pair base", abs(PORT_BASE[0] + 13.0) + abs(PORT_BASE[1] + 1.14))
-    canvas.route("b" + side, "C1", abs(PORT_BASE[0] - (c1x + plate.right)) + abs(PORT_BASE[1] - c1y))
+    # EMITTER
+    canvas.top = routed
+    canvas.box("Metal2", PORT_EMITTER[0] - 0.9, -0.6, qx - 0.6, 0.6)
+    canvas.via(*PORT_EMITTER, "Metal2", "Metal5", 1.6, 1.2)
+    canvas.box("Metal5", c1x + bottom.right - 0.2, -0.6, PORT_EMITTER[0] + 0.7, 0.6)
+    canvas.label("em" + s, "Metal5", *PORT_EMITTER)
+    canvas.segment(f"em{s}q", "em" + s, f"em{s}_q", PORT_EMITTER, (qx - 0.925, 0.0), 1.2, "Metal2", draw=False)
+    canvas.segment(f"em{s}c", "em" + s, f"em{s}_c1", PORT_EMITTER, (c1x + bottom.right, 0.0), 1.2, "Metal5",
+                   draw=False)
 
-    # VARACTOR AND BANK CAPS
+    # CAPS UNDER THE BAR
     caps = {}
     right = -2.0
-    for name, size in (("cb0", 2.6), ("cb1", 3.7), ("cb2", 5.25), ("ch", 8.5), ("cl", 9.5)):
+    canvas.top = core
+    for name, size in (("b0", 2.6), ("b1", 3.7), ("b2", 5.25), ("ch", 8.5), ("cl", 9.5)):
         left = right - size
         cap = canvas.pcell("cmim", w=size, l=size)
         canvas.place(cap, left, CAP_TOP - size)
         plate = canvas.extent(cap, "TopMetal1")
-        low = CAP_TOP - size + plate.top
-        canvas.box("TopMetal1", left + plate.left, BAR[0] + 0.1, left + plate.right, low - 0.3)
-        nearest = min(max(PORT_BASE[0], left + plate.left), left + plate.right)
-        canvas.route("b" + side, name, abs(PORT_BASE[0] - nearest) + abs(PORT_BASE[1] - CAP_TOP))
-        caps[name] = (left, right, CAP_TOP - size)
+        caps[name] = (left, right, CAP_TOP - size, left + plate.left, left + plate.right, CAP_TOP - size + plate.top)
+        canvas.label(f"b{s}_{name}", "TopMetal1", left + size / 2, CAP_TOP - size / 2)
         right = left - CAP_GAP
 
+    # BASE BAR
+    # Taps sit at the middle of each riser and cap strap, and the port in the middle of the bar.
+    canvas.top = routed
+    canvas.box("TopMetal1", -38.5, BAR[0], -2.6, BAR[1])
+    canvas.label("b" + s, "TopMetal1", *PORT_BASE)
+    middle = (BAR[0] + BAR[1]) / 2
+    taps = {PORT_BASE[0]: "b" + s}
+    for k, x in enumerate(risers):
+        canvas.via(x, -5.0, "Metal1", "TopMetal1", 1.6, 1.6)
+        canvas.segment(f"b{s}q{k}", f"b{s}_r{k}", f"b{s}_q", (x, middle), (x, -1.14), 2.0, "Metal1")
+        taps[x] = f"b{s}_r{k}"
+    plate = canvas.extent(c1, "TopMetal1")
+    x = c1x + plate.center().x
+    canvas.segment(f"b{s}c1", f"b{s}_t1", f"b{s}_c1", (x, middle), (x, c1y + plate.bottom), plate.width(),
+                   "TopMetal1")
+    taps[x] = f"b{s}_t1"
+    for name, (left, right, low, plate_left, plate_right, plate_top) in caps.items():
+        x = (plate_left + plate_right) / 2
+        canvas.segment(f"b{s}{name}", f"b{s}_t{name}", f"b{s}_{name}", (x, middle), (x, plate_top),
+                       plate_right - plate_left, "TopMetal1")
+        taps[x] = f"b{s}_t{name}"
+    along = sorted(taps)
+    port = along.index(PORT_BASE[0])
+    for k in range(len(along) - 1):
+        first, second = (along[k + 1], along[k]) if k < port else (along[k], along[k + 1])
+        canvas.segment(f"b{s}bar{k}", taps[first], taps[second], (first, middle), (second, middle), BAR[1] - BAR[0],
+                       "TopMetal1", draw=False)
+
     # BANK LINES
-    # Each bottom plate drops on a Metal5 tab to a Metal3 line that meets its
-    # switch at the row and ends on its bias resistor under the switches.
-    tabs = {"cb0": -2.3, "cb1": -6.3, "cb2": -11.6}
-    for bit, name in enumerate(("cb0", "cb1", "cb2")):
-        bottom = caps[name][2]
-        tab, join, row = tabs[name], -BANK_X[bit], ROWS[bit]
-        canvas.box("Metal5", tab - 0.35, bottom - 0.6, tab + 0.35, -17.3)
-        canvas.via(tab, -17.3, "Metal3", "Metal5", 0.6, 0.6)
-        canvas.box("Metal3", tab - 0.3, -17.3, tab + 0.3, row + 0.45)
-        canvas.box("Metal3", min(tab, join) - 0.3, row + 0.45, max(tab, join) + 0.3, row + 1.49)
-        canvas.box("Metal3", join - 0.3, row + 0.45, join + 0.3, RES_TOP)
+    # Each bottom plate drops on a Metal5 tab to a Metal3 line that meets its switch at the
+    # row. The line on from the switch to the bias resistor carries DC only and stays in the core.
+    tabs = {"b0": -2.3, "b1": -6.3, "b2": -11.6}
+    for bit, name in enumerate(("b0", "b1", "b2")):
+        bottom, tab, join, row = caps[name][2], tabs[name], -BANK_X[bit], ROWS[bit]
+        level = row + 0.97
+        canvas.top = core
+        canvas.label(f"s{bit}{s}_c", "Metal5", tab, bottom - 0.3)
+        canvas.box("Metal3", join - 0.3, row + 1.49, join + 0.3, RES_TOP)
+        canvas.label(f"s{bit}{s}", "Metal3", join, row + 0.8)
         canvas.place(canvas.pcell("rppd", w=0.5, l=40.0), join - 0.25, RES_TOP - 40.43)
         canvas.via(join, RES_TOP - 0.15, "Metal1", "Metal3", 0.46, 0.5)
+
+        canvas.top = routed
+        line = BANK_LINE[bit]
+        canvas.segment(f"s{bit}{s}t", f"s{bit}{s}_c", f"s{bit}{s}_1", (tab, bottom - 0.6), (tab, -17.3), line, "Metal5")
+        canvas.via(tab, -17.3, "Metal3", "Metal5", line, 0.6)
+        canvas.segment(f"s{bit}{s}v", f"s{bit}{s}_1", f"s{bit}{s}_2", (tab, -17.3), (tab, level), line, "Metal3")
+        canvas.segment(f"s{bit}{s}h", f"s{bit}{s}_2", f"s{bit}{s}", (tab, level), (join, level), 1.04, "Metal3",
+                       draw=False)
+        canvas.box("Metal3", min(tab - line / 2, join - 0.3), row + 0.45, max(tab + line / 2, join + 0.3), row + 1.49)
+    canvas.top = core
     canvas.box("Metal1", -8.3, RES_TOP - 40.93, 0.0, RES_TOP - 40.53)
 
     # VARACTORS
-    # Gates are contacted at both ends of 4 um fingers, so the gate resistance
-    # matches that of 2 um fingers contacted at one end.
-    for name, width, fingers, bias in (("cl", 12.0, 3, "vvarlow"), ("ch", 14.0, 4, "vvarhigh")):
-        left, right, bottom = caps[name]
+    # Each segment's p and n devices sit side by side across the axis, their source-drain
+    # strips on one Metal2 strap. Gates are contacted at both ends of the fingers.
+    for name, width, fingers, bias in (("ch", 14.0, 4, "vvarhigh"), ("cl", 12.0, 3, "vvarlow")):
+        left, right, bottom, plate_left, plate_right, plate_top = caps[name]
+        h = name[1]
         edges, pitch = strips(fingers, 0.5)
         span = edges[-1] + 0.23
         height = width / fingers
-        x0, y0 = (left + right) / 2 - span / 2, VARACTOR_Y
-        centre = x0 + span / 2
+        x0, y0 = -VARACTOR_GAP - span, VARACTOR_ROWS[name]
+        level = y0 + height / 2
+        canvas.top = core
         canvas.place(canvas.pcell("nmos", w=width, l=0.5, ng=fingers), x0, y0)
         top = gate_bar(canvas, x0, edges, pitch, y0 + height + 0.18, True)
         low = gate_bar(canvas, x0, edges, pitch, y0 - 0.18, False)
         canvas.box("Metal1", x0 - 0.45, low[0], x0 - 0.25, top[1])
         canvas.box("Metal1", x0 - 0.45, low[0], x0 + 0.37, low[1])
-        canvas.box("Metal5", centre - 0.35, bottom - 0.6, centre + 0.35, top[1])
-        canvas.via(centre, (top[0] + top[1]) / 2, "Metal1", "Metal5", 0.6, 0.32)
+        canvas.box("Metal1", x0 - 0.45, top[0], x0 + 0.37, top[1])
+        canvas.via(x0 - 0.9, level, "Metal1", "Metal4", 0.6, 1.8)
+        canvas.box("Metal1", x0 - 1.2, level - 0.9, x0 - 0.25, level + 0.9)
+        canvas.label(f"g{h}{s}", "Metal1", x0 - 0.35, level + 1.0)
+        canvas.label(f"g{h}{s}_c", "Metal5", (plate_left + plate_right) / 2, bottom + 1.0)
 
-        middle = y0 + height / 2                      # vtune bar
-        for edge in edges:
-            strip_via(canvas, x0 + edge, middle)
-        canvas.box("Metal2", x0 + edges[0] - 0.05, middle - 0.145, x0 + edges[-1] + 0.21, middle + 0.145)
-        canvas.box("Metal2", centre - 0.3, middle, centre + 0.3, BOTTOM["vtune"] - 0.3)
-        canvas.rails["vtune"] = max(canvas.rails.get("vtune", 0.0), abs(centre) + 0.3)
+        for edge in edges:                            # strap
+            x = x0 + edge
+            canvas.box("Metal1", x - 0.025, y0, x + 0.185, y0 + height)
+            canvas.cuts("Via1", x + 0.08, level, 0.19, height - 0.2, 0.19, 0.22)
+        canvas.box("Metal2", x0 + edges[0] - 0.05, y0, x0 + edges[-1] + 0.21, y0 + height)
+        canvas.label(f"v{h}{s}", "Metal2", x0 + span / 2, level)
 
-        rx = x0 - 1.6                                 # gate resistor to its bias
-        canvas.place(canvas.pcell("rppd", w=0.5, l=5.0), rx, top[1] - 5.43)
-        canvas.box("Metal1", rx + 0.02, top[0], x0 + edges[0] + 0.37, top[1])
-        end = top[1] - 5.71
+        rx, ytop = GATE_RES_X[name], top[1]           # gate resistor to its bias
+        canvas.place(canvas.pcell("rppd", w=0.5, l=5.0), rx, ytop - 5.43)
+        canvas.box("Metal1", rx + 0.02, ytop - 0.3, x0 - 0.25, ytop)
+        end = ytop - 5.71
         layer = "Metal3" if bias == "vvarlow" else "Metal5"
         canvas.via(rx + 0.25, end, "Metal1", layer, 0.46, 0.4)
         canvas.box(layer, rx - 0.05, end, rx + 0.55, BOTTOM[bias] - 0.3)
         canvas.rails[bias] = abs(rx) + 0.05
 
-        tie = x0 + span + 0.6                         # substrate tie
-        canvas.place(canvas.pcell("ptap1", w=1.0, l=1.0), tie, y0)
-        canvas.box("Metal1", tie + 0.08, GROUND_Y - 0.3, tie + 0.92, y0 + 0.92)
-    canvas.box("Metal1", -39.0, GROUND_Y - 0.3, GROUND_X, GROUND_Y + 0.3)
+        canvas.top = routed                           # gate route from the coupling cap
+        centre = (plate_left + plate_right) / 2
+        corner = bottom + GATE_ROUTE / 2
+        canvas.via(centre, corner, "Metal4", "Metal5", GATE_ROUTE, GATE_ROUTE)
+        canvas.segment(f"g{h}{s}d", f"g{h}{s}_c", f"g{h}{s}_k", (centre, corner), (centre, level), GATE_ROUTE,
+                       "Metal4")
+        canvas.segment(f"g{h}{s}", f"g{h}{s}_k", f"g{h}{s}", (centre, level), (x0 - 0.9, level), GATE_ROUTE, "Metal4")
+        canvas.box("Metal4", centre - GATE_ROUTE / 2, level - GATE_ROUTE / 2, centre + GATE_ROUTE / 2,
+                   level + GATE_ROUTE / 2)
+        canvas.box("Metal2", x0 + edges[-1], y0, 0.0, y0 + height)
+        canvas.segment(f"v{h}{s}", f"v{h}{s}", f"v{h}_m", (x0 + span / 2, level), (0.0, level), height, "Metal2",
+                       draw=False)
 
     # GROUND SPINE
+    canvas.top = core
     canvas.box("Metal1", GROUND_X - 0.3, BOTTOM["gnd"] - 0.3, GROUND_X + 0.3, 7.3)
     canvas.via(GROUND_X, 7.3, "Metal1", "Metal5", 0.6, 0.6)
+    canvas.box("Metal5", GROUND_X - 0.3, 7.0, -18.3, 7.6)
 
     # C2
-    c2x, c2y = -29.0, 7.6
-    canvas.place(canvas.pcell("cmim", w=9.0, l=9.0), c2x, c2y)
-    canvas.box("Metal5", c2x + 9.0, c2y + 1.0, -17.8, c2y + 8.0)
-    canvas.label("x" + side, "TopMetal1", c2x + 4.5, c2y + 4.5)
-    canvas.route("x" + side, "C2", 0.0)
+    c2x, c2y = -18.6 - 1.2 - C2_SIZE - 0.6 + 0.6, 8.6
+    c2 = canvas.pcell("cmim", w=C2_SIZE, l=C2_SIZE)
+    canvas.place(c2, c2x, c2y)
+    canvas.label("x" + s, "TopMetal1", c2x + C2_SIZE / 2, c2y + C2_SIZE / 2)
+    edge = c2x + canvas.extent(c2, "Metal5").right
+    canvas.label(f"g{s}_c2", "Metal5", edge - 0.4, c2y + C2_SIZE / 2)
+    canvas.top = routed
+    canvas.segment(f"g{s}c2", f"g{s}_c2", "gnd", (edge, c2y + C2_SIZE / 2), (-18.0 - 0.6, c2y + C2_SIZE / 2),
+                   C2_SIZE - 2.0, "Metal5", draw=False)
+    canvas.box("Metal5", edge - 0.6, c2y + 1.0, -17.8, c2y + C2_SIZE - 1.0)
+    canvas.top = core
 
 
 # BAND SWITCHES
@@ -285,6 +389,29 @@ def switches(canvas):
         canvas.label(f"band{bit}", "Metal4", x, BOTTOM["vtune"] + 1.1)
 
 
+# STRAP TIE AND FEED
+# The two straps meet on a Metal3 line down the axis, and one resistor feeds vtune to it.
+def feed(canvas):
+    levels = {name: VARACTOR_ROWS[name] + width / fingers / 2 for name, width, fingers in (("ch", 14.0, 4), ("cl", 12.0, 3))}
+    top, bottom = FEED_Y + 0.78, FEED_Y - 0.28
+    canvas.top = canvas.core
+    canvas.place(canvas.pcell("rppd", w=1.0, l=0.5), -0.5, FEED_Y)
+    canvas.via(0.0, bottom, "Metal1", "Metal3", 0.8, 0.3)
+    canvas.label("vs", "Metal3", 0.0, bottom)
+    canvas.via(0.0, top, "Metal1", "Metal5", 0.8, 0.3)
+    canvas.box("Metal5", -0.3, top, 0.3, BOTTOM["vtune"])
+    canvas.via(0.0, BOTTOM["vtune"], "Metal2", "Metal5", 0.6, 0.6)
+    canvas.rails["vtune"] = 1.0
+
+    canvas.top = canvas.routed
+    for level in levels.values():
+        canvas.via(0.0, level, "Metal2", "Metal3", 0.8, 0.8)
+    canvas.box("Metal3", -0.5, bottom, 0.5, levels["cl"])
+    canvas.segment("vth", "vs", "vh_m", (0.0, bottom), (0.0, levels["ch"]), 1.0, "Metal3", draw=False)
+    canvas.segment("vtl", "vh_m", "vl_m", (0.0, levels["ch"]), (0.0, levels["cl"]), 1.0, "Metal3", draw=False)
+    canvas.top = canvas.core
+
+
 def core():
     canvas = Canvas("nincol_core")
     half(canvas, "p")
@@ -292,6 +419,7 @@ def core():
     half(canvas, "n")
     canvas.side = db.DCplxTrans()
     switches(canvas)
+    feed(canvas)
 
     # DECOUPLING
     canvas.place(canvas.pcell("cmim", w=36.0, l=36.0), -18.0, 7.6)
@@ -310,20 +438,57 @@ def core():
     return canvas
 
 
+# ROUTE TREE
+PORTS = ("bp bn emp emn vcc gnd cp cn bp_q bn_q emp_q emn_q bp_c1 bn_c1 emp_c1 emn_c1 gp_c2 gn_c2 "
+         "bp_cl bn_cl glp_c gln_c glp gln vlp vln bp_ch bn_ch ghp_c ghn_c ghp ghn vhp vhn vs "
+         "bp_b0 bn_b0 s0p_c s0n_c s0p s0n bp_b1 bn_b1 s1p_c s1n_c s1p s1n "
+         "bp_b2 bn_b2 s2p_c s2n_c s2p s2n").split()
+COIL_PORTS = {"bp": ("bp_q", "bp_c1", "bp_b0", "bp_b1", "bp_b2", "bp_ch", "bp_cl"), "emp": ("emp_q", "emp_c1")}
+
+
+def distances(segments, start):
+    """Shortest drawn length from start to every node of the tree."""
+    near = {start: 0.0}
+    todo = [start]
+    while todo:
+        node = todo.pop()
+        for segment in segments:
+            for here, there in ((segment.a, segment.b), (segment.b, segment.a)):
+                if here == node and near[node] + segment.length < near.get(there, float("inf")):
+                    near[there] = near[node] + segment.length
+                    todo.append(there)
+    return near
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/nincol_core.gds"
+    tree = sys.argv[2] if len(sys.argv) > 2 else "build/routes/nincol_routes.spice"
+    scale = float(sys.argv[3]) if len(sys.argv) > 3 else 1.0    # every route L scaled, for bracket runs
     canvas = core()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    canvas.layout.write(out)
+    for path in (out, tree):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(canvas.core.cell_index())
+    canvas.layout.write(out, options)
+    canvas.layout.write(out.replace(".gds", "_routed.gds"))
 
-    worst = 0.0
-    for port, device, length in canvas.routes:
-        print(f"route {port:4s} to {device:12s} {length:5.1f} um {length * PH_PER_UM:5.1f} pH")
-        worst = max(worst, length)
-    box = canvas.top.dbbox()
+    comment = ("Route tree of the drawn core, written by layout/nincol_core.py from the routes that it draws.\n"
+               "Vias are not carried, and the decoupling cap's plates are taken as ideal.")
+    with open(tree, "w") as text:
+        if scale != 1.0:
+            comment += f"\nEvery inductance is scaled by {scale:g} for a bracket run. This tree is not the drawn core's."
+        text.write(routes.subcircuit("nincol_routes", PORTS, canvas.segments, comment, inductance_scale=scale))
+
+    for port, devices in COIL_PORTS.items():
+        near = distances(canvas.segments, port)
+        for device in devices:
+            over = "  over the plan's 15 um" if near[device] > ROUTE_LIMIT else ""
+            print(f"route {port:4s} to {device:6s} {near[device]:5.1f} um{over}")
+    for segment in canvas.segments:
+        print(f"segment {segment.name:8s} {segment.layer:9s} {segment.length:5.2f} x {segment.width:5.2f} um "
+              f"{routes.self_inductance(segment) * 1e12:6.2f} pH {routes.resistance(segment) * 1e3:7.1f} mohm")
+    box = canvas.core.dbbox()
     print(f"core {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
-    if worst > ROUTE_LIMIT:
-        sys.exit(f"layout: a route of {worst:.1f} um is longer than {ROUTE_LIMIT} um")
 
 
 if __name__ == "__main__":

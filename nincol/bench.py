@@ -9,7 +9,7 @@ from . import measure
 from .waveform import read_wrdata, window
 
 SETTLED = 2.5e-9  # start of the steady-state window
-CORE_SETTLED = 1.0e-9  # kicked near the final amplitude
+CORE_SETTLED = {"": 1.0e-9, "_band7": 2.4e-9}  # from a small kick, band 7 and vtune 0 grow the slowest
 
 
 def load(name):
@@ -39,10 +39,11 @@ def startup():
 
 
 def core():
-    wave = load("core.dat")
-    t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
-    print(f"f_ghz = {measure.frequency(t, tank, t_from=CORE_SETTLED) / 1e9:.4f}")
-    print(f"tank_vpk = {measure.amplitude(t, tank, t_from=CORE_SETTLED):.4f}")
+    for name, state in (("core.dat", ""), ("core_band7.dat", "_band7")):
+        wave = load(name)
+        t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
+        print(f"f{state}_ghz = {measure.frequency(t, tank, t_from=CORE_SETTLED[state]) / 1e9:.4f}")
+        print(f"tank{state}_vpk = {measure.amplitude(t, tank, t_from=CORE_SETTLED[state]):.4f}")
 
 
 if __name__ == "__main__":

@@ -322,3 +322,19 @@ def nearest_centre(spans, target):
         raise ValueError("no codes given")
     code = min(sorted(spans), key=lambda code: abs(spans[code].centre - target))
     return code, abs(spans[code].centre - target)
+
+
+def figure_of_merit(pn_dbc, f0_hz, power_w, offset_hz):
+    """The oscillator's FoM in dB as the field quotes it: PN - 20 log10(f0 / offset) + 10 log10(P / 1 mW)."""
+    values = np.array([pn_dbc, f0_hz, power_w, offset_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or min(f0_hz, power_w, offset_hz) <= 0 or offset_hz >= f0_hz:
+        raise ValueError(f"figure of merit of {pn_dbc} dBc/Hz at {offset_hz} Hz, f0 {f0_hz} Hz and {power_w} W")
+    return float(pn_dbc - 20 * np.log10(f0_hz / offset_hz) + 10 * np.log10(power_w / 1e-3))
+
+
+def mean_power(t, supply, current, t_from, t_to):
+    """Mean of -supply * current in W over the window, the power a source delivers."""
+    ts, power = window(t, -np.asarray(supply) * np.asarray(current), t_from=t_from, t_to=t_to)
+    if ts.size < 2:
+        raise ValueError("no samples in the power window")
+    return float(np.trapezoid(power, ts) / (ts[-1] - ts[0]))

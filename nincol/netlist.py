@@ -73,9 +73,9 @@ def devices(library, top, nodes, path):
     return found
 
 
-def macro_devices(netlist_path, top_path, instance_line):
+def macro_devices(netlist_path, top_paths, instance_line):
     """Kit devices of the macro instantiated by instance_line, with cells from netlist_path."""
-    library = subcircuits(Path(netlist_path).read_text(), Path(top_path).read_text())
+    library = subcircuits(Path(netlist_path).read_text(), *(Path(path).read_text() for path in top_paths))
     words = instance_line.lower().split()
     return devices(library, words[-1], words[1:-1], words[0])
 

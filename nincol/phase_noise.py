@@ -9,6 +9,7 @@ from .sim import run_ngspice
 from .waveform import check_waveform, read_wrdata, window
 
 BOLTZMANN = 1.380649e-23
+OPEN_NODE = 1e9         # ohm, above any bias line at DC
 
 
 # PHASE SHIFT AND SENSITIVITY
@@ -104,6 +105,39 @@ def add_dbc(*levels):
 def worst_dbc(estimates):
     """(label, level) of the highest of {label: dBc/Hz}, the first label on a tie."""
     return worst(estimates, highest=True)
+
+
+# BIAS LINES
+
+def line_sensitivity(f_up, f_down, shift_v):
+    """df/dV in Hz/V from two frequencies read with the line moved by +shift_v and -shift_v."""
+    for name, value in (("f_up", f_up), ("f_down", f_down)):
+        _positive(name, value)
+    _positive("shift_v", shift_v)
+    return (f_up - f_down) / (2 * shift_v)
+
+
+def read_line_noise(path, offset_hz, low_hz):
+    """(DC impedance in ohm, density at offset_hz in V^2/Hz) from a line's .noise wrdata file.
+
+    The file holds the input-referred and output spectra at low_hz and offset_hz, against a test
+    current into the line. Their ratio at low_hz is the line's impedance at DC.
+    """
+    data = read_wrdata(path, ["inoise_spectrum", "onoise_spectrum"])
+    if "frequency" not in data:
+        raise ValueError(f"{path}: not a .noise output (no frequency column)")
+    frequencies, inoise, onoise = data["frequency"], data["inoise_spectrum"], data["onoise_spectrum"]
+    if frequencies.size != 2:
+        raise ValueError(f"{path}: {frequencies.size} frequencies, need {low_hz:g} and {offset_hz:g} Hz")
+    for found, wanted in zip(frequencies, (low_hz, offset_hz)):
+        if not math.isclose(found, wanted, rel_tol=1e-6):
+            raise ValueError(f"{path}: found {found:g} Hz where {wanted:g} Hz was asked for")
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise ValueError(f"{path}: a noise spectrum is zero or negative")
+    impedance = float(onoise[0] / inoise[0])
+    if impedance > OPEN_NODE:
+        raise ValueError(f"{path}: {impedance:.3g} ohm to the test current, the line is not connected")
+    return impedance, float(onoise[1] ** 2)
 
 
 def thermal_noise_psd(resistance, temperature_k=300.15):

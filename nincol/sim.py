@@ -9,9 +9,17 @@ from pathlib import Path
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-HARNESS = ("circuits/coil.spice", "circuits/nincol.spice", "benches/mixer_lo.spice",
+# A bracket run points NINCOL_ROUTES at a route tree with its inductances scaled.
+ROUTES = os.environ.get("NINCOL_ROUTES", "circuits/nincol_routes.spice")
+HARNESS = ("circuits/coil.spice", ROUTES, "circuits/nincol.spice", "benches/mixer_lo.spice",
            "benches/harness.spice", "benches/seeds.spice")
 LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+# The mutual couplings of the route tree fill the matrix, and Sparse 1.3 takes about four times
+# as long a step with them as KLU does. KLU breaks .noise, so only transients use it. Under KLU
+# the operating point failed in gmin and source stepping at some corners, and 1 Gohm from every
+# node to ground (1 nS, 1e-3 of the 1 Mohm varactor bias filters) holds it. A deck that still
+# fails under KLU is run once more under Sparse 1.3, which costs time but no accuracy.
+TRANSIENT_SOLVER = ".option klu rshunt=1e9"
 DUT = "xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol"
 
 
@@ -77,14 +85,22 @@ class Corner:
 
     def deck(self, title, body, header=None):
         includes = "\n".join(f".include {ROOT / path}" for path in HARNESS)
-        return (f"{title}\n{self.text if header is None else header}\n.include {self.netlist}\n"
+        solver = f"{TRANSIENT_SOLVER}\n" if ".tran" in body else ""
+        return (f"{title}\n{self.text if header is None else header}\n{solver}.include {self.netlist}\n"
                 f"{includes}\n{DUT}\n{body}\n.end\n")
 
     def run(self, name, deck, vectors):
         """Run a deck that writes {name}.dat with wrdata, and return its waveforms."""
         output = self.folder / f"{name}.dat"
         output.unlink(missing_ok=True)
-        run_ngspice(deck, self.folder, name)
+        try:
+            run_ngspice(deck, self.folder, name)
+        except SimulationError as failure:
+            if f"\n{TRANSIENT_SOLVER}\n" not in deck:
+                raise
+            print(f"{name}: {failure}; run again under Sparse 1.3", file=sys.stderr)
+            output.unlink(missing_ok=True)
+            run_ngspice(deck.replace(f"\n{TRANSIENT_SOLVER}\n", "\n"), self.folder, f"{name}_sparse")
         return read_wrdata(output, vectors)
 
 

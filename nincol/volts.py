@@ -8,7 +8,7 @@ CORE_PAIR = ("xdut.xcore.xq1", "xdut.xcore.xq2")
 
 def volts():
     corner = Corner()
-    devices = netlist.macro_devices(corner.netlist, ROOT / "circuits/nincol.spice", DUT)
+    devices = netlist.macro_devices(corner.netlist, [ROOT / "circuits/nincol.spice", ROOT / "circuits/nincol_routes.spice"], DUT)
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node != netlist.GROUND})
     vectors = [f"v({node})" for node in nodes]
     worst = {"lv": (None, None), "hbt": (None, None), "vbc": (None, None)}

@@ -431,3 +431,38 @@ def test_worst_failures():
         measure.worst({}, True)
     with pytest.raises(ValueError, match="85"):
         measure.worst({(0, 1.71): 0.95, (85, 1.71): float("nan")}, False)
+
+
+# FIGURE OF MERIT
+
+def test_figure_of_merit_known_answer():
+    # -90 dBc/Hz at 1 MHz from 62 GHz with 10 mW: -90 - 95.85 + 10
+    assert measure.figure_of_merit(-90.0, 62e9, 10e-3, 1e6) == pytest.approx(-175.848, abs=1e-3)
+
+
+def test_figure_of_merit_catches_a_factor_of_two():
+    base = measure.figure_of_merit(-90.0, 62e9, 10e-3, 1e6)
+    assert measure.figure_of_merit(-90.0, 62e9, 20e-3, 1e6) - base == pytest.approx(3.0103, abs=1e-4)
+    assert measure.figure_of_merit(-90.0, 124e9, 10e-3, 1e6) - base == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("arguments", [(float("nan"), 62e9, 10e-3, 1e6), (-90.0, 62e9, 0.0, 1e6),
+                                       (-90.0, -62e9, 10e-3, 1e6), (-90.0, 62e9, 10e-3, 0.0),
+                                       (-90.0, 1e5, 10e-3, 1e6)])
+def test_figure_of_merit_refuses_garbled_inputs(arguments):
+    with pytest.raises(ValueError):
+        measure.figure_of_merit(*arguments)
+
+
+def test_mean_power_known_answer():
+    t = np.linspace(0.0, 1e-9, 101)
+    supply = np.full_like(t, 1.8)
+    current = -0.02 - 0.002 * np.sin(2 * np.pi * 10e9 * t)
+    assert measure.mean_power(t, supply, current, 0.0, 1e-9) == pytest.approx(0.036, rel=1e-3)
+    assert measure.mean_power(t, supply, -current, 0.0, 1e-9) == pytest.approx(-0.036, rel=1e-3)
+
+
+def test_mean_power_refuses_an_empty_window():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.mean_power(t, np.ones_like(t), np.ones_like(t), 2e-9, 3e-9)

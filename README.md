@@ -85,7 +85,7 @@ core before it was drawn.
 
 | What | Command |
 |---|---|
-| Main job: the oscillator at the typical corner, printing its figures | `make run` |
+| Main job: draws the core, then runs the oscillator at the typical corner and prints its figures | `make run` |
 | Tests: Python tests, `signoff run` of signoff/nincol_core.toml and signoff/nincol.toml, then the pending list | `make test` |
 | NFmin of the CE-CB cascode at 62 GHz against Jc | `make nfmin` |
 | Common-mode impedance into the tied bases | `make cmz` |
@@ -100,7 +100,14 @@ core before it was drawn.
 | One condition of the trimmed bench against `signoff sim --at` at that condition | `make conditions` |
 | One reading under looser and tighter step control, and several copies at once | `make steps` |
 | The pn bench's injections at five phases and in shorter windows | `make isfphases` |
-| Draw the core into build/gds/nincol_core.gds (KLayout, the kit's PCells) | `make layout` |
+| Draw the core into build/gds/nincol_core.gds (KLayout, the kit's PCells) and write its route tree | `make layout` |
+| Check that the committed route tree equals the one of the drawn core | `make routes` |
+| The core bench with the varactors' old source-drain path beside the strap | `make strap` |
+| The band bench at typical with every route inductance at 0.5 and 2 times its estimate | `make bracket` |
+| Con, Coff and Q_on of each band bit at 62 GHz, schematic and extracted | `make bank` |
+| Loop gain, phase margin and settling of the bias and tail loops, each corner | `make loops` |
+| Noise of each bias line at 1 MHz and the devices that make it, each corner | `make biasnoise` |
+| The trimmed bench at the two passive crossings, on the extracted core | `make trimmed-crossings` |
 | Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
 
 `make test` is what CI runs (`.ci/run` installs numpy and pytest first).
@@ -163,8 +170,8 @@ which still measures the chosen codes so that the rows show their figures.
 
 | Folder | Contents |
 |---|---|
-| circuits | one block a file, the coil model and the top netlist |
-| layout | the script that draws the core, and its plot |
+| circuits | one block a file, the coil model, the top netlist and the generated route tree of the core |
+| layout | the script that draws the core and writes its route tree, and its plot |
 | benches | decks, the bench harness, the mixer LO port and the noise seeds |
 | nincol | the trim, the measurements and the command benches (Python) |
 | design | design sweeps run by make |
