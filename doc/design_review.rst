@@ -311,10 +311,10 @@ Review of the drawn core
        straps tied on the axis and fed from vtune through one 200 ohm rppd, and every route
        carried in the route tree.
      - core bench at band 7, vtune 0 (core_band7); ``make strap``
-     - Drawn. ``make strap`` (core bench at tt, extracted core) reads 63.38 GHz and 0.962 V at
-       band 4 and 0.6 V, and 57.12 GHz and 0.705 V at band 7 and vtune 0 with the strap. With
-       the old path in its place the same deck reads 62.63 GHz and 0.748 V, and the core does
-       not start at band 7 and vtune 0.
+     - Drawn. ``make strap`` (core bench at tt, extracted core, commit a8d61dc) reads 63.40 GHz
+       and 0.963 V at band 4 and 0.6 V, and 57.12 GHz and 0.705 V at band 7 and vtune 0 with the
+       strap. With the old path in its place the same deck reads 62.65 GHz and 0.751 V, and the
+       core does not start at band 7 and vtune 0.
    * - D2
      - The base route was one 7.2 pH ahead of every device and LB was cut against it; a
        per-device tree reads band 4 near 71.5 GHz (review estimate).
@@ -324,8 +324,9 @@ Review of the drawn core
        CI; LB re-centred; bracket run at 0.5 and 2 times every route L.
      - ``make routes``; tests/test_routes.py; band bench; ``make bracket``
      - Done. On the first tree the core bench read band 4 at 69.77 GHz with LB at 24 pH, as the
-       review expected. With the redrawn core LB is 24 pH again and the band bench at tt reads
-       code centres of 59.19 to 61.63 GHz. ``make bracket`` moves them by +1.18 to +1.25 GHz
+       review expected. With the redrawn core LB is 24 pH again and the band bench at tt (.ci/run of
+       commit a8d61dc) reads
+       code centres of 59.21 to 61.66 GHz. ``make bracket`` moves them by +1.18 to +1.25 GHz
        (0.5 times) and -2.39 to -2.44 GHz (2 times); the band then misses 57 GHz at 0.5 times
        (57.72 GHz) and 64 GHz at 2 times (62.52 GHz), so the plan's bracket budget is listed.
    * - D3
@@ -335,7 +336,12 @@ Review of the drawn core
      - A term per bias line in the pn bench (sensitivity from two readings times the line's
        .noise density), and the tail mirror's gate lines, the PTAT mirror and vvar filtered.
      - pn bench shares at every corner; pn_worst, pn_typical
-     - D3_STATUS
+     - Done in the bench; the budget is missed at two corners. The pn bench prints each line's
+       term and share at both vtune points (quasi-static, lines taken as uncorrelated). In the
+       ``.ci/run`` of commit a8d61dc the estimate reads -90.1 (tt), -90.2 (slow) and -88.7 dBc/Hz
+       (fast), and the tail line sits 5.7, 6.7 and 3.7 dB under the total against 6 dB; listed.
+       Before the filters the tail came within 0.6 to 1.7 dB of the total on the old core
+       (doc/notes.rst). The tail was scaled by 1.7 after the filters were sized.
    * - D4
      - The bank's off capacitance is mostly drawn; its ratio and Q_on were never measured.
      - medium
@@ -351,14 +357,24 @@ Review of the drawn core
      - medium
      - Met or listed with the figure.
      - volts bench
-     - D5_STATUS
+     - Listed. In the ``.ci/run`` of commit a8d61dc the sg13_lv pairs reach 1.346 V at fast (the
+       low varactor segment's gate to bulk, over the 1.32 V row as well) and the npn13G2 Vce
+       1.552 V at tt, at code 7 and 1.89 V. Lowering the varactor biases moved the worst pair to
+       drain to gate without bringing it under 1.32 V (doc/notes.rst).
    * - D6
      - The passive crossings ran the osc bench only, so whether the trim accepts a die there was
        not known.
      - medium
      - The trimmed bench once at each passive crossing, outside CI.
      - ``make trimmed-crossings``
-     - D6_STATUS
+     - Run (``make trimmed-crossings`` on the extracted core of the ``.ci/run`` of commit a8d61dc).
+       The trim rejects the die at both crossings. With slow transistors and fast passives it
+       picks band 5 and current code 7 without reaching its threshold (band 5 reads 59.44 to
+       64.54 GHz at 25 C), and the bench then stops at 85 C, 1.71 V, vtune 0.3 V, where the
+       transient fails under KLU and Sparse 1.3 alike, after reading an LO swing of 0.446 V at
+       85 C, 1.71 V. With fast transistors and slow passives it picks band 0 and code 4, which
+       reads 56.54 to 63.32 GHz at 25 C, and with the codes held the die spans 56.57 to
+       63.13 GHz with the tank at 0.860 to 0.970 V. Both rejections are listed.
    * - D7
      - The kit's npn13G2 leaves the HBT's excess phase off (sw_nqs = 0).
      - low

@@ -549,6 +549,76 @@ shunts are unchanged (vb 17 to 18% and vcas 38 to 43% overshoot). Every bench re
 operating point, so these microsecond tails sit outside them, as they would on a tester that
 waits after setting vtune.
 
+Band bank
+---------
+
+``make bank`` prints, for each band bit at 62 GHz, the differential capacitance of the bit with
+its switch on (band pin at the code level) and off (band pin at 0 V), their ratio, and the Q of
+the branch. Each bit's tank ports (bp_bk and bn_bk of the core) get +0.5 V and -0.5 V AC, and the
+other tank taps of the core get the same drive from sources of their own, so that couplings
+between taps carry no current; only the bank's sources are read. The three bits are switched
+together. The route tree is included with its tank bar cut off at the taps, so the lines from
+each plate to its switch keep their L, R and couplings. vbank comes from 0.55 V through 2 kohm
+as in the core bench. Y is (I_p - I_n) / 2 / (V_p - V_n), C is Im(Y) / w and Q is
+Im(Y) / Re(Y). The deck reads the core netlist it is given, the schematic or the extraction that
+``signoff extract`` writes.
+
+.. list-table:: Band bank at tt, 25 C, 62 GHz (make bank, commit a8d61dc)
+   :header-rows: 1
+
+   * - Bit
+     - Netlist
+     - Con
+     - Coff
+     - Con/Coff
+     - Q_on
+   * - 0
+     - schematic
+     - 5.48 fF
+     - 3.24 fF
+     - 1.69
+     - 12.3
+   * - 0
+     - extracted
+     - 5.79 fF
+     - 3.86 fF
+     - 1.50
+     - 12.4
+   * - 1
+     - schematic
+     - 11.48 fF
+     - 6.04 fF
+     - 1.90
+     - 10.8
+   * - 1
+     - extracted
+     - 11.85 fF
+     - 7.36 fF
+     - 1.61
+     - 10.7
+   * - 2
+     - schematic
+     - 22.94 fF
+     - 11.33 fF
+     - 2.02
+     - 10.4
+   * - 2
+     - extracted
+     - 23.40 fF
+     - 14.08 fF
+     - 1.66
+     - 10.3
+
+As drawn, no bit meets the plan's budget of a ratio of at least 1.8 and Q_on of at least 12.
+Extraction adds 0.6, 1.3 and 2.8 fF of off capacitance to bits 0 to 2. In a hand-run copy of the
+deck with the plate-to-switch lines' R and L set to zero, Q_on rose to 14.8, 14.2 and 13.9
+(extracted) and the ratios stayed at 1.47 to 1.60, so the lines cost bits 1 and 2 their Q_on
+and the drawn capacitance costs every bit its ratio. The bank's redraw, with each switch under
+its MIM, is left for a later change and listed. The deck's known answer (a stand-in core of
+100 ohm and 10 fF, 20 fF with 10 kohm, and 40 fF) reads 8.68 fF at a Q of 2.6, 20.00 fF at 77.5
+and 40.00 fF, as calculated by hand. A missing netlist, an ngspice error and a garbled output
+file each stop the script with status 1.
+
 Route tree: old varactor path and bracket
 -----------------------------------------
 
@@ -556,23 +626,23 @@ Route tree: old varactor path and bracket
 the same deck with the four strap segments replaced by the varactors' old source-drain path, each
 side's drop and rail taken at 12 ohm and 80 pH as the design review estimated it.
 
-.. list-table:: Core bench at tt, extracted core (make strap, working tree over commit 47ed193 with the redrawn core)
+.. list-table:: Core bench at tt, extracted core (make strap, commit a8d61dc)
    :header-rows: 1
 
    * - Varactor source-drain path
      - Band 4, vtune 0.6 V
      - Band 7, vtune 0
    * - strap across the axis, as drawn
-     - 63.73 GHz, 0.970 V
-     - 57.35 GHz, 0.713 V
+     - 63.40 GHz, 0.963 V
+     - 57.12 GHz, 0.705 V
    * - old drop and rail, 12 ohm and 80 pH a side
-     - 63.08 GHz, 0.811 V
+     - 62.65 GHz, 0.751 V
      - does not start (0.0000 V after 2.4 ns)
 
 ``make bracket`` writes the route tree with every inductance at 0.5 and 2 times its estimate (the
 couplings and resistances unchanged) and runs the band bench at typical on each.
 
-.. list-table:: Band bench at tt, extracted core (make bracket, working tree over commit 47ed193, before the varactor biases were lowered)
+.. list-table:: Band bench at tt, extracted core (make bracket, working tree over commit 47ed193 with the redrawn core, the tail outputs then at 1.5 times the first plan and the reference unscaled)
    :header-rows: 1
 
    * - Route L

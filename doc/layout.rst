@@ -82,12 +82,16 @@ Checks
 
 ``signoff run signoff/nincol_core.toml`` runs the kit's KLayout DRC deck on one thread, Magic's
 extraction with netgen's LVS, and the capacitance extraction that every bench then simulates.
-On the commit that added the layout it reported no DRC violation, an LVS match of 37 devices and
-15 ports, 241 fF of wiring capacitance and an area of 11,396 um2 (78.7 by 144.8 um). Antenna
-and density rules are not run (the core is not a finished tile). The core bench, with the
-extracted core alone, its coils, a bench tail current and bench bias, reads a tank amplitude of
-0.960 V at slow, 1.053 V at tt and 1.046 V at fast (core_oscillates, extracted, with the route
-resistance).
+In the ``.ci/run`` of commit a8d61dc it reported no DRC violation, an LVS match with the 49 RF
+ports of the core, 211.6 fF of wiring capacitance and an area of 11,829 um2 (78.7 by 150.3 um).
+Antenna and density rules are not run (the core is not a finished tile). Signoff checks the core
+cell only. The routes cell above it has not been through DRC, in CI or by hand (listed).
+
+The core bench, with the extracted core alone, its route tree, its coils, a bench tail current of
+22 mA and bench bias, reads a tank amplitude of 0.875 V at slow, 0.963 V at tt and 0.969 V at fast
+at band 4 and vtune 0.6 V (core_oscillates), and, started from a small kick and read after
+2.4 ns, 0.638, 0.705 and 0.652 V at band 7 and vtune 0, the lossiest state (core_band7, a
+project row), in the same run.
 
 The planted layout fault ``varactor_gate_rail`` drops the high segment's gate resistor on the
 low segment's Metal3 rail, and LVS catches it.

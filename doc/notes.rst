@@ -468,9 +468,11 @@ Under KLU, gmin stepping and source stepping both failed at the operating point 
 bench at fast, band 0, vtune 1.2 V), and ngspice stopped with "timestep too small" at the first
 time point. Sparse 1.3 finds the same points. A shunt from every node to ground (``rshunt``)
 lets KLU find them too: 1 Tohm fixed the first, 10 Gohm the second, and the third needed 1 Gohm
-(1 nS, a thousandth of the 1 Mohm varactor bias filters), which the transients now carry. The
-first reading came out unchanged (63.32 GHz and 0.99 V where its neighbours read 63.29 GHz and
-0.99 V). A command bench's reading that still fails under KLU is run once more under Sparse 1.3,
+(1 nS, a thousandth of the 1 Mohm varactor bias filters), which the transients now carry. With 1 Tohm the
+first reading came out in line with its neighbours (63.32 GHz and 0.99 V where they read 63.29 GHz
+and 0.99 V). 1 Gohm is not free: the osc bench at tt moved from 62.13 GHz and 1.002 V (1 Tohm)
+to 62.22 GHz and 1.010 V, a shift of 0.15% that is about half of the step error the benches
+already carry (doc/run_time.rst). A command bench's reading that still fails under KLU is run once more under Sparse 1.3,
 which costs about five times the CPU of that reading. The deck benches (osc, startup, core) have
 no such second run.
 
@@ -486,3 +488,36 @@ the worst pair was 1.370 V drain to gate, and at 0.6 V 1.358 V (volts bench at f
 point). No bias puts both under 1.32 V while the gate swings 0.7 V, so the biases stay at 0.65
 and 0.75 V and the row is listed. Less swing at the gate means smaller coupling caps and less
 tuning range, or less current at code 7 of the fast corner, which the slow corner needs.
+
+Trim rejects the die at the passive crossings
+---------------------------------------------
+
+The trimmed bench at the two passive crossings (``make trimmed-crossings``, extracted core of the
+``.ci/run`` of commit a8d61dc) rejects the die at both. Where slow transistors meet fast passives
+the band codes sit high but the amplitude low, so the trim reaches current code 7 without its
+threshold, and band 5 reads 59.44 to 64.54 GHz at 25 C, short of the 64.8 GHz that the drift
+allowance asks for. Where fast transistors meet slow passives the codes sit low, and band 0 reads
+only 56.54 to 63.32 GHz. The bank's centres span 2.4 GHz at typical while the passives move a code
+by about as much as the process does, which is the cause behind trim_high at slow too. At the
+first crossing the reading at 85 C, 1.71 V and vtune 0.3 V also fails in its transient under KLU
+and Sparse 1.3 alike (timestep too small at 0.15 ps in the tail's boost copy), so that run ends
+without its rows, and the LO swing there read 0.446 V at 85 C and 1.71 V, under the 0.5 V of the
+specification. None of this is fixed yet.
+
+CI run of the redrawn core failed
+---------------------------------
+
+The ``.ci/run`` of commit a8d61dc passed the core (SIGNOFF PASS) and failed the macro, for two
+causes that no bench run before it had met:
+
+- The osc deck's operating point at fast failed under KLU with rshunt at 1 Gohm (gmin and source
+  stepping both failed), so main_corners and common_mode have no value there. Hand-run copies of
+  that deck find the point with rshunt at 100 Mohm or under Sparse 1.3.
+- The trimmed bench stopped at slow and in mismatch sample 1 at tt, at the reading at 85 C,
+  1.71 V and vtune 0.3 V. Its transient fails at about 0.2 ps with "timestep too small" in the
+  tail's xq0 and xqboost, under KLU and under Sparse 1.3 alike, with rshunt at 1 Tohm, 1 Gohm or
+  100 Mohm, and with the trapezoidal method. A copy with reltol at 1e-3 instead of 1e-4 runs. The
+  same point stopped the trimmed bench at the crossing of slow transistors and fast passives.
+
+Neither fix is in the benches yet, and the run took 299.8 minutes of user CPU against the 200 of
+the plan. All three are listed in signoff/pending.

@@ -34,6 +34,19 @@ The osc bench at typical (4 ns from the noise seeds) fell from 98 to 66 s of use
 smaller tail and detector on the first-cut core, both measured side by side under the same load.
 The resized core, with two varactor segments, took it back up by about a quarter.
 
+Route tree and bias lines
+-------------------------
+
+The route tree of the drawn core added 96 inductors and 2256 couplings to every deck, and the pn
+bench added 24 bias-line readings of 0.4 ns and two ``.noise`` decks at each corner. Under
+Sparse 1.3 the couplings made each step about ten times dearer (doc/notes.rst), so transients run
+under KLU, where the osc bench at typical took 81 s against 57 s without the couplings. The
+``.ci/run`` of commit a8d61dc on a clean clone took 64.8 minutes on 8 cores and 299.8 minutes of
+user CPU, against 132.8 minutes for commit e25d1df, and so misses the plan's 200. Its longest run
+was the pn bench at fast, 40.5 minutes of CPU (33.1 at tt and 30.3 at slow), near the 45 minutes
+that one run may take; the trim alone took 7.3 minutes of that at tt. That run also failed (the
+README), so no lever has yet been taken; listed in signoff/pending.
+
 Readings from the operating point
 ---------------------------------
 

@@ -28,58 +28,70 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 ## Results
 
-The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist, with the
-tail, bias, buffer and detector on their schematics. The figures come from the `.ci/run` of
-commit e25d1df on a clean clone (`signoff run` of signoff/nincol_core.toml and
-signoff/nincol.toml), which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. Rows
-that are not met are listed in `signoff/pending` with their reasons. The trimmed rows give the
-corner and the condition of the trimmed bench where the worst figure occurs.
+The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
+route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
+detector on their schematics. The figures come from the `.ci/run` of commit a8d61dc on a clean
+clone, which ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro: the osc deck lost its
+operating point at fast, and the trimmed bench stopped at slow and in one mismatch sample, so
+those rows have no value in that run (signoff/pending gives each with its cause). The trimmed rows
+give the corner and the condition of the trimmed bench where the worst figure occurs.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.34 GHz | tt | extracted core | met |
-| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.785 V | slow | extracted core | met |
-| common_mode, cm_ratio | at most 0.2 | 0.0036 | slow | extracted core | met |
-| power at code 7 | at most 80 mW | 49.5 mW | tt | extracted core | met |
-| band_low | at most 57 GHz | 56.21 GHz | tt | extracted core | met |
-| band_high | at least 64 GHz | 65.41 GHz | tt | extracted core | met |
-| band_gaps | at least 0 GHz | 5.52 GHz | tt | extracted core | met |
-| trim_low | at most 60 GHz | 58.84 GHz | fast, 0 C, 1.71 V | extracted core | met |
-| trim_high | at least 64 GHz | 62.85 GHz | slow, 85 C, 1.71 V | extracted core | pending |
-| amp_low | at least 0.9 V | 0.924 V | slow, 85 C, 1.89 V, vtune 0.3 V | extracted core | met |
-| amp_high | at most 1.25 V | 1.091 V | slow, 0 C, 1.71 V, vtune 0 | extracted core | met |
-| amp_mismatch_low | at least 0.9 V | 0.969 V | tt, sample 3, 85 C, 1.89 V, vtune 0.3 V | extracted core | met |
-| amp_mismatch_high | at most 1.25 V | 1.084 V | tt, sample 1, 0 C, 1.71 V, vtune 0 | extracted core | met |
-| lo_swing | at least 0.5 V | 0.561 V | slow, 85 C, 1.71 V, vtune 1.2 V | extracted core | met |
-| startup, t90 | at most 2 ns | 1.16 ns | slow | extracted core | met |
-| volts_lv | at most 1.32 V | 1.291 V | fast, 1.89 V | extracted core | met |
-| volts_hbt | at most 1.6 V | 1.570 V | tt, 1.89 V | extracted core | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -85.2 dBc/Hz | fast | extracted core | met |
-| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -87.0 dBc/Hz | tt | extracted core | missed |
-| pushing (stretch) | at most 1 GHz/V | 0.35 GHz/V | tt | extracted core | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.22 GHz | tt | extracted core | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.791 V | slow; no value at fast | extracted core | pending |
+| common_mode, cm_ratio | at most 0.2 | 0.0034 | slow; no value at fast | extracted core | pending |
+| power at code 7 | at most 80 mW | 68.6 mW | tt | extracted core | met |
+| band_low | at most 57 GHz | 56.49 GHz | tt | extracted core | met |
+| band_high | at least 64 GHz | 64.84 GHz | tt | extracted core | met |
+| band_gaps | at least 0 GHz | 5.22 GHz | tt | extracted core | met |
+| trim_low | at most 60 GHz | 59.08 GHz | fast; no value at slow | extracted core | pending |
+| trim_high | at least 64 GHz | die rejected at slow (code 0 reads 56.41 to 62.49 GHz) | slow | extracted core | pending |
+| amp_low | at least 0.9 V | 0.907 V | fast; no value at slow | extracted core | pending |
+| amp_high | at most 1.25 V | 1.083 V | tt; no value at slow | extracted core | pending |
+| amp_mismatch_low | at least 0.9 V | 0.870 V | tt, sample 6; no value for sample 1 | extracted core | pending |
+| amp_mismatch_high | at most 1.25 V | 1.123 V | tt, sample 2; no value for sample 1 | extracted core | pending |
+| lo_swing | at least 0.5 V | 0.658 V | tt; no value at slow | extracted core | pending |
+| startup, t90 | at most 2 ns | 1.60 ns | slow | extracted core | met |
+| volts_lv | at most 1.32 V | 1.346 V | fast, 1.89 V | extracted core | pending |
+| volts_hbt | at most 1.6 V | 1.552 V | tt, 1.89 V | extracted core | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -88.7 dBc/Hz | fast | extracted core | met |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -90.1 dBc/Hz | tt | extracted core | met |
+| pushing (stretch) | at most 1 GHz/V | 0.55 GHz/V | tt | extracted core | met |
 | model_agreement | at most 1.5% | no model yet | | | pending |
-| core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.960 V | slow | extracted core | met |
-| core_area (reported) | | 11,396 um2 | | drawn core | |
+| core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.875 V | slow | extracted core | met |
+| core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.638 V | slow | extracted core | met |
+| core_area (reported) | | 11,829 um2 | | drawn core | |
 
-The phase-noise figures are estimates from impulse sensitivity and `.noise`. The tuning path
-sets them at every corner, and the worst estimate is at the vtune of peak Kvco (10.6 to
-11.3 GHz/V near 0.43 V at band 4). At slow the trim rejects the die, because the highest band
-code reads only up to 63.17 GHz at 25 C, and it reaches current code 7 without its detector
-threshold. The benches go on measuring the chosen codes. The mismatch samples are now judged at
-the four conditions of the trimmed bench, where before they were read at 25 C and 1.8 V alone.
-Their least amplitude is now 0.969 V at 85 C and 1.89 V, against 1.013 V at 25 C before.
+The phase-noise figures are estimates from impulse sensitivity, `.noise` of the tuning path and
+one FM term for each bias line (doc/notes.rst). The field's figure of merit at 1 MHz,
+PN - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), comes out as follows, with f0 at vtune 0.6 V, the
+core's power taken as the supply voltage times the tail current, and the macro's as what the
+supply delivers (pn bench, the same run).
 
-The whole `.ci/run` took 25.9 minutes on 8 cores and 132.8 minutes of user CPU, and its longest
-single run was a pn point of 13.8 minutes (doc/run_time.rst, with the per-bench CPU and the
-estimate for 2 cores).
+| Corner | PN at 1 MHz | Core power | FoM, core | Macro power | FoM, macro |
+|---|---|---|---|---|---|
+| tt | -90.1 dBc/Hz | 38.6 mW | -170.1 dB | 64.8 mW | -167.9 dB |
+| slow | -90.2 dBc/Hz | 36.4 mW | -170.2 dB | 58.5 mW | -168.1 dB |
+| fast | -88.7 dBc/Hz | 48.5 mW | -168.0 dB | 77.0 mW | -166.0 dB |
+
+The tail line is the largest bias-line term, 5.7 dB (tt), 6.7 dB (slow) and 3.7 dB (fast) under
+the total, and the tuning path sits 2.1 to 2.4 dB under it at the vtune of peak Kvco (8.3 to
+9.0 GHz/V). At slow the trim rejects the die, because the highest band code reads only up to
+62.49 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
+rejects the die by 4 MHz (band 6 reads 59.204 GHz at vtune 0 against 59.2 GHz). The benches go on
+measuring the chosen codes.
+
+The whole `.ci/run` took 64.8 minutes on 8 cores and 299.8 minutes of user CPU, over the 200 of
+the plan, and its longest run was the pn bench at fast at 40.5 minutes (doc/run_time.rst).
 
 ![Band table at typical, extracted core](doc/figures/band.png)
 
 The band table at typical and 25 C (band bench of the make signoff of commit d26b663, extracted
-core; drawn by `design/plot_band.py` from the bench's log). The shaded part is the 57 to 64 GHz
-of the specification. The design runs outside CI (start-up margin, detector transfer, crossings
-and the others) are recorded in doc/design_runs.rst, and most of them were made on the schematic
-core before it was drawn.
+core before the route tree; drawn by `design/plot_band.py` from the bench's log, not redrawn). The
+shaded part is the 57 to 64 GHz of the specification. The design runs outside CI (start-up margin,
+detector transfer, crossings and the others) are recorded in doc/design_runs.rst, and most of them
+were made on the schematic core before it was drawn.
 
 ## Commands
 
