@@ -120,6 +120,15 @@ class Canvas:
         """Draw into the cell above the core from here on."""
         self.top = self.routed
 
+    def bar(self, name, taps, feed, y, width, layer):
+        """Segments of a horizontal bar, drawn already, between its taps {x: node}, each carrying
+        current away from the tap at x = feed."""
+        along = sorted(taps)
+        centre = along.index(feed)
+        for k in range(len(along) - 1):
+            first, second = (along[k + 1], along[k]) if k < centre else (along[k], along[k + 1])
+            self.segment(f"{name}{k}", taps[first], taps[second], (first, y), (second, y), width, layer, draw=False)
+
     def segment(self, name, a, b, start, end, width, layer, draw=True):
         """A straight route from node a at start to node b at end, drawn as wide as given and
         carried in the route tree. Its box ends at the two nodes."""
@@ -184,12 +193,7 @@ def half(canvas, s):
     for k, x in enumerate(risers):
         canvas.segment(f"c{s}{k}", f"c{s}_{k}", f"c{s}", (x, 4.1), (x, 1.24), 1.0, "Metal1")
         taps[x] = f"c{s}_{k}"
-    along = sorted(taps)
-    centre = along.index(middle_x)
-    for k in range(len(along) - 1):
-        first, second = (along[k + 1], along[k]) if k < centre else (along[k], along[k + 1])
-        canvas.segment(f"c{s}bar{k}", taps[first], taps[second], (first, 4.1), (second, 4.1), 1.0, "Metal1",
-                       draw=False)
+    canvas.bar(f"c{s}bar", taps, middle_x, 4.1, 1.0, "Metal1")
     canvas.box("Metal1", risers[0] - 0.5, 3.6, risers[-1] + 0.5, 4.6)
     canvas.via(middle_x, 4.6, "Metal1", "TopMetal1", 1.6, 1.0)
     canvas.segment(f"c{s}v", f"c{s}_v", "vcc", (middle_x, 4.1), (middle_x, 8.3), 1.64, "TopMetal1")
@@ -247,12 +251,7 @@ def half(canvas, s):
         canvas.segment(f"b{s}{name}", f"b{s}_t{name}", f"b{s}_{name}", (x, middle), (x, plate_top),
                        plate_right - plate_left, "TopMetal1")
         taps[x] = f"b{s}_t{name}"
-    along = sorted(taps)
-    port = along.index(PORT_BASE[0])
-    for k in range(len(along) - 1):
-        first, second = (along[k + 1], along[k]) if k < port else (along[k], along[k + 1])
-        canvas.segment(f"b{s}bar{k}", taps[first], taps[second], (first, middle), (second, middle), BAR[1] - BAR[0],
-                       "TopMetal1", draw=False)
+    canvas.bar(f"b{s}bar", taps, PORT_BASE[0], middle, BAR[1] - BAR[0], "TopMetal1")
 
     # BANK LINES
     # Each bottom plate drops on a Metal5 tab to a Metal3 line that meets its switch at the
