@@ -518,6 +518,12 @@ causes that no bench run before it had met:
   tail's xq0 and xqboost, under KLU and under Sparse 1.3 alike, with rshunt at 1 Tohm, 1 Gohm or
   100 Mohm, and with the trapezoidal method. A copy with reltol at 1e-3 instead of 1e-4 runs. The
   same point stopped the trimmed bench at the crossing of slow transistors and fast passives.
+  At that operating point the tail's main branch is saturated: the tail node sits at 0.275 V
+  and xq0's emitter resistor at 0.168 V, so xq0 has 0.107 V across it (slow, 85 C, 1.71 V,
+  current code 7 with the boost at vtune 0.3 V). The pair's emitters sit at 0.497 V, and the
+  LEE chokes, whose lumped model carries the 15.6 ohm of a Q of 10 at DC too, drop about 0.2 V
+  at the tail that was scaled by 1.7. The plan's headroom budget for the tail device (0.3 V
+  across at slow, 0 C, 1.71 V) is missed, which is the cause to mend, not the solver.
 
 Neither fix is in the benches yet, and the run took 299.8 minutes of user CPU against the 200 of
 the plan. All three are listed in signoff/pending.
