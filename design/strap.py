@@ -1,7 +1,6 @@
 """The core bench with the varactors' old source-drain path in place of the strap."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -36,7 +35,7 @@ def main():
     run_ngspice(old_path((run / "run.sp").read_text()), out, "run")
     for label, folder in (("strap", run), ("old path", out)):
         print(f"{label}:")
-        for name, state in (("core.dat", ""), ("core_band7.dat", "_band7")):
+        for name, state in bench.CORE_RUNS:
             wave = bench.read_wrdata(folder / name)
             t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
             settled = bench.CORE_SETTLED[state]

@@ -10,6 +10,7 @@ from .waveform import read_wrdata, window
 
 SETTLED = 2.5e-9  # start of the steady-state window
 CORE_SETTLED = {"": 1.0e-9, "_band7": 2.4e-9}  # from a small kick, band 7 and vtune 0 grow the slowest
+CORE_RUNS = (("core.dat", ""), ("core_band7.dat", "_band7"))  # the core deck's two runs and their figures' suffix
 
 
 def load(name):
@@ -39,7 +40,7 @@ def startup():
 
 
 def core():
-    for name, state in (("core.dat", ""), ("core_band7.dat", "_band7")):
+    for name, state in CORE_RUNS:
         wave = load(name)
         t, tank = wave["time"], wave["v(bp)"] - wave["v(bn)"]
         print(f"f{state}_ghz = {measure.frequency(t, tank, t_from=CORE_SETTLED[state]) / 1e9:.4f}")

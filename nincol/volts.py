@@ -1,5 +1,5 @@
 from . import measure, netlist
-from .sim import DUT, ROOT, Corner, control, run_bench
+from .sim import DUT, ROOT, ROUTES, Corner, control, run_bench
 from .tester import STEP
 
 VOLTS_CASES = ((0, 0.0), (0, 1.2), (7, 0.0), (7, 1.2))  # band code, vtune, all at current code 7
@@ -8,7 +8,7 @@ CORE_PAIR = ("xdut.xcore.xq1", "xdut.xcore.xq2")
 
 def volts():
     corner = Corner()
-    devices = netlist.macro_devices(corner.netlist, [ROOT / "circuits/nincol.spice", ROOT / "circuits/nincol_routes.spice"], DUT)
+    devices = netlist.macro_devices(corner.netlist, [ROOT / "circuits/nincol.spice", ROOT / ROUTES], DUT)
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node != netlist.GROUND})
     vectors = [f"v({node})" for node in nodes]
     worst = {"lv": (None, None), "hbt": (None, None), "vbc": (None, None)}
