@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit layout routes strap bracket trimmed-crossings signoff extracted pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
+.PHONY: run test unit layout routes strap bracket routes-drc trimmed-crossings signoff extracted pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
 
 # MAIN JOB
 run: layout
@@ -154,6 +154,25 @@ bracket-%: layout
 	$(KLAYOUT_PYTHON) layout/nincol_core.py $(DESIGN)/bracket_tree_$*/nincol_core.gds $(DESIGN)/bracket_tree_$*/routes.spice $*
 	-NINCOL_ROUTES=$(abspath $(DESIGN))/bracket_tree_$*/routes.spice $(SIGNOFF) sim $(CONFIG) band --corner tt --out $(DESIGN)/bracket_$*
 
+# The kit's DRC decks on the core with its routes drawn above it. signoff checks the core cell
+# alone, so this design run stands in for the routes cell; any item fails it.
+ROUTES_DRC := $(DESIGN)/routes_drc
+DRC_DECKS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+ROUTED := $(abspath build/gds/nincol_core_routed.gds)
+DRC_CELL := -rd top_cell=nincol_core_routed -rd topcell=nincol_core_routed -rd thr=1 -rd threads=1 -rd log=/dev/null -rd no_recommended=false
+
+.PHONY: routes-drc
+routes-drc: layout
+	mkdir -p $(ROUTES_DRC)
+	klayout -b -r $(DRC_DECKS)/ihp-sg13g2.drc -rd input=$(ROUTED) -rd report=$(abspath $(ROUTES_DRC))/front.lyrdb $(DRC_CELL) -rd run_mode=deep -rd no_beol=true -rd no_offgrid=true -rd no_angle=true -rd no_pin=true -rd no_forbidden=true > $(ROUTES_DRC)/front.log
+	klayout -b -r $(DRC_DECKS)/ihp-sg13g2.drc -rd input=$(ROUTED) -rd report=$(abspath $(ROUTES_DRC))/back.lyrdb $(DRC_CELL) -rd run_mode=flat -rd no_feol=true > $(ROUTES_DRC)/back.log
+	klayout -b -r $(DRC_DECKS)/rule_decks/sg13g2_maximal.drc -rd input=$(ROUTED) -rd report=$(abspath $(ROUTES_DRC))/maximal.lyrdb $(DRC_CELL) -rd run_mode=flat > $(ROUTES_DRC)/maximal.log
+	@for report in front back maximal; do \
+	  test -s $(ROUTES_DRC)/$$report.lyrdb || { echo "routes-drc: no report $$report.lyrdb"; exit 1; }; \
+	  items=$$(grep -c '<item>' $(ROUTES_DRC)/$$report.lyrdb || true); \
+	  echo "routes-drc: $$report deck, $$items items"; test "$$items" = 0 || exit 1; \
+	done
+
 seeds:
 	$(PYTHON) benches/seeds.py
 
@@ -164,6 +183,13 @@ clean:
 .PHONY: loops
 loops:
 	$(PYTHON) design/loops.py $(DESIGN)/loops
+
+# PN TOLERANCE
+# The pn bench at typical with its decks at reltol 3e-5 beside the 1e-4 it runs at
+.PHONY: pn-tolerance
+pn-tolerance: layout
+	$(SIGNOFF) sim $(CONFIG) pn --corner tt --out $(DESIGN)/pn_reltol_1e-4
+	NINCOL_PN_RELTOL=3e-5 $(SIGNOFF) sim $(CONFIG) pn --corner tt --out $(DESIGN)/pn_reltol_3e-5
 
 # BIAS-LINE NOISE
 # .noise of every bias line at tt, slow and fast on the schematic macro, at current code 7, or at

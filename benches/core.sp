@@ -1,8 +1,9 @@
 NINCOL core alone with its coils and bench bias, kicked at band 4, vtune 0.6 V, then at band 7, vtune 0
 
-* KLU, because the route tree's mutual couplings slow Sparse 1.3 about fourfold, and 1 Gohm
-* on every node, because under KLU gmin stepping can fail at the operating point
-.option klu rshunt=1e9
+* KLU, because the route tree's mutual couplings slow Sparse 1.3 about fourfold. The 1 Gohm
+* shunts and the tenfold pivot threshold keep KLU's operating point from failing on
+* near-floating nodes, as with the enable low.
+.option klu rshunt=1e9 pivrel=1e-2
 
 .include circuits/coil.spice
 .include circuits/nincol_routes.spice

@@ -37,6 +37,6 @@ xrcm cm vb gnd rppd w=2u l=0.8u        ; Rcm 104 ohm, damps the common mode only
 * EMITTER COILS
 xlep emp xp coil l=9.1p                ; LE degeneration, 10 pH with the 0.9 pH emitter route
 xlen emn xn coil l=9.1p
-xleep xp tail coil l=400p              ; LEE choke, xp stays capacitive above 23 GHz
-xleen xn tail coil l=400p
+xleep xp tail coil l=300p              ; LEE choke, xp stays capacitive above 27 GHz; its DC drop sets the tail's headroom
+xleen xn tail coil l=300p
 .ends nincol_tank

@@ -50,9 +50,9 @@ xmwt itail pwf st st sg13_lv_pmos w=576u l=2u ng=144  ; 36 times the Widlar curr
 * BASE BIAS
 * A replica sets the shunt PMOS gate so that vb sits one resistor drop
 * under vcc; the shunt then holds vb against the base current.
-xrab vcc sb gnd rppd w=2u l=16.7u                     ; 0.22 V at 100 uA
+xrab vcc sb gnd rppd w=2u l=11.4u                     ; 0.15 V at 100 uA, for the tail's headroom at slow
 xmpb gb gb sb sb sg13_lv_pmos w=40u l=2u ng=8
-xrpb vcc vb gnd rppd w=4u l=16.7u                     ; half of xrab
+xrpb vcc vb gnd rppd w=4u l=11.4u                     ; half of xrab
 xmob ob gb vb vb sg13_lv_pmos w=80u l=2u ng=16        ; twice the replica
 xrob ob gnd gnd rppd w=1u l=13.2u                     ; holds the drain above 0.45 V
 xcvb vb vcc cap_cmim w=52u l=52u

@@ -9,7 +9,7 @@
 .param idac=1.30m         ; dI of 980 uA at vtune 1.2 V and 27 C, for code 7 at slow
 .param iref=2016u         ; fitted to hold the vtune 1.2 V current at 27 C
 .param vdeg=0.1           ; drop on every emitter resistor
-.param wsw={4.3u/500u}    ; switch width per ampere, about 85 mV on
+.param wsw={8.6u/500u}    ; switch width per ampere, about 43 mV on, for the tail's headroom
 .param iboost=720u        ; 27 % more tail at vtune 0
 .param rvtop=750k         ; vref near 0.25 V from the base line
 .param rvbot=250k
@@ -26,10 +26,10 @@ xrlbot vlogic gnd gnd rhigh w=1u l=163u
 xclogic vlogic gnd cap_cmim w=100u l=100u                 ; supplies the gate charge at an edge
 
 * ENABLE DRIVER
-xmenp enb en vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1
-xmenn enb en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
-xmonp gon enb vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4    ; drives 196 um of switch gate
-xmonn gon enb gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
+xmenp enb en vlogic vlogic sg13_lv_pmos w=8u l=0.13u ng=2
+xmenn enb en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xmonp gon enb vlogic vlogic sg13_lv_pmos w=48u l=0.13u ng=8    ; drives 700 um of switch gate
+xmonn gon enb gnd gnd sg13_lv_nmos w=16u l=0.13u ng=4
 
 * REFERENCE
 * The reference runs at about 1.8 mA, so that the mirror ratio stays near

@@ -40,12 +40,74 @@ Route tree and bias lines
 The route tree of the drawn core added 96 inductors and 2256 couplings to every deck, and the pn
 bench added 24 bias-line readings of 0.4 ns and two ``.noise`` decks at each corner. Under
 Sparse 1.3 the couplings made each step about ten times dearer (doc/notes.rst), so transients run
-under KLU, where the osc bench at typical took 81 s against 57 s without the couplings. The
-``.ci/run`` of commit a8d61dc on a clean clone took 64.8 minutes on 8 cores and 299.8 minutes of
-user CPU, against 132.8 minutes for commit e25d1df, and so misses the plan's 200. Its longest run
-was the pn bench at fast, 40.5 minutes of CPU (33.1 at tt and 30.3 at slow), near the 45 minutes
-that one run may take; the trim alone took 7.3 minutes of that at tt. That run also failed (the
-README), so no lever has yet been taken; listed in signoff/pending.
+under KLU. The ``.ci/run`` of commit a8d61dc on a clean clone took 64.8 minutes on 8 cores and
+299.8 minutes of user CPU, against 132.8 minutes for commit e25d1df. The trimmed bench took about
+165 minutes of it (9 points of 12 to 23 minutes), the pn bench 104 (40.5 at fast, of which 23 in
+the two sets of injections and 8 in the trim), and the other benches about 45.
+
+We timed one trimmed reading (tt, 85 C, 1.89 V, vtune 0.6 V, 0.8 ns) from that run with the
+couplings thinned and with looser tolerances, each alone on the machine.
+
+.. list-table:: One trimmed reading (.ci/run of commit a8d61dc, extracted core, tt)
+   :header-rows: 1
+
+   * - Deck
+     - CPU
+     - Iterations
+     - Frequency (GHz)
+     - Tank (V)
+   * - as run, 2256 couplings
+     - 25.7 s
+     - 28,614
+     - 63.342
+     - 0.9954
+   * - no couplings
+     - 11.8 s
+     - 24,637
+     - 63.444
+     - 1.0102
+   * - couplings under 0.05 left out (1300 kept)
+     - 22.9 s
+     - 29,050
+     - 63.382
+     - 0.9906
+   * - couplings under 0.30 left out (49 kept)
+     - 12.5 s
+     - 25,441
+     - not read
+     -
+   * - couplings between the two halves kept only for mirror pairs (1198 kept)
+     - 24.9 s
+     -
+     - 63.202
+     - 0.9889
+   * - reltol 3e-4
+     - 16.7 s
+     - 19,043
+     - 63.250
+     - 0.9952
+   * - reltol 1e-3
+     - 8.9 s
+     - 9,976
+     - 62.834
+     - 0.9860
+
+The couplings double the cost of an iteration, and the cost falls only once nearly all of them are
+gone, because the rest still join the 96 inductor currents into one dense block of the matrix.
+Thinning them by size or by net moved the frequency by up to 1.2%, and several thinned trees lost
+KLU's operating point. So the tree keeps every coupling. A reltol of 3e-4 saves a third of the
+CPU and reads the frequency 0.14% and the tank 0.02% under 1e-4 in this reading, so every bench
+but pn now runs at 3e-4. The pn bench takes small differences between runs (phases after an
+injection and frequencies with a line moved by 10 mV). At 3e-4 its estimate at tt read -92.90
+against -91.22 dBc/Hz at 1e-4, and the tail line's sensitivity fell from 7571 to 3992 MHz/V, so it
+keeps 1e-4 for every deck after the trim (design runs on the working tree after commit 6969e47,
+pn bench at tt; ``make pn-tolerance`` sets 3e-5 beside it).
+
+The pn bench also trimmed its die a second time, because the trimmed bench trims the same die at
+the same corner. The benches of one signoff run now share the tester readings of a die: the
+first bench to reach the trim runs it under a lock, and the other takes its two tester files
+(nincol/tester.py, keyed by the header, the cells with their comments left out, the harness and
+the bench code). The trim runs at the corner's reltol of 3e-4 in both.
 
 Readings from the operating point
 ---------------------------------

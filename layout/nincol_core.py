@@ -95,13 +95,20 @@ class Canvas:
             self.box(METALS[level], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         for level in range(low, high):
             if CUTS[level] == "TopVia1":
-                self.cuts("TopVia1", x, y, max(width, 0.62) - 0.2, max(height, 0.62) - 0.2, 0.42, 0.42)
+                # TopMetal1 keeps 0.42 around the cuts (TV1.d)
+                self.cuts("TopVia1", x, y, min(max(width, 0.62) - 0.2, max(width, 1.64) - 0.84),
+                          min(max(height, 0.62) - 0.2, max(height, 1.64) - 0.84), 0.42, 0.42)
             else:
-                self.cuts(CUTS[level], x, y, width - 0.1, height - 0.1, 0.19, 0.22)
+                self.cuts(CUTS[level], x, y, width - 0.1, height - 0.1, 0.19, 0.22, array_space=0.29)
 
-    def cuts(self, layer, x, y, width, height, size, space):
+    def cuts(self, layer, x, y, width, height, size, space, array_space=None):
         columns = max(1, int((width + space) // (size + space)))
         rows = max(1, int((height + space) // (size + space)))
+        if array_space and columns > 3 and rows > 3:
+            # An array of more than three rows and columns takes the wider space (V1.b1 to V4.b1).
+            space = array_space
+            columns = max(1, int((width + space) // (size + space)))
+            rows = max(1, int((height + space) // (size + space)))
         x0 = x - (columns * size + (columns - 1) * space) / 2
         y0 = y - (rows * size + (rows - 1) * space) / 2
         for i in range(columns):

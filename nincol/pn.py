@@ -1,4 +1,5 @@
 import math
+import os
 import resource
 
 import numpy as np
@@ -13,6 +14,8 @@ OFFSET = 1e6
 INJECTED = 1e-15        # against about 80 fC of tank charge
 SETTLE, READ_FROM = 0.5e-9, 1.2e-9  # from the kick to the first injection, and to the phase reading
 PN_BAND, PN_VTUNE = 4, 0.6
+# make pn-tolerance sets a tighter one for the design record
+PN_RELTOL = float(os.environ.get("NINCOL_PN_RELTOL", "1e-4"))
 KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
 
 # BIAS LINES
@@ -181,8 +184,11 @@ def estimate(corner, cur, vtune, kvco, label):
 def pn():
     corner = Corner()
     cur = production_trim(corner).current
-
     print(f"trim: {cpu_seconds():.1f} s of CPU")
+
+    # The estimate takes small differences between runs, and it moved by 1.7 dB at tt when every
+    # deck ran at reltol 3e-4 (design notes), so the decks after the trim run at PN_RELTOL.
+    corner.text = corner.header_at(reltol=PN_RELTOL)
 
     # TUNING CURVE
     start = cpu_seconds()

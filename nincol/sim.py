@@ -1,9 +1,12 @@
 """ngspice runs and the decks of the command benches: the corner's header, the cells under test and the harness."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from .waveform import read_wrdata
@@ -16,10 +19,16 @@ HARNESS = ("circuits/coil.spice", ROUTES, "circuits/nincol.spice", "benches/mixe
 LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 # The mutual couplings of the route tree fill the matrix, and Sparse 1.3 takes about four times
 # as long a step with them as KLU does. KLU breaks .noise, so only transients use it. Under KLU
-# the operating point failed in gmin and source stepping at some corners, and 1 Gohm from every
-# node to ground (1 nS, 1e-3 of the 1 Mohm varactor bias filters) holds it. A deck that still
-# fails under KLU is run once more under Sparse 1.3, which costs time but no accuracy.
-TRANSIENT_SOLVER = ".option klu rshunt=1e9"
+# the operating point failed in gmin and source stepping at some corners, with NaN in the solution
+# where nodes float nearly (enable low). 1 Gohm from every node to ground (1 nS, 1e-3 of the
+# 1 Mohm varactor bias filters) and a pivot threshold of 1e-2 instead of 1e-3 hold it at most
+# readings. A deck that still fails is run again under the KLU settings below, and at last under
+# Sparse 1.3, which costs time but no accuracy.
+TRANSIENT_SOLVER = ".option klu rshunt=1e9 pivrel=1e-2"
+# KLU's operating point still fails at a few readings, and which setting finds it follows the
+# pivot order with no pattern (design notes). Each of these costs seconds where it fails, and
+# none moves a node that Sparse 1.3 finds by more than 0.1 mV.
+KLU_RETRIES = (".option klu rshunt=1e9 pivrel=1e-2 gmin=1e-15", ".option klu rshunt=1e9 pivrel=3e-2")
 DUT = "xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol"
 
 
@@ -71,17 +80,38 @@ class Corner:
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.text = self.header.read_text()
 
-    def header_at(self, temp=None, vdd=None, vcode=None):
-        """The header, with temperature, supply and code level replaced where given."""
+    def header_at(self, temp=None, vdd=None, vcode=None, reltol=None):
+        """The header, with temperature, supply, code level and reltol replaced where given."""
         text = self.text
         for pattern, value in ((r"^\.temp .*$", temp and f".temp {temp:g}"),
                                (r"^\.param vdd=.*$", vdd and f".param vdd={vdd:g}"),
-                               (r"^\.param vcode=.*$", vcode and f".param vcode={vcode:g}")):
+                               (r"^\.param vcode=.*$", vcode and f".param vcode={vcode:g}"),
+                               (r"^(\.option .*)\breltol=\S+", reltol and (lambda match: f"{match[1]}reltol={reltol:g}"))):
             if value:
                 text, count = re.subn(pattern, value, text, flags=re.M)
                 if count != 1:
                     raise SimulationError(f"{self.header}: no single line matches {pattern}")
         return text
+
+    def die_key(self, header):
+        """One name for the same die under the same header, whichever bench asks.
+
+        It hashes what every deck of the die is made of: the header, the cells under test, the
+        harness files and the bench code. Comment lines are left out, because signoff names the
+        bench in the first line of the cells.
+        """
+        digest = hashlib.sha256()
+        texts = [header, self.netlist.read_text(), TRANSIENT_SOLVER, DUT]
+        texts += [(ROOT / path).read_text() for path in HARNESS]
+        texts += [path.read_text() for path in sorted(Path(__file__).parent.glob("*.py"))]
+        for text in texts:
+            kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+            digest.update(kept.encode() + b"\0")
+        return digest.hexdigest()[:16]
+
+    def dies(self):
+        """Where the benches of one signoff run keep what they share about a die."""
+        return self.folder.resolve().parents[2] / "dies"
 
     def deck(self, title, body, header=None):
         includes = "\n".join(f".include {ROOT / path}" for path in HARNESS)
@@ -93,15 +123,36 @@ class Corner:
         """Run a deck that writes {name}.dat with wrdata, and return its waveforms."""
         output = self.folder / f"{name}.dat"
         output.unlink(missing_ok=True)
-        try:
+        marker = f"\n{TRANSIENT_SOLVER}\n"
+        if marker not in deck:
             run_ngspice(deck, self.folder, name)
-        except SimulationError as failure:
-            if f"\n{TRANSIENT_SOLVER}\n" not in deck:
-                raise
-            print(f"{name}: {failure}; run again under Sparse 1.3", file=sys.stderr)
-            output.unlink(missing_ok=True)
-            run_ngspice(deck.replace(f"\n{TRANSIENT_SOLVER}\n", "\n"), self.folder, f"{name}_sparse")
+            return read_wrdata(output, vectors)
+        attempts = [(name, TRANSIENT_SOLVER)]
+        attempts += [(f"{name}_klu{index}", options) for index, options in enumerate(KLU_RETRIES, 1)]
+        attempts += [(f"{name}_sparse", "")]
+        for attempt, (log, options) in enumerate(attempts):
+            try:
+                run_ngspice(deck.replace(marker, f"\n{options}\n" if options else "\n"), self.folder, log)
+                break
+            except SimulationError as failure:
+                if attempt + 1 == len(attempts):
+                    raise
+                following = attempts[attempt + 1][1] or "Sparse 1.3"
+                print(f"{name}: {failure}; run again with {following}", file=sys.stderr)
+                output.unlink(missing_ok=True)
         return read_wrdata(output, vectors)
+
+
+@contextmanager
+def locked(path):
+    """Hold an exclusive lock on path while the block runs; another process waits for it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 def control(analysis, vectors, name, before=""):
