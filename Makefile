@@ -185,7 +185,7 @@ loops:
 	$(PYTHON) design/loops.py $(DESIGN)/loops
 
 # PN TOLERANCE
-# The pn bench at typical with its decks at reltol 3e-5 beside the 1e-4 it runs at
+# The pn bench at typical as it runs, and with every deck after the trim at reltol 3e-5
 .PHONY: pn-tolerance
 pn-tolerance: layout
 	$(SIGNOFF) sim $(CONFIG) pn --corner tt --out $(DESIGN)/pn_reltol_1e-4

@@ -28,7 +28,7 @@ def main(argv=None):
 
     corner = run_corner(arguments.run, arguments.folder)
     try:
-        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune), SIGNAL,
+        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune, corner.text), SIGNAL,
                              pn.INJECTED, pn.SETTLE, pn.READ_FROM, corner.folder / "isf", phases=PHASES)
     except (SimulationError, ValueError) as failure:
         raise SystemExit(f"isf_phases: {failure}")

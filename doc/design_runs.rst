@@ -549,6 +549,13 @@ shunts are unchanged (vb 17 to 18% and vcas 38 to 43% overshoot). Every bench re
 operating point, so these microsecond tails sit outside them, as they would on a tester that
 waits after setting vtune.
 
+After the tail's headroom change (vb's replica drop at 0.15 V, tail switches twice as wide,
+commit 4105eeb) ``make loops`` again finds every loop stable. The least phase margin is 73.4
+degrees (xmpc at slow), the boost loop gain at vtune 0 is -0.141 to -0.145 (gain margin 16.8 to
+17.0 dB), the base line crosses at 145 to 197 MHz with 91 to 92 degrees, and itail comes within
+1% of a 20 mV vtune step in 4.7 us (tt), 6.1 us (slow) and 2.4 us (fast). The vb shunt's loop
+gain is 0.64 to 0.83 and its overshoot 12 to 13%, and vcas overshoots by 38 to 43% as before.
+
 Band bank
 ---------
 
@@ -666,3 +673,13 @@ The code centres move by +1.18 to +1.25 GHz at half the route inductance and by 
 -2.44 GHz at twice it, about as much as the process moves them. The band misses 57 GHz at half and
 64 GHz at twice, so the plan's budget that the band plan holds over the bracket is not met; it is
 listed in signoff/pending.
+
+Phase-noise estimate against reltol
+-----------------------------------
+
+``make pn-tolerance`` runs the pn bench at typical as it runs in signoff, and with every deck after
+the trim at reltol 3e-5. At 3e-5 the run stopped at the bench's 45 minutes after its
+estimate at vtune 0.6 V, which read -91.33 dBc/Hz (devices -96.31 dBc/Hz, tail line share
+-4.4 dB) against -91.22 dBc/Hz with every deck after the trim at 1e-4 (devices -95.73 dBc/Hz, tail line
+share -4.6 dB), on the core of commit 4105eeb with the trim at band 0 and current code 3. The estimate at the vtune of
+peak Kvco was not reached at 3e-5. The design notes give the same point at 3e-4.

@@ -85,7 +85,11 @@ extraction with netgen's LVS, and the capacitance extraction that every bench th
 In the ``.ci/run`` of commit a8d61dc it reported no DRC violation, an LVS match with the 49 RF
 ports of the core, 211.6 fF of wiring capacitance and an area of 11,829 um2 (78.7 by 150.3 um).
 Antenna and density rules are not run (the core is not a finished tile). Signoff checks the core
-cell only. The routes cell above it has not been through DRC, in CI or by hand (listed).
+cell only. The routes cell above it is checked outside CI by ``make routes-drc``, which runs the
+kit's three KLayout decks (front end, back end and the maximal rule set) on ``nincol_core_routed``
+and fails on any item. Its first run found 26 TopVia1 cuts too close to the TopMetal1 edge and
+744 via cuts in large arrays at the small-array space (doc/notes.rst); after the via helper was
+mended it found none, on the tree of commit 4105eeb.
 
 The core bench, with the extracted core alone, its route tree, its coils, a bench tail current of
 22 mA and bench bias, reads a tank amplitude of 0.875 V at slow, 0.963 V at tt and 0.969 V at fast

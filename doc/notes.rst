@@ -590,8 +590,36 @@ Phase-noise estimate against the step tolerance
 -----------------------------------------------
 
 With every deck of the pn bench at reltol 3e-4 instead of 1e-4 the estimate at tt moved from
--91.22 to -92.90 dBc/Hz (devices -95.73 to -96.44 dBc/Hz, tail line share -4.6 to -8.5 dB), while
-the trimmed readings moved by 0.14% in frequency. The injections read phase shifts of about 1% of
-a radian, and the line readings take frequency differences of about 100 MHz, so the step error of
-one run no longer cancels against the other. The pn bench keeps 1e-4 after the trim, and
-``make pn-tolerance`` records the estimate at 3e-5 beside it (doc/design_runs.rst).
+-91.22 to -92.90 dBc/Hz at vtune 0.6 V, while the trimmed readings moved by 0.14% in frequency.
+A run with the decks after the trim at 3e-5 (``make pn-tolerance``, which stopped at the bench's
+45 minutes after this estimate) read -91.33 dBc/Hz. The parts do not move alike:
+
+.. list-table:: pn bench at tt, vtune 0.6 V, band 0 trimmed, current code 3 (design runs after commit 6969e47)
+   :header-rows: 1
+
+   * - reltol
+     - Devices (dBc/Hz)
+     - Tail line sensitivity
+     - Tail line share
+     - Total (dBc/Hz)
+   * - 3e-4
+     - -96.44
+     - 3992 MHz/V
+     - -8.5 dB
+     - -92.90
+   * - 1e-4
+     - -95.73
+     - 7571 MHz/V
+     - -4.6 dB
+     - -91.22
+   * - 3e-5
+     - -96.31
+     -
+     - -4.4 dB
+     - -91.33
+
+The line readings take frequency differences of about 100 MHz between two runs, and at 3e-4 the
+step error of one run no longer cancels against the other. The injections read the devices'
+term within 0.13 dB of 3e-5 at 3e-4 and within 0.58 dB at 1e-4, so their scatter is the step's
+and not a trend. The pn bench therefore runs its injections at the corner's 3e-4 and its line
+readings, tuning curve and ``.noise`` decks at 1e-4.

@@ -98,10 +98,10 @@ Thinning them by size or by net moved the frequency by up to 1.2%, and several t
 KLU's operating point. So the tree keeps every coupling. A reltol of 3e-4 saves a third of the
 CPU and reads the frequency 0.14% and the tank 0.02% under 1e-4 in this reading, so every bench
 but pn now runs at 3e-4. The pn bench takes small differences between runs (phases after an
-injection and frequencies with a line moved by 10 mV). At 3e-4 its estimate at tt read -92.90
-against -91.22 dBc/Hz at 1e-4, and the tail line's sensitivity fell from 7571 to 3992 MHz/V, so it
-keeps 1e-4 for every deck after the trim (design runs on the working tree after commit 6969e47,
-pn bench at tt; ``make pn-tolerance`` sets 3e-5 beside it).
+injection and frequencies with a line moved by 10 mV). At 3e-4 the tail line's sensitivity fell
+from 7571 to 3992 MHz/V at tt, while the injections stayed within the scatter that 1e-4 and 3e-5
+show (doc/notes.rst), so the bench runs its line readings, tuning curve and ``.noise`` decks at
+1e-4 and its injections at 3e-4.
 
 The pn bench also trimmed its die a second time, because the trimmed bench trims the same die at
 the same corner. The benches of one signoff run now share the tester readings of a die: the

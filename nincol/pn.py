@@ -14,8 +14,9 @@ OFFSET = 1e6
 INJECTED = 1e-15        # against about 80 fC of tank charge
 SETTLE, READ_FROM = 0.5e-9, 1.2e-9  # from the kick to the first injection, and to the phase reading
 PN_BAND, PN_VTUNE = 4, 0.6
-# make pn-tolerance sets a tighter one for the design record
-PN_RELTOL = float(os.environ.get("NINCOL_PN_RELTOL", "1e-4"))
+PN_RELTOL = 1e-4
+# make pn-tolerance runs every deck after the trim at one tighter reltol for the design record
+TOLERANCE_RUN = os.environ.get("NINCOL_PN_RELTOL")
 KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
 
 # BIAS LINES
@@ -77,13 +78,13 @@ def noise_density(corner, cur, vtune, label, output, source, frequency):
     return float(wave["inoise_spectrum" if source else "onoise_spectrum"][0] ** 2)
 
 
-def injection_template(corner, cur, vtune):
+def injection_template(corner, cur, vtune, header):
     body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {vtune:g}",
                       ".param tinj={inject_time} qinj={charge} width=0.2p",
                       "binj bn bp i = qinj/(width*2.5066283)*exp(-0.5*((time-tinj)/width)*((time-tinj)/width))",
                       f".tran {STEP} 1.6n 0 {STEP}", ".control", "save v(bp) v(bn)", "run",
                       "set wr_singlescale", "set wr_vecnames", "wrdata {wrdata} v(bp) v(bn)", ".endc"])
-    return corner.deck(f"impulse sensitivity at band 4, vtune {vtune:g} V", body)
+    return corner.deck(f"impulse sensitivity at band 4, vtune {vtune:g} V", body, header)
 
 
 def cpu_seconds():
@@ -153,13 +154,13 @@ def bias_lines(corner, cur, vtune, label):
     return levels
 
 
-def estimate(corner, cur, vtune, kvco, label):
+def estimate(corner, cur, vtune, kvco, label, isf_header):
     """Phase noise at OFFSET from the devices, the tuning path and the bias lines at one vtune.
 
     Returns the total in dBc/Hz and {line_label: share of the total in dB}.
     """
     start = cpu_seconds()
-    isf = run_injections(injection_template(corner, cur, vtune), ("v(bp)", "v(bn)"), INJECTED, SETTLE, READ_FROM,
+    isf = run_injections(injection_template(corner, cur, vtune, isf_header), ("v(bp)", "v(bn)"), INJECTED, SETTLE, READ_FROM,
                          corner.folder / f"isf_{label}", phases=10)
     tank_noise = noise_density(corner, cur, vtune, label, "v(bp,bn)", "iinj", isf.f0)
     device = isf.phase_noise_dbc(tank_noise, OFFSET)
@@ -186,9 +187,12 @@ def pn():
     cur = production_trim(corner).current
     print(f"trim: {cpu_seconds():.1f} s of CPU")
 
-    # The estimate takes small differences between runs, and it moved by 1.7 dB at tt when every
-    # deck ran at reltol 3e-4 (design notes), so the decks after the trim run at PN_RELTOL.
-    corner.text = corner.header_at(reltol=PN_RELTOL)
+    # The line readings and the tuning curve take small frequency differences between runs, and
+    # at the corner's reltol of 3e-4 the tail line's sensitivity came out half of what it reads at
+    # 1e-4 and 3e-5 (design notes). They run at PN_RELTOL. The injections read within 0.13 dB of
+    # 3e-5 at the corner's reltol, so they keep it.
+    isf_header = corner.text if TOLERANCE_RUN is None else corner.header_at(reltol=float(TOLERANCE_RUN))
+    corner.text = corner.header_at(reltol=PN_RELTOL if TOLERANCE_RUN is None else float(TOLERANCE_RUN))
 
     # TUNING CURVE
     start = cpu_seconds()
@@ -205,9 +209,10 @@ def pn():
     # ESTIMATES
     # The segment around 0.6 V is the mid estimate already, so a peak there is not run twice.
     estimates, shares = {}, {}
-    estimates["mid"], shares["mid"] = estimate(corner, cur, PN_VTUNE, kvco_mid, "mid")
+    estimates["mid"], shares["mid"] = estimate(corner, cur, PN_VTUNE, kvco_mid, "mid", isf_header)
     if abs(vtune_peak - PN_VTUNE) > 1e-9:
-        estimates["peak_kvco"], shares["peak_kvco"] = estimate(corner, cur, vtune_peak, kvco_peak, "peak_kvco")
+        estimates["peak_kvco"], shares["peak_kvco"] = estimate(corner, cur, vtune_peak, kvco_peak, "peak_kvco",
+                                                               isf_header)
     else:
         estimates["peak_kvco"] = estimates["mid"]
         print(f"pn1m_peak_kvco_dbc = {estimates['mid']:.3f}")
