@@ -99,16 +99,16 @@ def production_trim(corner):
     store = corner.dies() / key
     with locked(corner.dies() / f"{key}.lock"):
         if (store / "origin").exists():
-            for table in (bands, detector):
-                shutil.copyfile(store / table.name, table)
+            for path in (bands, detector):
+                shutil.copyfile(store / path.name, path)
             print(f"trim: tester readings of die {key} taken from {(store / 'origin').read_text().strip()}")
         else:
             write_table(bands, ("band", "vtune", "f_ghz"), band_table(corner, header))
-            table = trim.read_band_table(bands)
-            write_table(detector, ("cur", "vtune", "det_v"), detector_table(corner, header, trim.choose_band(table)))
+            chosen = trim.choose_band(trim.read_band_table(bands))
+            write_table(detector, ("cur", "vtune", "det_v"), detector_table(corner, header, chosen))
             store.mkdir(parents=True, exist_ok=True)
-            for table in (bands, detector):
-                shutil.copyfile(table, store / table.name)
+            for path in (bands, detector):
+                shutil.copyfile(path, store / path.name)
             (store / "origin").write_text(f"{corner.folder}\n")
     table = trim.read_band_table(bands)
     band = trim.choose_band(table)
