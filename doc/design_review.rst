@@ -338,8 +338,10 @@ Review of the drawn core
      - pn bench shares at every corner; pn_worst, pn_typical
      - Done in the bench; the budget is missed at two corners. The pn bench prints each line's
        term and share at both vtune points (quasi-static, lines taken as uncorrelated). In the
-       ``.ci/run`` of commit a8d61dc the estimate reads -90.1 (tt), -90.2 (slow) and -88.7 dBc/Hz
-       (fast), and the tail line sits 5.7, 6.7 and 3.7 dB under the total against 6 dB; listed.
+       ``.ci/run`` of commit c7e9ba5 the estimate reads -90.2 (tt), -90.4 (slow) and -87.8 dBc/Hz
+       (fast), and the tail line sits 4.4, 7.6 and 2.7 dB under the total against 6 dB; listed.
+       The line readings need reltol 1e-4, because at 3e-4 the tail's sensitivity halved
+       (doc/notes.rst).
        Before the filters the tail came within 0.6 to 1.7 dB of the total on the old core
        (doc/notes.rst). The tail was scaled by 1.7 after the filters were sized.
    * - D4
@@ -357,10 +359,11 @@ Review of the drawn core
      - medium
      - Met or listed with the figure.
      - volts bench
-     - Listed. In the ``.ci/run`` of commit a8d61dc the sg13_lv pairs reach 1.346 V at fast (the
+     - Listed. In the ``.ci/run`` of commit c7e9ba5 the sg13_lv pairs reach 1.369 V at fast (the
        low varactor segment's gate to bulk, over the 1.32 V row as well) and the npn13G2 Vce
-       1.552 V at tt, at code 7 and 1.89 V. Lowering the varactor biases moved the worst pair to
-       drain to gate without bringing it under 1.32 V (doc/notes.rst).
+       1.558 V at tt, at code 7 and 1.89 V (1.346 V and 1.552 V at commit a8d61dc, before the
+       tail's headroom change). Lowering the varactor biases moved the worst pair to drain to
+       gate without bringing it under 1.32 V (doc/notes.rst).
    * - D6
      - The passive crossings ran the osc bench only, so whether the trim accepts a die there was
        not known.
@@ -374,7 +377,9 @@ Review of the drawn core
        transient fails under KLU and Sparse 1.3 alike, after reading an LO swing of 0.446 V at
        85 C, 1.71 V. With fast transistors and slow passives it picks band 0 and code 4, which
        reads 56.54 to 63.32 GHz at 25 C, and with the codes held the die spans 56.57 to
-       63.13 GHz with the tank at 0.860 to 0.970 V. Both rejections are listed.
+       63.13 GHz with the tank at 0.860 to 0.970 V. Both rejections are listed. Not run again
+       after the tail's headroom change of commit 4105eeb, which mended the failing reading at
+       slow, 85 C, 1.71 V, vtune 0.3 V (doc/notes.rst).
    * - D7
      - The kit's npn13G2 leaves the HBT's excess phase off (sw_nqs = 0).
      - low
@@ -394,4 +399,8 @@ Review of the drawn core
        200 minutes of user CPU, no run past 45 minutes.
      - doc/run_time.rst; CI time
      - The ``.ci/run`` of commit e25d1df took 132.8 minutes of user CPU and 25.9 minutes on 8
-       cores, its longest run 13.8 minutes; about 70 to 75 minutes estimated on 2 cores.
+       cores, its longest run 13.8 minutes; about 70 to 75 minutes estimated on 2 cores. The route
+       tree of D2 doubled the cost of every iteration. With reltol 3e-4 outside the pn bench's
+       line readings and one trim for each die across benches, the ``.ci/run`` of commit c7e9ba5
+       took 229.9 minutes of user CPU and 47.9 minutes on 8 cores, its longest run 27.9 minutes;
+       listed (doc/run_time.rst).

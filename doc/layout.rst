@@ -82,7 +82,7 @@ Checks
 
 ``signoff run signoff/nincol_core.toml`` runs the kit's KLayout DRC deck on one thread, Magic's
 extraction with netgen's LVS, and the capacitance extraction that every bench then simulates.
-In the ``.ci/run`` of commit a8d61dc it reported no DRC violation, an LVS match with the 49 RF
+In the ``.ci/run`` of commit c7e9ba5 it reported no DRC violation, an LVS match with the 49 RF
 ports of the core, 211.6 fF of wiring capacitance and an area of 11,829 um2 (78.7 by 150.3 um).
 Antenna and density rules are not run (the core is not a finished tile). Signoff checks the core
 cell only. The routes cell above it is checked outside CI by ``make routes-drc``, which runs the
@@ -92,10 +92,11 @@ and fails on any item. Its first run found 26 TopVia1 cuts too close to the TopM
 mended it found none, on the tree of commit 4105eeb.
 
 The core bench, with the extracted core alone, its route tree, its coils, a bench tail current of
-22 mA and bench bias, reads a tank amplitude of 0.875 V at slow, 0.963 V at tt and 0.969 V at fast
+22 mA and bench bias, reads a tank amplitude of 0.892 V at slow, 0.983 V at tt and 0.988 V at fast
 at band 4 and vtune 0.6 V (core_oscillates), and, started from a small kick and read after
-2.4 ns, 0.638, 0.705 and 0.652 V at band 7 and vtune 0, the lossiest state (core_band7, a
-project row), in the same run.
+2.4 ns, 0.647, 0.714 and 0.651 V at band 7 and vtune 0, the lossiest state (core_band7, a
+project row), in the same run. The LEE chokes of 300 pH (400 pH before the tail's headroom change
+of commit 4105eeb) are part of that bench.
 
 The planted layout fault ``varactor_gate_rail`` drops the high segment's gate resistor on the
 low segment's Metal3 rail, and LVS catches it.

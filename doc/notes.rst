@@ -525,66 +525,69 @@ causes that no bench run before it had met:
   at the tail that was scaled by 1.7. The plan's headroom budget for the tail device (0.3 V
   across at slow, 0 C, 1.71 V) is missed, which is the cause to mend, not the solver.
 
-Neither fix is in the benches yet, and the run took 299.8 minutes of user CPU against the 200 of
-the plan. All three are listed in signoff/pending.
+The run took 299.8 minutes of user CPU against the 200 of the plan. The two failures are mended
+in the next two notes (KLU's pivot threshold, the tail's headroom), and the ``.ci/run`` of commit
+c7e9ba5 ended SIGNOFF OPEN for the macro in 229.9 minutes of user CPU (doc/run_time.rst).
 
 KLU operating point with the enable low
 ---------------------------------------
 
 The osc deck at fast lost its operating point under KLU with 1 Gohm shunts (.ci/run of commit
-a8d61dc), and the log showed NaN in every node and branch after gmin stepping. The deck starts
-with the enable low, so the tail, the pair's emitters and the varactor filter nodes float on
-little more than the shunts. Hand-run copies of the operating point (osc deck at fast, and band
-readings with the route tree's couplings thinned, which changes KLU's pivot order) failed or
-passed with no pattern across rshunt, gmin and the couplings. A relative pivot threshold of 1e-2
-instead of ngspice's 1e-3 found every one of those points, and the same ones as Sparse 1.3 to
-within 0.1 mV (tail node 1.2144 V at fast). With it the osc deck at fast reads 63.84 GHz and
-1.215 V (design run of the tail change below, reltol 1e-4, extracted core), and a trimmed reading at tt
-reads the same frequency and amplitude as without it, in the same CPU time. Every transient now
-carries ``pivrel=1e-2`` beside the shunts.
+a8d61dc), and the log showed NaN in every node and branch after gmin stepping. The deck starts with
+the enable low, so the tail, the pair's emitters and the varactor filter nodes float on little more
+than the shunts. Hand-run copies of the operating point (osc deck at fast, and band readings with
+the route tree's couplings thinned, which changes KLU's pivot order) failed or passed with no
+pattern across rshunt, gmin and the couplings. A relative pivot threshold of 1e-2 instead of
+ngspice's 1e-3 found every one of those points, and the same ones as Sparse 1.3 to within 0.1 mV
+(tail node 1.2144 V at fast). With it the osc deck at fast reads 63.84 GHz and 1.215 V (design run
+of the tail change below, reltol 1e-4, extracted core), and a trimmed reading at tt reads the same
+frequency and amplitude as without it, in the same CPU time. Every transient now carries
+``pivrel=1e-2`` beside the shunts.
 
-It is not the whole cure. The trimmed bench at slow then lost the point at 85 C, 1.89 V and
-vtune 0.6 V, and of eight settings tried on that deck's operating point four found it (gmin
-1e-15, pivrel 3e-2, rshunt 10 Gohm, no shunts) and four did not (pivrel 1e-1, pivtol 1e-13, no
-gmin stepping, and the setting of the benches). A command bench's reading that fails now runs
-again with gmin 1e-15 and then with pivrel 3e-2, each of which costs seconds where the point is
-lost, before Sparse 1.3. The deck benches (osc, startup, core) have no second run, and each of
-their decks found its point at every corner with this netlist (design runs at tt, slow and fast).
+It is not the whole cure. The trimmed bench at slow then lost the point at 85 C, 1.89 V and vtune
+0.6 V, and of eight settings tried on that deck's operating point four found it (gmin 1e-15, pivrel
+3e-2, rshunt 10 Gohm, no shunts) and four did not (pivrel 1e-1, pivtol 1e-13, no gmin stepping, and
+the setting of the benches). A command bench's reading that fails now runs again with gmin 1e-15 and
+then with pivrel 3e-2, each of which costs seconds where the point is lost, before Sparse 1.3. The
+deck benches (osc, startup, core) have no second run, and each of their decks found its point at
+every corner with this netlist (design runs at tt, slow and fast).
 
 Tail saturated at slow, 85 C, 1.71 V
 ------------------------------------
 
-The reading that stopped the trimmed bench (slow, 85 C, 1.71 V, current code 7, vtune 0.3 V)
-found vb at 1.394 V with the macro's supply at 1.703 V, the pair's emitters at 0.497 V, the tail
-node at 0.275 V and xq0's emitter at 0.168 V (operating point of that deck). vb sat 0.31 V under
-vcc instead of the 0.22 V it was set for, because the replica's drop is a fixed current in rppd,
-and each LEE choke dropped 0.22 V. We took three steps, each measured at that point (hand-run copies of that deck, reltol 1e-4):
+The reading that stopped the trimmed bench (slow, 85 C, 1.71 V, current code 7, vtune 0.3 V) found
+vb at 1.394 V with the macro's supply at 1.703 V, the pair's emitters at 0.497 V, the tail node at
+0.275 V and xq0's emitter at 0.168 V (operating point of that deck). vb sat 0.31 V under vcc instead
+of the 0.22 V it was set for, because the replica's drop is a fixed current in rppd, and each LEE
+choke dropped 0.22 V. We took three steps, each measured at that point (hand-run copies of that
+deck, reltol 1e-4):
 
 - vb's replica drop cut from 0.22 to 0.15 V (xrab and xrpb 11.4 um): tail node +78 mV, and the
   reading runs (tank 0.836 V, 58.54 GHz).
-- The tail's switches twice as wide (43 mV on instead of 85 mV), with the enable driver doubled:
-  the switch no longer eats into the reference's ratio at 85 C, the tail gives 1.7 mA more, and
-  the tank reads 0.891 V.
+- The tail's switches twice as wide (43 mV on instead of 85 mV), with the enable driver doubled: the
+  switch no longer eats into the reference's ratio at 85 C, the tail gives 1.7 mA more, and the tank
+  reads 0.891 V.
 - LEE cut from 400 to 300 pH, which keeps the emitter network capacitive above 27 GHz: 0.107 V
   across xq0 became 0.251 V, and the tank reads 0.911 V at 58.80 GHz.
 
-The core bench at tt then reads 63.60 GHz and 0.983 V at band 4, and 0.714 V at band 7 and
-vtune 0, against 0.638 V worst before (0.647 V at slow, 0.651 V at fast). Start-up at slow takes 1.54 ns. The cost is at fast, 1.89 V
-and current code 7, where more swing reaches the varactor gates (volts_lv 1.377 V against
-1.346 V) and the pair's Vbc reaches 0.482 V (volts bench at fast). The tail still misses the
-plan's 0.3 V at this point.
+The core bench at tt then reads 63.60 GHz and 0.983 V at band 4, and 0.714 V at band 7 and vtune 0,
+against 0.638 V worst before (0.647 V at slow, 0.651 V at fast). Start-up at slow takes 1.54 ns. The
+cost is at fast, 1.89 V and current code 7, where more swing reaches the varactor gates (volts_lv
+1.377 V against 1.346 V) and the pair's Vbc reaches 0.482 V (volts bench at fast, reltol 1e-4;
+1.369 V and 0.493 V in the ``.ci/run`` of commit c7e9ba5). The tail still misses the plan's 0.3 V
+at this point, and the slow corner still reads 0.876 V at 85 C, 1.71 V and vtune 0 (listed).
 
 Routes cell over the kit's DRC
 ------------------------------
 
-The first DRC run of the routes cell (kit's decks on nincol_core_routed, by hand) found 26
-TopVia1 cuts with less than 0.42 um of TopMetal1 around them, at the collector taps, and 744
-cuts of Via1 to Via4 in arrays of four by four or more at the 0.22 um space of a small array
-(V1.b1 to V4.b1 ask 0.29 um). The via helper now spaces large arrays at 0.29 um and fits the
-TopVia1 cuts inside TopMetal1 less 0.42 um, which leaves the collector taps with fewer cuts.
-Growing TopMetal1 instead made notches against the decoupling cap's plate. ``make routes-drc``
-now finds no item in any of the three decks, the core cell is unchanged and the route tree is
-byte-identical, because vias are not carried.
+The first DRC run of the routes cell (kit's decks on nincol_core_routed, by hand) found 26 TopVia1
+cuts with less than 0.42 um of TopMetal1 around them, at the collector taps, and 744 cuts of Via1 to
+Via4 in arrays of four by four or more at the 0.22 um space of a small array (V1.b1 to V4.b1 ask
+0.29 um). The via helper now spaces large arrays at 0.29 um and fits the TopVia1 cuts inside
+TopMetal1 less 0.42 um, which leaves the collector taps with fewer cuts. Growing TopMetal1 instead
+made notches against the decoupling cap's plate. ``make routes-drc`` now finds no item in any of the
+three decks, the core cell is unchanged and the route tree is byte-identical, because vias are not
+carried.
 
 Phase-noise estimate against the step tolerance
 -----------------------------------------------

@@ -109,6 +109,15 @@ first bench to reach the trim runs it under a lock, and the other takes its two 
 (nincol/tester.py, keyed by the header, the cells with their comments left out, the harness and
 the bench code). The trim runs at the corner's reltol of 3e-4 in both.
 
+The ``.ci/run`` of commit c7e9ba5 on a clean clone, with these levers and nothing else on the
+machine, took 47.9 minutes on 8 cores and 229.9 minutes of user CPU, and its spec check took
+2682 s. It still misses the plan's 200 minutes, and on 2 cores it would take about 115 minutes,
+close to CI's 120. The run folders add up to 225.6 minutes: the trimmed bench 125.8 (9 points of
+11.7 to 16.1 minutes), the pn bench 69.1 (27.9 at fast, the longest run, against the 45 allowed),
+volts 11.9, band 7.8, osc 6.2, startup 4.2 and pushing 0.7. The three levers that were measured
+(thinning the couplings, reltol, one trim for each die across benches) leave the route tree's
+doubled cost per iteration in place, and the run time stays listed in signoff/pending.
+
 Readings from the operating point
 ---------------------------------
 
@@ -312,6 +321,14 @@ Earlier runs
      - Core
      - Wall time
      - User CPU
+   * - .ci/run of commit c7e9ba5
+     - extracted, route tree
+     - 48 min
+     - 230 min
+   * - .ci/run of commit a8d61dc
+     - extracted, route tree
+     - 65 min
+     - 300 min
    * - .ci/run of the first cut
      - schematic
      - 82 min

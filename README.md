@@ -30,37 +30,36 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
 route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
-detector on their schematics. The figures come from the `.ci/run` of commit a8d61dc on a clean
-clone, which ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro: the osc deck lost its
-operating point at fast, and the trimmed bench stopped at slow and in one mismatch sample, so
-those rows have no value in that run (signoff/pending gives each with its cause). The trimmed rows
-give the corner and the condition of the trimmed bench where the worst figure occurs.
+detector on their schematics. The figures come from the `.ci/run` of commit c7e9ba5 on a clean
+clone, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro: every row that it
+missed is in signoff/pending with its cause. The trimmed rows give the corner and the condition
+of the trimmed bench where the worst figure occurs.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.22 GHz | tt | extracted core | met |
-| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.791 V | slow; no value at fast | extracted core | pending |
-| common_mode, cm_ratio | at most 0.2 | 0.0034 | slow; no value at fast | extracted core | pending |
-| power at code 7 | at most 80 mW | 68.6 mW | tt | extracted core | met |
-| band_low | at most 57 GHz | 56.49 GHz | tt | extracted core | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.17 GHz | tt | extracted core | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.854 V | slow | extracted core | met |
+| common_mode, cm_ratio | at most 0.2 | 0.0035 | slow | extracted core | met |
+| power at code 7 | at most 80 mW | 71.2 mW | tt | extracted core | met |
+| band_low | at most 57 GHz | 56.66 GHz | tt | extracted core | met |
 | band_high | at least 64 GHz | 64.84 GHz | tt | extracted core | met |
-| band_gaps | at least 0 GHz | 5.22 GHz | tt | extracted core | met |
-| trim_low | at most 60 GHz | 59.08 GHz | fast; no value at slow | extracted core | pending |
-| trim_high | at least 64 GHz | die rejected at slow (code 0 reads 56.41 to 62.49 GHz) | slow | extracted core | pending |
-| amp_low | at least 0.9 V | 0.907 V | fast; no value at slow | extracted core | pending |
-| amp_high | at most 1.25 V | 1.083 V | tt; no value at slow | extracted core | pending |
-| amp_mismatch_low | at least 0.9 V | 0.870 V | tt, sample 6; no value for sample 1 | extracted core | pending |
-| amp_mismatch_high | at most 1.25 V | 1.123 V | tt, sample 2; no value for sample 1 | extracted core | pending |
-| lo_swing | at least 0.5 V | 0.658 V | tt; no value at slow | extracted core | pending |
-| startup, t90 | at most 2 ns | 1.60 ns | slow | extracted core | met |
-| volts_lv | at most 1.32 V | 1.346 V | fast, 1.89 V | extracted core | pending |
-| volts_hbt | at most 1.6 V | 1.552 V | tt, 1.89 V | extracted core | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -88.7 dBc/Hz | fast | extracted core | met |
-| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -90.1 dBc/Hz | tt | extracted core | met |
-| pushing (stretch) | at most 1 GHz/V | 0.55 GHz/V | tt | extracted core | met |
+| band_gaps | at least 0 GHz | 5.08 GHz | tt | extracted core | met |
+| trim_low | at most 60 GHz | 59.07 GHz | fast, 0 C | extracted core | met |
+| trim_high | at least 64 GHz | 62.14 GHz, die rejected | slow, 85 C | extracted core | pending |
+| amp_low | at least 0.9 V | 0.876 V | slow, 85 C, 1.71 V, vtune 0 | extracted core | pending |
+| amp_high | at most 1.25 V | 1.094 V | tt, 0 C | extracted core | met |
+| amp_mismatch_low | at least 0.9 V | 0.886 V | tt, sample 6 | extracted core | pending |
+| amp_mismatch_high | at most 1.25 V | 1.130 V | tt, sample 3 | extracted core | met |
+| lo_swing | at least 0.5 V | 0.530 V | slow, 85 C | extracted core | met |
+| startup, t90 | at most 2 ns | 1.56 ns | slow | extracted core | met |
+| volts_lv | at most 1.32 V | 1.369 V | fast, 1.89 V | extracted core | pending |
+| volts_hbt | at most 1.6 V | 1.558 V | tt, 1.89 V | extracted core | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -87.8 dBc/Hz | fast | extracted core | met |
+| pn_typical, estimate (stretch) | at most -88 dBc/Hz | -90.2 dBc/Hz | tt | extracted core | met |
+| pushing (stretch) | at most 1 GHz/V | 0.59 GHz/V | tt | extracted core | met |
 | model_agreement | at most 1.5% | no model yet | | | pending |
-| core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.875 V | slow | extracted core | met |
-| core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.638 V | slow | extracted core | met |
+| core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.892 V | slow | extracted core | met |
+| core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.647 V | slow | extracted core | met |
 | core_area (reported) | | 11,829 um2 | | drawn core | |
 
 The phase-noise figures are estimates from impulse sensitivity, `.noise` of the tuning path and
@@ -71,19 +70,20 @@ supply delivers (pn bench, the same run).
 
 | Corner | PN at 1 MHz | Core power | FoM, core | Macro power | FoM, macro |
 |---|---|---|---|---|---|
-| tt | -90.1 dBc/Hz | 38.6 mW | -170.1 dB | 64.8 mW | -167.9 dB |
-| slow | -90.2 dBc/Hz | 36.4 mW | -170.2 dB | 58.5 mW | -168.1 dB |
-| fast | -88.7 dBc/Hz | 48.5 mW | -168.0 dB | 77.0 mW | -166.0 dB |
+| tt | -90.2 dBc/Hz | 38.9 mW | -170.2 dB | 65.4 mW | -168.0 dB |
+| slow | -90.4 dBc/Hz | 38.5 mW | -170.1 dB | 60.7 mW | -168.2 dB |
+| fast | -87.8 dBc/Hz | 48.9 mW | -167.1 dB | 77.7 mW | -165.1 dB |
 
-The tail line is the largest bias-line term, 5.7 dB (tt), 6.7 dB (slow) and 3.7 dB (fast) under
-the total, and the tuning path sits 2.1 to 2.4 dB under it at the vtune of peak Kvco (8.3 to
-9.0 GHz/V). At slow the trim rejects the die, because the highest band code reads only up to
-62.49 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
-rejects the die by 4 MHz (band 6 reads 59.204 GHz at vtune 0 against 59.2 GHz). The benches go on
-measuring the chosen codes.
+The tail line is the largest bias-line term, 4.4 dB (tt), 7.6 dB (slow) and 2.7 dB (fast) under
+the total, and the tuning path sits 2.1 to 2.3 dB under it at the vtune of peak Kvco (8.2 to
+8.8 GHz/V). At slow the trim rejects the die, because the highest band code reads only up to
+62.53 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
+rejects the die by 0.3 MHz (band 7 reads 59.2003 GHz at vtune 0 against 59.2 GHz), and at tt
+three of the six mismatch samples are rejected by 39 to 163 MHz at the top of band 0. The benches
+go on measuring the chosen codes.
 
-The whole `.ci/run` took 64.8 minutes on 8 cores and 299.8 minutes of user CPU, over the 200 of
-the plan, and its longest run was the pn bench at fast at 40.5 minutes (doc/run_time.rst).
+The whole `.ci/run` took 47.9 minutes on 8 cores and 229.9 minutes of user CPU, over the 200 of
+the plan, and its longest run was the pn bench at fast at 27.9 minutes (doc/run_time.rst).
 
 ![Band table at typical, extracted core](doc/figures/band.png)
 
@@ -120,6 +120,8 @@ were made on the schematic core before it was drawn.
 | Loop gain, phase margin and settling of the bias and tail loops, each corner | `make loops` |
 | Noise of each bias line at 1 MHz and the devices that make it, each corner | `make biasnoise` |
 | The trimmed bench at the two passive crossings, on the extracted core | `make trimmed-crossings` |
+| The kit's DRC decks on the core with its routes drawn above it | `make routes-drc` |
+| The pn bench at typical as it runs, and with its decks at reltol 3e-5 | `make pn-tolerance` |
 | Production trim from tester files | `python3 -m nincol.trim BANDS.csv DETECTOR.csv` |
 
 `make test` is what CI runs (`.ci/run` installs numpy and pytest first).
