@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/nincol_core.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 DESIGN := build/design
 
-.PHONY: run test unit layout routes strap bracket routes-drc trimmed-crossings signoff extracted pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
+.PHONY: run test unit layout routes strap bracket trimmed-crossings signoff extracted pending nfmin cmz margin seeds plots clean envelope films crossings detector taildc tankload mixerport trimmed-tt conditions isfphases steps
 
 # MAIN JOB
 run: layout
