@@ -17,8 +17,9 @@ def fake_ngspice(fail_under_klu):
     calls = []
 
     def run(deck, workdir, name):
-        calls.append((name, sim.TRANSIENT_SOLVER in deck))
-        if fail_under_klu and sim.TRANSIENT_SOLVER in deck:
+        klu = ".option klu" in deck
+        calls.append((name, klu))
+        if fail_under_klu and klu:
             raise sim.SimulationError(f"{name}: Timestep too small; initial timepoint")
         Path(workdir, "reading.dat").write_text("time v(bp)\n0 0.1\n1e-12 0.2\n")
     return run, calls
@@ -30,20 +31,8 @@ def test_transients_run_under_klu_and_noise_decks_do_not(tmp_path):
     assert sim.TRANSIENT_SOLVER not in here.deck("t", ".noise v(bp) iinj lin 2 1e6 1.001e6")
 
 
-def fake_klu(fail_under_klu):
-    calls = []
-
-    def run(deck, workdir, name):
-        klu = ".option klu" in deck
-        calls.append((name, klu))
-        if fail_under_klu and klu:
-            raise sim.SimulationError(f"{name}: Timestep too small; initial timepoint")
-        Path(workdir, "reading.dat").write_text("time v(bp)\n0 0.1\n1e-12 0.2\n")
-    return run, calls
-
-
 def test_a_failed_klu_transient_runs_again_with_other_klu_settings_then_under_sparse(tmp_path, monkeypatch):
-    run, calls = fake_klu(fail_under_klu=True)
+    run, calls = fake_ngspice(fail_under_klu=True)
     monkeypatch.setattr(sim, "run_ngspice", run)
     here = corner(tmp_path)
     wave = here.run("reading", here.deck("t", ".tran 0.5p 1n"), ["v(bp)"])
