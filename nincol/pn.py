@@ -191,8 +191,10 @@ def pn():
     # at the corner's reltol of 3e-4 the tail line's sensitivity came out half of what it reads at
     # 1e-4 and 3e-5 (design notes). They run at PN_RELTOL. The injections read within 0.13 dB of
     # 3e-5 at the corner's reltol, so they keep it.
-    isf_header = corner.text if TOLERANCE_RUN is None else corner.header_at(reltol=float(TOLERANCE_RUN))
-    corner.text = corner.header_at(reltol=PN_RELTOL if TOLERANCE_RUN is None else float(TOLERANCE_RUN))
+    if TOLERANCE_RUN is None:
+        isf_header, corner.text = corner.text, corner.header_at(reltol=PN_RELTOL)
+    else:
+        isf_header = corner.text = corner.header_at(reltol=float(TOLERANCE_RUN))
 
     # TUNING CURVE
     start = cpu_seconds()
