@@ -138,6 +138,22 @@ trimmed-crossing-%: $(TRIMMED_TT)/command.log
 isfphases: $(TRIMMED_TT)/command.log
 	$(PYTHON) design/isf_phases.py $(TRIMMED_TT) $(DESIGN)/isf_phases --cur $$(sed -n 's/^current_code = //p' $<)
 
+# RUN TIME
+# The reference reading that the run-time budget counts in, on this machine: a command bench run
+# folder at typical for the header and the extracted core, then the reading three times alone.
+UNIT_RUN := $(DESIGN)/unit_run/spec/pushing/tt
+
+.PHONY: reference-reading route-forms
+reference-reading: layout
+	$(SIGNOFF) sim $(CONFIG) pushing --corner tt --out $(DESIGN)/unit_run
+	$(PYTHON) design/reference_reading.py $(UNIT_RUN) build/routes/nincol_routes_segments.spice $(DESIGN)/unit
+
+# The folded route tree against the one with an R and L for each segment, in kicked readings at
+# typical
+route-forms: layout
+	$(SIGNOFF) sim $(CONFIG) pushing --corner tt --out $(DESIGN)/unit_run
+	$(PYTHON) design/route_forms.py $(UNIT_RUN) build/routes/nincol_routes_segments.spice $(DESIGN)/route_forms
+
 # ROUTE TREE
 # The core bench with the varactors' old source-drain path beside the strap, and the band
 # bench with every route inductance at half and at twice its estimate. A missed row of the

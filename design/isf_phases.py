@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -9,13 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 from nincol import pn  # noqa: E402
-from nincol.phase_noise import _signal, phase_noise_dbc, phase_shift, run_injections  # noqa: E402
+from nincol.phase_noise import phase_noise_dbc, phase_shift, run_injections  # noqa: E402
 from nincol.sim import SimulationError  # noqa: E402
+from nincol.tester import frequency_reading  # noqa: E402
+from nincol.waveform import read_wrdata  # noqa: E402
 from point import run_corner  # noqa: E402
 
 PHASES = 10
-SIGNAL = ("v(bp)", "v(bn)")
-WINDOWS = ((0.8e-9, 1.0e-9), (1.0e-9, 1.2e-9), (1.2e-9, 1.4e-9), (1.4e-9, 1.6e-9))
+STOP = 1.6e-9
+WINDOWS = ((0.6e-9, 0.8e-9), (0.8e-9, 1.0e-9), (1.0e-9, 1.2e-9), (1.2e-9, 1.6e-9))
 
 
 def main(argv=None):
@@ -26,15 +29,18 @@ def main(argv=None):
     parser.add_argument("--vtune", type=float, default=pn.PN_VTUNE)
     arguments = parser.parse_args(argv)
 
+    # Ten injected copies over a whole period, run to 1.6 ns, against the bench's five over half
+    # a period read from 0.8 ns to 1.0 ns
     corner = run_corner(arguments.run, arguments.folder)
     try:
-        isf = run_injections(pn.injection_template(corner, arguments.cur, arguments.vtune, corner.text), SIGNAL,
-                             pn.INJECTED, pn.SETTLE, pn.READ_FROM, corner.folder / "isf", phases=PHASES)
+        f0 = frequency_reading(corner, "frequency", "injection placement", pn.PN_BAND, arguments.cur,
+                               arguments.vtune) * 1e9
+        build = partial(pn.injection_deck, corner, arguments.cur, arguments.vtune, corner.text, stop=STOP)
+        isf = run_injections(build, pn.injection_signal, pn.INJECTED, f0, pn.SETTLE, pn.READ_FROM, corner.folder,
+                             phases=PHASES, span=1.0, name="isf_full")
     except (SimulationError, ValueError) as failure:
         raise SystemExit(f"isf_phases: {failure}")
 
-    # A differential charge half a period later sees the other half of a symmetric pair, so
-    # s(theta + pi) = -s(theta), and five phases 72 degrees apart sample s^2 as ten do.
     s = isf.s
     half = PHASES // 2
     print(f"f0 {isf.f0 / 1e9:.4f} GHz, amplitude {isf.amplitude:.4f} V")
@@ -42,25 +48,25 @@ def main(argv=None):
         print(f"theta {math.degrees(isf.theta[index]):5.1f} deg: s {s[index]:+.4e} rad/C, "
               f"half a period later {s[index + half]:+.4e} rad/C")
     reference = phase_noise_dbc(s, 1.0, pn.OFFSET)
-    for label, subset in (("every 36 deg, 10 phases", s), ("even phases, 5 at 72 deg", s[0::2]),
-                          ("odd phases, 5 at 72 deg", s[1::2])):
+    for label, subset in (("every 36 deg, 10 phases", s), ("first half period, 5 at 36 deg", s[:half]),
+                          ("even phases, 5 at 72 deg", s[0::2]), ("odd phases, 5 at 72 deg", s[1::2])):
         print(f"{label}: rms s {np.sqrt(np.mean(subset ** 2)):.4e} rad/C, "
               f"{phase_noise_dbc(subset, 1.0, pn.OFFSET) - reference:+.3f} dB against ten")
     antisymmetry = np.max(np.abs(s[:half] + s[half:])) / np.sqrt(np.mean(s ** 2))
     print(f"largest |s(theta) + s(theta + pi)| over rms s: {antisymmetry:.4f}")
 
-    # SHORTER RUNS
-    # The same runs read in 0.2 ns windows, each cut off at its end, against the bench's reading
-    # from 1.2 ns to the end of the run at 1.6 ns
-    t_ref, v_ref = _signal(corner.folder / "isf/reference.txt", SIGNAL)
+    # WINDOWS
+    # The same copies read in windows, each cut off at its end
+    names = [vector for copy in range(PHASES + 1) for vector in pn.injection_signal(copy)]
+    data = read_wrdata(corner.folder / "isf_full.txt", names)
+    t = data["time"]
+    copies = [data[p] - data[n] for p, n in map(pn.injection_signal, range(PHASES + 1))]
     for start, stop in WINDOWS:
-        dphi = []
-        for index in range(PHASES):
-            t, v = _signal(corner.folder / f"isf/inject{index:02d}.txt", SIGNAL)
-            dphi.append(phase_shift(t_ref[t_ref <= stop], v_ref[t_ref <= stop], v[t <= stop], isf.f0, start,
-                                    t_pert=t[t <= stop]))
+        keep = t <= stop
+        dphi = np.array([phase_shift(t[keep], copies[0][keep], copy[keep], isf.f0, start) for copy in copies[1:]])
         print(f"phase read {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
-              f"{phase_noise_dbc(np.array(dphi) / isf.charge, 1.0, pn.OFFSET) - reference:+.3f} dB against the bench")
+              f"{phase_noise_dbc(dphi / isf.charge, 1.0, pn.OFFSET) - reference:+.3f} dB against the bench's reading "
+              f"from {pn.READ_FROM * 1e9:.1f} ns to the end")
     return 0
 
 

@@ -15,9 +15,23 @@ from nincol.sim import run_ngspice  # noqa: E402
 # and 80 pH a side. The strap segments of the tree are replaced by that path.
 OLD_R, OLD_L = 12.0, 80e-12
 STRAPS = ("vhp", "vhn", "vlp", "vln")
+SEGMENTS = ROOT / "build/routes/nincol_routes_segments.spice"  # written by make layout beside the folded tree
+
+
+def per_segment(deck):
+    """The deck with its folded route tree replaced by the form with one R and L for each segment."""
+    if not SEGMENTS.is_file():
+        raise SystemExit(f"strap: {SEGMENTS} is missing; run make layout")
+    tree = re.search(r"^\.subckt nincol_routes .*?^\.ends nincol_routes$", SEGMENTS.read_text(), flags=re.M | re.S)
+    deck, found = re.subn(r"^\.subckt nincol_routes .*?^\.ends nincol_routes$", lambda _: tree.group(0), deck,
+                          flags=re.M | re.S | re.I)
+    if tree is None or found != 1:
+        raise SystemExit("strap: the deck or the segment tree has no single subcircuit nincol_routes")
+    return deck
 
 
 def old_path(deck):
+    deck = per_segment(deck)
     for name in STRAPS:
         deck, found = re.subn(rf"^(R{name} \S+ \S+) \S+ tc1=\S+$", rf"\1 {OLD_R:g}", deck, flags=re.M)
         deck, also = re.subn(rf"^(L{name} \S+ \S+) \S+$", rf"\1 {OLD_L:g}", deck, flags=re.M)

@@ -480,10 +480,15 @@ def main():
 
     comment = ("Route tree of the drawn core, written by layout/nincol_core.py from the routes that it draws.\n"
                "Vias are not carried, and the decoupling cap's plates are taken as ideal.")
-    with open(tree, "w") as text:
-        if scale != 1.0:
-            comment += f"\nEvery inductance is scaled by {scale:g} for a bracket run. This tree is not the drawn core's."
-        text.write(routes.subcircuit("nincol_routes", PORTS, canvas.segments, comment, inductance_scale=scale))
+    if scale != 1.0:
+        comment += f"\nEvery inductance is scaled by {scale:g} for a bracket run. This tree is not the drawn core's."
+
+    # The folded tree is the one every run includes. The form with one R and L for each segment
+    # has the same port impedances and serves design runs that edit a segment.
+    for path, folded in ((tree, True), (tree.replace(".spice", "_segments.spice"), False)):
+        with open(path, "w") as text:
+            text.write(routes.subcircuit("nincol_routes", PORTS, canvas.segments, comment, inductance_scale=scale,
+                                         folded=folded))
 
     for port, devices in COIL_PORTS.items():
         near = distances(canvas.segments, port)

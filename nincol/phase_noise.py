@@ -109,12 +109,12 @@ def worst_dbc(estimates):
 
 # BIAS LINES
 
-def line_sensitivity(f_up, f_down, shift_v):
-    """df/dV in Hz/V from two frequencies read with the line moved by +shift_v and -shift_v."""
-    for name, value in (("f_up", f_up), ("f_down", f_down)):
+def line_sensitivity(f_moved, f_base, shift_v):
+    """df/dV in Hz/V from a frequency read with the line moved by shift_v and one read without."""
+    for name, value in (("f_moved", f_moved), ("f_base", f_base)):
         _positive(name, value)
     _positive("shift_v", shift_v)
-    return (f_up - f_down) / (2 * shift_v)
+    return (f_moved - f_base) / shift_v
 
 
 def read_line_noise(path, offset_hz, low_hz):
@@ -187,56 +187,66 @@ def _signal(path, signal):
     return check_waveform(data["time"], data[names[0]] - data[names[1]])
 
 
-def _deck(template, inject_time, charge, output):
-    text = template
-    for field, value in (("{inject_time}", f"{inject_time:.9e}"), ("{charge}", f"{charge:.9e}"),
-                         ("{wrdata}", str(output))):
-        if field not in text:
-            raise ValueError(f"deck template has no {field} placeholder")
-        text = text.replace(field, value)
-    return text
+def injection_times(f0, t_start, phases, span=0.5):
+    """Times of phases injections spread evenly over span of a period from t_start."""
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"f0 must be a positive frequency, got {f0}")
+    if phases < 2:
+        raise ValueError("need at least 2 phases")
+    if not 0 < span <= 1:
+        raise ValueError(f"span must be a fraction of a period, got {span}")
+    return t_start + span * np.arange(phases) / (phases * f0)
 
 
-def run_injections(template, signal, charge, t_settle, t_measure, workdir, phases=10,
-                   ngspice="ngspice", env=None, timeout=None):
-    """Impulse sensitivity of an oscillator from one reference run and one charge injection per phase.
+def run_injections(build, signal, charge, f0, t_settle, t_measure, workdir, phases=5, span=0.5,
+                   name="isf", ngspice="ngspice", env=None, timeout=None, simulate=None):
+    """Impulse sensitivity of an oscillator from one deck that holds an unperturbed copy of it and
+    one copy for each injection.
 
-    The template holds {inject_time}, {charge} and {wrdata}; it must write the time and the signal
-    vectors to {wrdata} with wr_singlescale and wr_vecnames. signal is a vector name or a (p, n)
-    pair. Injections start one cycle after t_settle, theta counted from a rising zero crossing of
-    the signal, and the phase is read from crossings after t_measure.
+    build(times, charge, output) returns the deck: copy 0 is left alone and copy k takes the charge
+    at times[k - 1], and every copy's signal is written to output with wr_singlescale and
+    wr_vecnames. signal(k) gives the (p, n) vectors of copy k. The copies share one time base, so
+    the step errors of an injected copy and of copy 0 cancel in their phase difference. Each
+    injection's phase is counted from the last rising zero crossing of copy 0 before it, and the
+    phase shift is read from crossings after t_measure. simulate(name, deck, output) runs the deck
+    in workdir where ngspice alone should not (a bench's solver retries). With span 0.5 the injections cover half a
+    period, which samples s squared over the whole period where s(theta + pi) = -s(theta), as for
+    a differential charge into a symmetric pair.
     """
     if not (math.isfinite(charge) and charge > 0):
         raise ValueError(f"charge must be positive, got {charge}")
-    if phases < 4:
-        raise ValueError("need at least 4 phases")
-    if not t_measure > t_settle:
-        raise ValueError("t_measure must come after t_settle")
+    times = injection_times(f0, t_settle, phases, span)
+    if not t_measure > times[-1]:
+        raise ValueError("t_measure must come after the last injection")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-
-    # reference
-    output = workdir / "reference.txt"
+    output = workdir / f"{name}.txt"
     output.unlink(missing_ok=True)
-    run_ngspice(_deck(template, t_settle, 0.0, output), workdir, "reference", ngspice, env, timeout)
-    t_ref, v_ref = _signal(output, signal)
-    f0 = frequency(t_ref, v_ref, t_from=t_settle)
-    v0 = amplitude(t_ref, v_ref, t_from=t_settle)
-    t_window, v_window = window(t_ref, v_ref, t_from=t_settle)
-    crossings = rising_crossings(t_window, v_window - v_window.mean(), 0.05 * v0)
-    start = crossings[1]
-    if start + 2.0 / f0 >= t_measure:
-        raise ValueError("t_measure leaves less than one cycle after the last injection")
+    deck = build(times, charge, output)
+    if simulate is None:
+        run_ngspice(deck, workdir, name, ngspice, env, timeout)
+    else:
+        simulate(name, deck, output)
 
-    # injections
-    theta = 2 * math.pi * np.arange(phases) / phases
-    dphi = np.empty(phases)
-    for index, angle in enumerate(theta):
-        name = f"inject{index:02d}"
-        output = workdir / f"{name}.txt"
-        output.unlink(missing_ok=True)
-        inject_time = start + angle / (2 * math.pi * f0)
-        run_ngspice(_deck(template, inject_time, charge, output), workdir, name, ngspice, env, timeout)
-        t_pert, v_pert = _signal(output, signal)
-        dphi[index] = phase_shift(t_ref, v_ref, v_pert, f0, t_measure, t_pert=t_pert)
-    return ImpulseSensitivity(f0, v0, theta, dphi, charge)
+    names = [vector for copy in range(phases + 1) for vector in signal(copy)]
+    data = read_wrdata(output, names)
+    if "time" not in data:
+        raise ValueError(f"{output}: not a transient (no time column)")
+    t = data["time"]
+    copies = [check_waveform(t, data[p] - data[n])[1] for p, n in map(signal, range(phases + 1))]
+    reference = copies[0]
+    f_read = frequency(t, reference, t_from=t_settle)
+    v0 = amplitude(t, reference, t_from=t_settle)
+
+    # phase of each injection on copy 0
+    level = window(t, reference, t_from=t_settle)[1].mean()
+    t_window, v_window = window(t, reference, t_from=t_settle - 2.0 / f_read, t_to=times[-1])
+    crossings = rising_crossings(t_window, v_window - level, 0.05 * v0)
+    theta = np.empty(phases)
+    for index, time in enumerate(times):
+        before = crossings[crossings <= time]
+        if before.size == 0:
+            raise ValueError(f"no rising crossing of copy 0 before the injection at {time:.4g} s")
+        theta[index] = 2 * math.pi * f_read * (time - before[-1])
+    dphi = np.array([phase_shift(t, reference, copy, f_read, t_measure) for copy in copies[1:]])
+    return ImpulseSensitivity(f_read, v0, theta, dphi, charge)

@@ -1,18 +1,27 @@
 import math
 import os
 import resource
+from functools import partial
 
 import numpy as np
 
 from . import measure
 from .phase_noise import add_dbc, fm_noise_dbc, line_sensitivity, read_line_noise, run_injections, worst_dbc
-from .sim import Corner, control, run_bench, run_ngspice
+from .sim import DUT, Corner, control, run_bench, run_ngspice
 from .tester import FREQUENCY_WINDOW, LEVEL_WINDOW, STEP, bench_line, frequency_reading, production_trim, reading
 from .waveform import window
 
 OFFSET = 1e6
 INJECTED = 1e-15        # against about 80 fC of tank charge
-SETTLE, READ_FROM = 0.5e-9, 1.2e-9  # from the kick to the first injection, and to the phase reading
+
+# INJECTIONS
+# One deck holds an unperturbed copy of the bench and one copy for each injection, so that all
+# copies take the same time steps. Read apart, each run's own steps moved its phase by up to a
+# fifth of the 1 fC shift (design notes). The phase settles within 0.1 ns of an injection and
+# then drifts by a few percent over a nanosecond as the bias follows the amplitude, so it is
+# read 0.3 ns after the first injection.
+SETTLE, READ_FROM, INJECTION_STOP = 0.5e-9, 0.8e-9, 1.0e-9  # first injection, phase reading, end
+PHASES = 5              # over half a period; the pair's symmetry gives s(theta + pi) = -s(theta)
 PN_BAND, PN_VTUNE = 4, 0.6
 PN_RELTOL = 1e-4
 # make pn-tolerance runs every deck after the trim at one tighter reltol for the design record
@@ -23,14 +32,15 @@ KVCO_VTUNE = (0.0, 0.3, 0.55, 0.65, 0.9, 1.2)
 # Every line that moves the frequency adds its own noise as FM. The terms are quasi-static: at
 # the offset the frequency follows a line as it does at DC, because the offset lies far below the
 # bandwidth of the envelope. The lines are added as uncorrelated, although the input mirror of
-# the bias block feeds them all. The varactor gates sit on vvarlow and vvarhigh, so the tuning
-# path's .noise holds those two lines as well, and they are counted twice.
+# the bias block feeds them all. The varactor gates sit on vvarlow and vvarhigh, so their noise is
+# part of the tuning path's .noise and they are not read here.
 # The pair follows the centre tap of its base coils at its emitters, so the tail is read against
 # that tap. What remains is the noise of the tail current, while vb and the common-mode resistor
 # move the pair's bases and are left to vb.
-LINES = {"tail": "xtank.cm", "vb": None, "vbank": None, "vcas": None, "vvarlow": None, "vvarhigh": None}
-# A reading resolves about 2 MHz, so a sensitivity under about 200 MHz/V is not resolved.
-LINE_SHIFT = 0.01       # V, either way at the operating point
+LINES = {"tail": "xtank.cm", "vb": None, "vbank": None, "vcas": None}
+# Each line is read moved by LINE_SHIFT against one reading with no line moved.
+# A reading resolves about 2 MHz, so a sensitivity under about 100 MHz/V is not resolved.
+LINE_SHIFT = 0.02       # V at the operating point
 LINE_LOW = 1.0          # Hz, where the .noise transfer gives the line's DC impedance
 
 # The voltage that sets the varactors is the mean of their four gates against their own
@@ -78,13 +88,32 @@ def noise_density(corner, cur, vtune, label, output, source, frequency):
     return float(wave["inoise_spectrum" if source else "onoise_spectrum"][0] ** 2)
 
 
-def injection_template(corner, cur, vtune, header):
-    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {vtune:g}",
-                      ".param tinj={inject_time} qinj={charge} width=0.2p",
-                      "binj bn bp i = qinj/(width*2.5066283)*exp(-0.5*((time-tinj)/width)*((time-tinj)/width))",
-                      f".tran {STEP} 1.6n 0 {STEP}", ".control", "save v(bp) v(bn)", "run",
-                      "set wr_singlescale", "set wr_vecnames", "wrdata {wrdata} v(bp) v(bn)", ".endc"])
-    return corner.deck(f"impulse sensitivity at band 4, vtune {vtune:g} V", body, header)
+def copy_nodes(line, copy):
+    """An instance line of the bench with its name and outside nodes given the copy's suffix."""
+    words = line.split()
+    outside = (set(DUT.split()[1:-1]) | {"vt"}) - {"0"}
+    return " ".join([words[0] + copy] + [word + copy if word in outside else word for word in words[1:]])
+
+
+def injection_signal(copy):
+    suffix = f"_{copy}" if copy else ""
+    return (f"v(bp{suffix})", f"v(bn{suffix})")
+
+
+def injection_deck(corner, cur, vtune, header, times, charge, output, stop=INJECTION_STOP):
+    """Copy 0 of the bench left alone, and copy k injected with charge at times[k - 1]."""
+    reference = [bench_line(PN_BAND, cur), f"vvt vt 0 {vtune:g}"]
+    lines = list(reference)
+    for copy, time in enumerate(times, 1):
+        suffix = f"_{copy}"
+        lines += [copy_nodes(line, suffix) for line in [DUT, *reference]]
+        pulse = f"exp(-0.5*((time-{time:.9e})/width)*((time-{time:.9e})/width))"
+        lines.append(f"binj{suffix} bn{suffix} bp{suffix} i = {charge:.9e}/(width*2.5066283)*{pulse}")
+    vectors = " ".join(vector for copy in range(len(times) + 1) for vector in injection_signal(copy))
+    lines += [".param width=0.2p", f".tran {STEP} {stop:.4g} 0 {STEP}", ".control", f"save {vectors}",
+              "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {vectors}", ".endc"]
+    return corner.deck(f"impulse sensitivity at band {PN_BAND}, vtune {vtune:g} V, {len(times)} injected copies",
+                       "\n".join(lines), header)
 
 
 def cpu_seconds():
@@ -115,18 +144,27 @@ def line_noise(corner, cur, vtune, label):
     return {line: read_line_noise(corner.folder / f"{name}_{line}.dat", OFFSET, LINE_LOW) for line in LINES}
 
 
-def line_reading(corner, cur, vtune, line, current, name):
-    """Frequency in Hz and the line's mean voltage in FREQUENCY_WINDOW, with a DC test current into the line."""
-    nodes = [f"v(xdut.{node})" for node in (line, LINES[line]) if node]
+def line_reading(corner, cur, vtune, name, line=None, current=0.0):
+    """Frequency in Hz and the mean voltage of every line in FREQUENCY_WINDOW, with a DC test
+    current into one line, or none."""
+    nodes = sorted({f"v(xdut.{node})" for moved in LINES for node in (moved, LINES[moved]) if node})
     vectors = ["v(bp)", "v(bn)", *nodes]
-    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {vtune:g}", f"iline 0 xdut.{line} dc {current:.6g}",
+    # Every deck holds a test source on each line, so that the decks differ in one value alone and
+    # their step errors cancel in the difference.
+    tests = [f"iline{moved} 0 xdut.{moved} dc {current if moved == line else 0:.6g}" for moved in LINES]
+    body = "\n".join([bench_line(PN_BAND, cur), f"vvt vt 0 {vtune:g}", *tests,
                       control(f".tran {STEP} {FREQUENCY_WINDOW[1]:.4g} 0 {STEP}", vectors, name)])
-    wave = corner.run(name, corner.deck(f"{line} line at {current:.4g} A, band {PN_BAND}, current code {cur}, "
-                                        f"vtune {vtune:g} V", body), vectors)
-    level = wave[nodes[0]] - (wave[nodes[1]] if len(nodes) == 2 else 0.0)
-    t, differential, level = window(wave["time"], wave["v(bp)"] - wave["v(bn)"], level,
-                                    t_from=FREQUENCY_WINDOW[0], t_to=FREQUENCY_WINDOW[1])
-    return measure.frequency(t, differential), float(np.trapezoid(level, t) / (t[-1] - t[0]))
+    title = f"{line} line at {current:.4g} A" if line else "bias lines as biased"
+    wave = corner.run(name, corner.deck(f"{title}, band {PN_BAND}, current code {cur}, vtune {vtune:g} V", body),
+                      vectors)
+    t, differential = window(wave["time"], wave["v(bp)"] - wave["v(bn)"], t_from=FREQUENCY_WINDOW[0],
+                             t_to=FREQUENCY_WINDOW[1])
+    levels = {}
+    for moved, reference in LINES.items():
+        level = wave[f"v(xdut.{moved})"] - (wave[f"v(xdut.{reference})"] if reference else 0.0)
+        t, level = window(wave["time"], level, t_from=FREQUENCY_WINDOW[0], t_to=FREQUENCY_WINDOW[1])
+        levels[moved] = float(np.trapezoid(level, t) / (t[-1] - t[0]))
+    return measure.frequency(t, differential), levels
 
 
 def bias_lines(corner, cur, vtune, label):
@@ -138,30 +176,30 @@ def bias_lines(corner, cur, vtune, label):
     """
     start = cpu_seconds()
     noise = line_noise(corner, cur, vtune, label)
+    f_base, base = line_reading(corner, cur, vtune, f"line_base_{label}")
     levels = {}
     for line, (impedance, density) in noise.items():
         current = LINE_SHIFT / impedance
-        (f_up, v_up), (f_down, v_down) = (line_reading(corner, cur, vtune, line, sign * current,
-                                                       f"line_{line}_{label}_{tag}")
-                                          for sign, tag in ((1, "up"), (-1, "down")))
-        sensitivity = line_sensitivity(f_up, f_down, LINE_SHIFT)
+        f_moved, moved = line_reading(corner, cur, vtune, f"line_{line}_{label}", line, current)
+        sensitivity = line_sensitivity(f_moved, f_base, LINE_SHIFT)
         levels[line] = fm_noise_dbc(sensitivity, density, OFFSET)
         print(f"{label}, vtune {vtune:g} V: {line} line {sensitivity / 1e6:.2f} MHz/V, "
               f"{math.sqrt(density) * 1e9:.3f} nV/sqrt(Hz), {impedance:.4g} ohm at the operating point, "
-              f"{(v_up - v_down) / (2 * current):.4g} ohm in oscillation")
-    print(f"{label}, vtune {vtune:g} V: bias lines, {2 * len(LINES)} readings and one .noise deck, "
+              f"{(moved[line] - base[line]) / current:.4g} ohm in oscillation")
+    print(f"{label}, vtune {vtune:g} V: bias lines, {len(LINES) + 1} readings and one .noise deck, "
           f"{cpu_seconds() - start:.1f} s of CPU")
     return levels
 
 
-def estimate(corner, cur, vtune, kvco, label, isf_header):
+def estimate(corner, cur, vtune, f0, kvco, label, isf_header):
     """Phase noise at OFFSET from the devices, the tuning path and the bias lines at one vtune.
 
     Returns the total in dBc/Hz and {line_label: share of the total in dB}.
     """
     start = cpu_seconds()
-    isf = run_injections(injection_template(corner, cur, vtune, isf_header), ("v(bp)", "v(bn)"), INJECTED, SETTLE, READ_FROM,
-                         corner.folder / f"isf_{label}", phases=10)
+    build = partial(injection_deck, corner, cur, vtune, isf_header)
+    isf = run_injections(build, injection_signal, INJECTED, f0, SETTLE, READ_FROM, corner.folder,
+                         phases=PHASES, span=0.5, name=f"isf_{label}", simulate=corner.simulate)
     tank_noise = noise_density(corner, cur, vtune, label, "v(bp,bn)", "iinj", isf.f0)
     device = isf.phase_noise_dbc(tank_noise, OFFSET)
     control_noise = noise_density(corner, cur, vtune, label, "v(control)", None, OFFSET)
@@ -189,8 +227,9 @@ def pn():
 
     # The line readings and the tuning curve take small frequency differences between runs, and
     # at the corner's reltol of 3e-4 the tail line's sensitivity came out half of what it reads at
-    # 1e-4 and 3e-5 (design notes). They run at PN_RELTOL. The injections read within 0.13 dB of
-    # 3e-5 at the corner's reltol, so they keep it.
+    # 1e-4 and 3e-5 (design notes). They run at PN_RELTOL. The injections keep the corner's
+    # reltol, because their copies share one time base and the step error of one cancels against
+    # that of the other.
     if TOLERANCE_RUN is None:
         isf_header, corner.text = corner.text, corner.header_at(reltol=PN_RELTOL)
     else:
@@ -210,11 +249,14 @@ def pn():
 
     # ESTIMATES
     # The segment around 0.6 V is the mid estimate already, so a peak there is not run twice.
+    # The injections are placed on the frequency that the tuning curve gives there.
     estimates, shares = {}, {}
-    estimates["mid"], shares["mid"] = estimate(corner, cur, PN_VTUNE, kvco_mid, "mid", isf_header)
+    estimates["mid"], shares["mid"] = estimate(corner, cur, PN_VTUNE, np.interp(PN_VTUNE, KVCO_VTUNE, curve),
+                                               kvco_mid, "mid", isf_header)
     if abs(vtune_peak - PN_VTUNE) > 1e-9:
-        estimates["peak_kvco"], shares["peak_kvco"] = estimate(corner, cur, vtune_peak, kvco_peak, "peak_kvco",
-                                                               isf_header)
+        estimates["peak_kvco"], shares["peak_kvco"] = estimate(corner, cur, vtune_peak,
+                                                               np.interp(vtune_peak, KVCO_VTUNE, curve), kvco_peak,
+                                                               "peak_kvco", isf_header)
     else:
         estimates["peak_kvco"] = estimates["mid"]
         print(f"pn1m_peak_kvco_dbc = {estimates['mid']:.3f}")

@@ -1,12 +1,9 @@
 """ngspice runs and the decks of the command benches: the corner's header, the cells under test and the harness."""
 
-import fcntl
-import hashlib
 import os
 import re
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 from .waveform import read_wrdata
@@ -79,6 +76,7 @@ class Corner:
         self.name = environ.get("SIGNOFF_CORNER", "")
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.text = self.header.read_text()
+        self.harness = HARNESS
 
     def header_at(self, temp=None, vdd=None, vcode=None, reltol=None):
         """The header, with temperature, supply, code level and reltol replaced where given."""
@@ -93,28 +91,8 @@ class Corner:
                     raise SimulationError(f"{self.header}: no single line matches {pattern}")
         return text
 
-    def die_key(self, header):
-        """One name for the same die under the same header, whichever bench asks.
-
-        It hashes what every deck of the die is made of: the header, the cells under test, the
-        harness files and the bench code. Comment lines are left out, because signoff names the
-        bench in the first line of the cells.
-        """
-        digest = hashlib.sha256()
-        texts = [header, self.netlist.read_text(), TRANSIENT_SOLVER, DUT]
-        texts += [(ROOT / path).read_text() for path in HARNESS]
-        texts += [path.read_text() for path in sorted(Path(__file__).parent.glob("*.py"))]
-        for text in texts:
-            kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-            digest.update(kept.encode() + b"\0")
-        return digest.hexdigest()[:16]
-
-    def dies(self):
-        """Where the benches of one signoff run keep what they share about a die."""
-        return self.folder.resolve().parents[2] / "dies"
-
     def deck(self, title, body, header=None):
-        includes = "\n".join(f".include {ROOT / path}" for path in HARNESS)
+        includes = "\n".join(f".include {ROOT / path}" for path in self.harness)
         solver = f"{TRANSIENT_SOLVER}\n" if ".tran" in body else ""
         return (f"{title}\n{self.text if header is None else header}\n{solver}.include {self.netlist}\n"
                 f"{includes}\n{DUT}\n{body}\n.end\n")
@@ -122,37 +100,31 @@ class Corner:
     def run(self, name, deck, vectors):
         """Run a deck that writes {name}.dat with wrdata, and return its waveforms."""
         output = self.folder / f"{name}.dat"
+        self.simulate(name, deck, output)
+        return read_wrdata(output, vectors)
+
+    def simulate(self, name, deck, output):
+        """Run a deck in the run folder, a transient again under the retries if it fails; output is
+        removed before each attempt."""
+        output = Path(output)
         output.unlink(missing_ok=True)
         marker = f"\n{TRANSIENT_SOLVER}\n"
         if marker not in deck:
             run_ngspice(deck, self.folder, name)
-            return read_wrdata(output, vectors)
+            return
         attempts = [(name, TRANSIENT_SOLVER)]
         attempts += [(f"{name}_klu{index}", options) for index, options in enumerate(KLU_RETRIES, 1)]
         attempts += [(f"{name}_sparse", "")]
         for attempt, (log, options) in enumerate(attempts):
             try:
                 run_ngspice(deck.replace(marker, f"\n{options}\n" if options else "\n"), self.folder, log)
-                break
+                return
             except SimulationError as failure:
                 if attempt + 1 == len(attempts):
                     raise
                 following = attempts[attempt + 1][1] or "Sparse 1.3"
                 print(f"{name}: {failure}; run again with {following}", file=sys.stderr)
                 output.unlink(missing_ok=True)
-        return read_wrdata(output, vectors)
-
-
-@contextmanager
-def locked(path):
-    """Hold an exclusive lock on path while the block runs; another process waits for it."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 def control(analysis, vectors, name, before=""):

@@ -1,11 +1,10 @@
 import csv
-import shutil
 from typing import NamedTuple
 
 import numpy as np
 
 from . import measure, trim
-from .sim import control, locked
+from .sim import control
 from .waveform import window
 
 KICK = "80f"            # start charge, near the final amplitude
@@ -89,27 +88,14 @@ def write_table(path, header, table):
 def production_trim(corner):
     """Trim as the tester does, at 25 C, 1.8 V and nominal code level, whatever the corner's conditions.
 
-    A die is trimmed once. Where another bench of the same signoff run has trimmed the same die
-    (same header, cells and bench code), its tester readings are taken instead of read again.
+    The tester files are written in the bench's own run folder and read back as the tester's would be.
     """
     header = corner.header_at(temp=trim.TRIM_TEMP_C, vdd=trim.TRIM_VDD_V, vcode=trim.CODE_LEVEL_V)
     bands = corner.folder / "tester_bands.csv"
     detector = corner.folder / "tester_detector.csv"
-    key = corner.die_key(header)
-    store = corner.dies() / key
-    with locked(corner.dies() / f"{key}.lock"):
-        if (store / "origin").exists():
-            for path in (bands, detector):
-                shutil.copyfile(store / path.name, path)
-            print(f"trim: tester readings of die {key} taken from {(store / 'origin').read_text().strip()}")
-        else:
-            write_table(bands, ("band", "vtune", "f_ghz"), band_table(corner, header))
-            chosen = trim.choose_band(trim.read_band_table(bands))
-            write_table(detector, ("cur", "vtune", "det_v"), detector_table(corner, header, chosen))
-            store.mkdir(parents=True, exist_ok=True)
-            for path in (bands, detector):
-                shutil.copyfile(path, store / path.name)
-            (store / "origin").write_text(f"{corner.folder}\n")
+    write_table(bands, ("band", "vtune", "f_ghz"), band_table(corner, header))
+    chosen = trim.choose_band(trim.read_band_table(bands))
+    write_table(detector, ("cur", "vtune", "det_v"), detector_table(corner, header, chosen))
     table = trim.read_band_table(bands)
     band = trim.choose_band(table)
     rejection = trim.rejection(table, band)

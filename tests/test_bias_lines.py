@@ -35,7 +35,7 @@ wrdata line.dat inoise_spectrum onoise_spectrum
 
 def test_known_fm_answer():
     # 1 GHz/V on 10 nV/sqrt(Hz) is 10 Hz/sqrt(Hz) of FM, L = 100 / (2 * 1e12) at 1 MHz
-    sensitivity = line_sensitivity(62.01e9, 61.99e9, 0.01)
+    sensitivity = line_sensitivity(62.02e9, 62.0e9, 0.02)
     assert sensitivity == pytest.approx(1e9, rel=1e-9)
     impedance, density = read_line_noise(CASES / "noise_line_ok.dat", 1e6, 1.0)
     assert impedance == pytest.approx(500.0, rel=1e-9)
@@ -44,10 +44,11 @@ def test_known_fm_answer():
 
 
 def test_factor_of_two_and_sign():
-    base = fm_noise_dbc(line_sensitivity(62.01e9, 61.99e9, 0.01), 1e-16, 1e6)
-    assert fm_noise_dbc(line_sensitivity(62.02e9, 61.98e9, 0.01), 1e-16, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
-    assert fm_noise_dbc(line_sensitivity(62.01e9, 61.99e9, 0.02), 1e-16, 1e6) - base == pytest.approx(-6.0206, abs=1e-3)
-    assert line_sensitivity(61.99e9, 62.01e9, 0.01) == pytest.approx(-1e9, rel=1e-9)
+    base = fm_noise_dbc(line_sensitivity(62.02e9, 62.0e9, 0.02), 1e-16, 1e6)
+    assert fm_noise_dbc(line_sensitivity(62.04e9, 62.0e9, 0.02), 1e-16, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert fm_noise_dbc(line_sensitivity(62.02e9, 62.0e9, 0.04), 1e-16, 1e6) - base == pytest.approx(-6.0206, abs=1e-3)
+    assert line_sensitivity(62.0e9, 62.02e9, 0.02) == pytest.approx(-1e9, rel=1e-9)
+    assert line_sensitivity(61.98e9, 62.0e9, 0.02) == pytest.approx(-1e9, rel=1e-9)
 
 
 def test_sensitivity_failures():
@@ -63,8 +64,8 @@ def test_sensitivity_failures():
 
 def test_tail_is_read_against_the_base_tap():
     assert pn.line_output("tail") == "v(xdut.tail,xdut.xtank.cm)"
-    assert pn.line_output("vvarhigh") == "v(xdut.vvarhigh)"
-    assert set(pn.LINES) == {"tail", "vb", "vbank", "vcas", "vvarlow", "vvarhigh"}
+    assert pn.line_output("vcas") == "v(xdut.vcas)"
+    assert set(pn.LINES) == {"tail", "vb", "vbank", "vcas"}
 
 
 # NOISE FILES
@@ -106,3 +107,26 @@ def test_rc_line_in_ngspice(tmp_path):
 ])
 def test_largest_share(shares, label):
     assert worst_dbc(shares) == (label, shares[label])
+
+
+# INJECTED COPIES
+
+def test_injection_copies_keep_their_own_nodes():
+    class Bench:
+        def deck(self, title, body, header=None):
+            return f"{title}\n{pn.DUT}\n{body}\n.end\n"
+
+    deck = pn.injection_deck(Bench(), 3, 0.6, None, [5.0e-10, 5.1e-10], 1e-15, "out.txt")
+    lines = deck.splitlines()
+    instances = [line.split() for line in lines if line[:1] in "xv" and not line.startswith("vvt ")]
+    assert [words[0] for words in instances if words[0].startswith("xdut")] == ["xdut", "xdut_1", "xdut_2"]
+    for copy in ("_1", "_2"):
+        nodes = {word for words in instances if words[0].endswith(copy) for word in words[1:] if "=" not in word}
+        assert {"bp" + copy, "bn" + copy, "vcc" + copy, "vt" + copy} <= nodes
+        assert not {node for node in nodes if node not in ("0", "0.6", "nincol", "harness") and not node.endswith(copy)}
+    injections = [line for line in lines if line.startswith("binj")]
+    assert [line.split()[:3] for line in injections] == [["binj_1", "bn_1", "bp_1"], ["binj_2", "bn_2", "bp_2"]]
+    assert "5.000000000e-10" in injections[0] and "5.100000000e-10" in injections[1]
+    assert pn.injection_signal(0) == ("v(bp)", "v(bn)")
+    assert pn.injection_signal(2) == ("v(bp_2)", "v(bn_2)")
+    assert "wrdata out.txt v(bp) v(bn) v(bp_1) v(bn_1) v(bp_2) v(bn_2)" in lines

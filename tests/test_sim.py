@@ -80,69 +80,54 @@ def test_a_failed_noise_deck_is_not_run_again(tmp_path, monkeypatch):
         here.run("noise", here.deck("t", ".noise v(bp) iinj lin 2 1e6 1.001e6"), ["onoise_spectrum"])
 
 
-# ONE TRIM FOR EACH DIE
+# EACH BENCH ITS OWN TRIM
 
-def die(folder, bench, header=".temp 25\n.param vdd=1.8\n.param vcode=1.2\n"):
+def die(folder, header=".temp 25\n.param vdd=1.8\n.param vcode=1.2\n"):
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt nincol_core a b\n.ends\n")
     here = corner(folder)
     here.header.write_text(header)
     here.text = header
     return here
 
 
-def test_a_die_has_one_key_whichever_bench_asks(tmp_path):
-    pn = die(tmp_path / "run" / "spec" / "pn" / "tt", "pn")
-    trimmed = die(tmp_path / "run" / "spec" / "trimmed" / "tt", "trimmed")
-    assert pn.die_key(pn.text) == trimmed.die_key(trimmed.text)
-    assert pn.dies() == trimmed.dies() == (tmp_path / "run" / "dies").resolve()
-
-
-def test_another_header_or_netlist_is_another_die(tmp_path):
-    here = die(tmp_path / "run" / "spec" / "pn" / "tt", "pn")
-    key = here.die_key(here.text)
-    assert here.die_key(here.text.replace(".temp 25", ".temp 26")) != key
-    here.netlist.write_text(here.netlist.read_text().replace("a b", "a b c"))
-    assert here.die_key(here.text) != key
-
-
-def test_the_second_bench_takes_the_first_trim_of_the_die(tmp_path, monkeypatch):
+def fake_tester(monkeypatch, calls, top=(56.0, 61.0)):
     from nincol import tester, trim
-    calls = []
-    bands = {code: {0.0: 56.0 + code, 1.2: 61.0 + code} for code in trim.CODES}
 
     def band_table(here, header):
-        calls.append(("bands", here.folder.name))
-        return bands
+        calls.append(("bands", here.folder.parent.name))
+        return {code: {0.0: top[0] + code, 1.2: top[1] + code} for code in trim.CODES}
 
     def detector_table(here, header, band):
-        calls.append(("detector", here.folder.name))
+        calls.append(("detector", here.folder.parent.name))
         return {4: {level: 0.30 for level in trim.DETECTOR_VTUNE}, 3: {level: 0.20 for level in trim.DETECTOR_VTUNE}}
 
     monkeypatch.setattr(tester, "band_table", band_table)
     monkeypatch.setattr(tester, "detector_table", detector_table)
-    first = tester.production_trim(die(tmp_path / "run" / "spec" / "pn" / "tt", "pn"))
-    second = tester.production_trim(die(tmp_path / "run" / "spec" / "trimmed" / "tt", "trimmed"))
-    other = tester.production_trim(die(tmp_path / "run" / "spec" / "trimmed" / "slow", "trimmed",
-                                       header=".temp 25\n.param vdd=1.8\n.param vcode=1.2\n* slow\n.lib slow\n"))
-    assert calls == [("bands", "tt"), ("detector", "tt"), ("bands", "slow"), ("detector", "slow")]
-    assert (first.band, first.current) == (second.band, second.current) == (other.band, other.current)
-    assert (tmp_path / "run" / "spec" / "trimmed" / "tt" / "tester_bands.csv").read_text() == \
-        (tmp_path / "run" / "spec" / "pn" / "tt" / "tester_bands.csv").read_text()
 
 
-def test_a_garbled_shared_trim_fails(tmp_path, monkeypatch):
-    from nincol import tester, trim
-    monkeypatch.setattr(tester, "band_table",
-                        lambda here, header: {code: {0.0: 56.0 + code, 1.2: 61.0 + code} for code in trim.CODES})
-    monkeypatch.setattr(tester, "detector_table",
-                        lambda here, header, band: {4: {level: 0.30 for level in trim.DETECTOR_VTUNE},
-                                                   3: {level: 0.20 for level in trim.DETECTOR_VTUNE}})
-    tester.production_trim(die(tmp_path / "run" / "spec" / "pn" / "tt", "pn"))
-    stored = next((tmp_path / "run" / "dies").glob("*/tester_bands.csv"))
-    stored.write_text("band,vtune,f_ghz\n0,0,fifty\n")
-    with pytest.raises(ValueError):
-        tester.production_trim(die(tmp_path / "run" / "spec" / "trimmed" / "tt", "trimmed"))
+def test_each_bench_trims_its_own_die_in_its_own_folder(tmp_path, monkeypatch):
+    from nincol import tester
+    calls = []
+    fake_tester(monkeypatch, calls)
+    run = tmp_path / "run" / "spec"
+    first = tester.production_trim(die(run / "pn" / "tt"))
+    second = tester.production_trim(die(run / "trimmed" / "tt"))
+    assert calls == [("bands", "pn"), ("detector", "pn"), ("bands", "trimmed"), ("detector", "trimmed")]
+    assert (first.band, first.current) == (second.band, second.current) == (3, 4)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == [f"run/spec/{bench}/tt/{name}" for bench in ("pn", "trimmed")
+                       for name in ("header.spice", "tester_bands.csv", "tester_detector.csv")]
+
+
+def test_a_trim_never_reads_tester_files_left_in_its_folder(tmp_path, monkeypatch):
+    from nincol import tester
+    calls = []
+    fake_tester(monkeypatch, calls)
+    here = die(tmp_path / "run" / "spec" / "pn" / "tt")
+    (here.folder / "tester_bands.csv").write_text("band,vtune,f_ghz\n0,0,fifty\n")
+    (here.folder / "tester_detector.csv").write_text("cur,vtune,det_v\n")
+    assert tester.production_trim(here).band == 3
+    assert calls == [("bands", "pn"), ("detector", "pn")]
 
 
 def test_reltol_is_replaced_in_the_option_line_alone(tmp_path):
