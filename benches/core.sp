@@ -1,9 +1,11 @@
 NINCOL core alone with its coils and bench bias, kicked at band 4, vtune 0.6 V, then at band 7, vtune 0
 
 * KLU, because the route tree's mutual couplings slow Sparse 1.3 about fourfold. The 1 Gohm
-* shunts and the tenfold pivot threshold keep KLU's operating point from failing on
-* near-floating nodes, as with the enable low.
-.option klu rshunt=1e9 pivrel=1e-2
+* shunts keep KLU's operating point from failing on near-floating nodes, as with the enable
+* low. The pivot threshold of 1e-1: with the folded tree's dense block of couplings, 1e-2 let
+* the kicked run at fast stop with the time step too small at 5 fs, and 1e-1 reads the same
+* amplitude and frequency at typical in the same time (design notes).
+.option klu rshunt=1e9 pivrel=1e-1
 
 .include circuits/coil.spice
 .include circuits/nincol_routes.spice

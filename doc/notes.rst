@@ -626,3 +626,66 @@ step error of one run no longer cancels against the other. The injections read t
 term within 0.13 dB of 3e-5 at 3e-4 and within 0.58 dB at 1e-4, so their scatter is the step's
 and not a trend. The pn bench therefore runs its injections at the corner's 3e-4 and its line
 readings, tuning curve and ``.noise`` decks at 1e-4.
+
+Two benches shared one trim through a store
+-------------------------------------------
+
+The trimmed and pn benches took one trim per die from a store beside their run folders, keyed by
+a hash of the die and held under a file lock, so the pn bench read a trim that another bench had
+made and the two runs were not independent (E6 of "Review of the routed core and the band plan").
+The store, its key and its lock are removed, and each bench trims its die in its own run folder.
+At fast the pn bench's own trim took 256.0 s of CPU (design run of the pn bench at fast on the
+extracted core, commit ae680bb), about a third of the bench.
+
+Every step paid for the route tree's couplings
+----------------------------------------------
+
+The route tree carried an R and an L for each of its 86 segments and 2256 couplings between
+them, and KLU's factorisation then took most of each step: the reference reading took 9.4 to
+9.9 s of CPU against 6.0 to 6.1 s with no couplings at all (alone, at the same time, on this
+machine). Thinning the couplings by a threshold on k breaks the cancellation between a path and
+its return and moves the frequency more than dropping all of them (doc/run_time.rst). The tree is
+now folded: each segment keeps its R between its drawn ends, and the inductance is carried as one
+inductor for each port and one for each loop-closing segment, coupled by the folded matrix
+BᵀLB of the segments' L over the current paths (48 inductors, 1128 couplings, the largest k 0.85).
+Its port impedances equal the segment form's to 1e-7 (tests of the route generator), and the
+reference reading takes 6.0 to 6.1 s with it. Kicked readings of the two forms at the benches'
+step differ by at most 644 ppm in frequency and 0.21% in amplitude (band 7 at tt), and by 25 ppm
+and 0.001% at a tight step, where the benches' step itself reads about 0.3% low in frequency
+(``make route-forms``, doc/design_runs.rst).
+
+Injections read in separate runs
+--------------------------------
+
+The pn bench read each charge injection in its own run and compared its crossings with an
+unperturbed run. The two runs took their own steps, so the step error did not cancel between
+them: at fast, mid vtune, the phase shift at θ and at θ + π, which must be opposite, differed by
+up to about 1 mrad in about 5 mrad (design run of ``make isfphases`` on the pn bench's run folder
+at fast, current code 3). The injections are now copies of the tank in one deck, copy 0 left
+unperturbed, on one time base: the 11-copy deck reads antisymmetric to 2.07%, and five phases over
+half a period read the devices' term within 0.021 dB of ten over a whole one (doc/design_runs.rst).
+
+Varactor lines counted twice
+----------------------------
+
+The pn bench read vvarlow and vvarhigh as bias lines, and the tuning path's ``.noise`` deck, which
+reaches the varactor gates, holds their noise as well, so the two lines were counted twice. They
+are now read in the tuning path alone. The remaining lines (tail, vb, vbank and vcas) are each
+read moved one way by 20 mV against one reading with no line moved, in decks that all carry the
+four test sources, where the bench read each line moved both ways before. At fast the one-sided
+sensitivities read 11334 against 11567 MHz/V for the tail at mid vtune, -2243 against -2170
+MHz/V for vb, 152 against 88 for vbank and 20 against 14 for vcas, and -1715 against -712 MHz/V
+for the tail at the vtune of peak Kvco (design runs of the pn bench at fast, commit ae680bb
+against commit 78dc36a's bench code), so the one-sided reading is mostly the larger.
+
+KLU stopped the kicked core at fast
+-----------------------------------
+
+With the folded tree, the core bench at fast stopped at 5 fs with the time step too small in
+xcore.xq2 (``.ci/run`` of commit ae680bb), under KLU with a pivot threshold of 1e-2, where the segment tree
+had run. The cause was not traced past the threshold, which sets how near a pivot must come to
+the largest entry of its column, and the folded couplings fill a dense block. At 1e-1 the deck runs at
+tt, slow and fast, and at tt it reads 0.9827 V and 63.610 GHz at band 4 and 0.714 V and 57.370
+GHz at band 7 under both thresholds, in 23.4 against 24.0 s of CPU (hand-run copies of the core
+bench's decks). The deck benches (core, osc, startup) now run at 1e-1, and the command benches
+keep 1e-2 with 1e-1 as their last KLU retry before Sparse 1.3.

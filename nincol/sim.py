@@ -24,8 +24,11 @@ LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal"
 TRANSIENT_SOLVER = ".option klu rshunt=1e9 pivrel=1e-2"
 # KLU's operating point still fails at a few readings, and which setting finds it follows the
 # pivot order with no pattern (design notes). Each of these costs seconds where it fails, and
-# none moves a node that Sparse 1.3 finds by more than 0.1 mV.
-KLU_RETRIES = (".option klu rshunt=1e9 pivrel=1e-2 gmin=1e-15", ".option klu rshunt=1e9 pivrel=3e-2")
+# none moves a node that Sparse 1.3 finds by more than 0.1 mV. With the folded route tree's dense
+# block of couplings, the core bench's kicked run at fast stopped under 1e-2 with the time step too
+# small and ran under 1e-1, which read the same at typical in the same time (design notes).
+KLU_RETRIES = (".option klu rshunt=1e9 pivrel=1e-2 gmin=1e-15", ".option klu rshunt=1e9 pivrel=3e-2",
+               ".option klu rshunt=1e9 pivrel=1e-1")
 DUT = "xdut vcc 0 iref en band0 band1 band2 cur0 cur1 cur2 vtune lop lon det detref bp bn nincol"
 
 

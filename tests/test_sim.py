@@ -36,7 +36,8 @@ def test_a_failed_klu_transient_runs_again_with_other_klu_settings_then_under_sp
     monkeypatch.setattr(sim, "run_ngspice", run)
     here = corner(tmp_path)
     wave = here.run("reading", here.deck("t", ".tran 0.5p 1n"), ["v(bp)"])
-    assert calls == [("reading", True), ("reading_klu1", True), ("reading_klu2", True), ("reading_sparse", False)]
+    assert calls == [("reading", True), ("reading_klu1", True), ("reading_klu2", True), ("reading_klu3", True),
+                     ("reading_sparse", False)]
     assert list(wave["v(bp)"]) == [0.1, 0.2]
 
 
