@@ -149,10 +149,11 @@ reference-reading: layout
 	$(PYTHON) design/reference_reading.py $(UNIT_RUN) build/routes/nincol_routes_segments.spice $(DESIGN)/unit
 
 # The folded route tree against the one with an R and L for each segment, in kicked readings at
-# typical
+# typical, at the benches' step and at a tight one
 route-forms: layout
 	$(SIGNOFF) sim $(CONFIG) pushing --corner tt --out $(DESIGN)/unit_run
 	$(PYTHON) design/route_forms.py $(UNIT_RUN) build/routes/nincol_routes_segments.spice $(DESIGN)/route_forms
+	$(PYTHON) design/route_forms.py --tight $(UNIT_RUN) build/routes/nincol_routes_segments.spice $(DESIGN)/route_forms_tight
 
 # ROUTE TREE
 # The core bench with the varactors' old source-drain path beside the strap, and the band

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from nincol.sim import Corner, SimulationError, run_ngspice  # noqa: E402
+from nincol.sim import HARNESS, ROUTES, Corner, SimulationError, run_ngspice  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CELLS = ("nincol_core", "nincol_tail", "nincol_bias", "nincol_buffer", "nincol_detector")
@@ -90,6 +90,16 @@ def run_corner(run, folder):
             raise SystemExit(f"point: {run / 'header.spice'} has {len(values)} lines starting {start!r}")
         environ[name] = values[0]
     return Corner(environ)
+
+
+def corner_on_tree(run, folder, tree):
+    """run_corner, with the route tree file tree in the harness in place of the benches' own."""
+    tree = Path(tree).resolve()
+    if not tree.is_file():
+        raise SystemExit(f"point: no route tree {tree}; run make layout")
+    corner = run_corner(run, folder)
+    corner.harness = tuple(str(tree) if path == ROUTES else path for path in HARNESS)
+    return corner
 
 
 def deck_text(folder, bench):

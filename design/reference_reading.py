@@ -7,9 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
-from nincol import sim  # noqa: E402
 from nincol.tester import frequency_reading  # noqa: E402
-from point import run_corner  # noqa: E402
+from point import corner_on_tree  # noqa: E402
 
 # REFERENCE READING
 # The run-time budget counts CPU in units of this reading: the pn bench's tuning-curve reading at
@@ -27,10 +26,7 @@ def main(argv=None):
     parser.add_argument("--repeat", type=int, default=3)
     arguments = parser.parse_args(argv)
 
-    if not arguments.tree.is_file():
-        raise SystemExit(f"reference_reading: no route tree {arguments.tree}; run make layout")
-    corner = run_corner(arguments.run, arguments.folder)
-    corner.harness = tuple(str(arguments.tree.resolve()) if path == sim.ROUTES else path for path in sim.HARNESS)
+    corner = corner_on_tree(arguments.run, arguments.folder, arguments.tree)
     if corner.temp != 25 or corner.vdd != 1.8:
         raise SystemExit(f"reference_reading: {arguments.run} is not at typical (25 C, 1.8 V)")
     corner.text = corner.header_at(reltol=RELTOL)

@@ -8,15 +8,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
-from nincol import measure, sim  # noqa: E402
+from nincol import measure, sim, tester  # noqa: E402
 from nincol.tester import LEVEL_WINDOW, reading  # noqa: E402
 from nincol.waveform import resample, window  # noqa: E402
-from point import run_corner  # noqa: E402
+from point import corner_on_tree  # noqa: E402
 
 # Band, current code and vtune of each reading; the lossiest state, the ends of the band and the
 # osc bench's point
 POINTS = ((0, 4, 0.0), (0, 4, 1.2), (4, 4, 0.6), (4, 7, 0.6), (7, 4, 0.0), (7, 4, 1.2))
 VECTORS = ["v(bp)", "v(bn)", "v(lop)", "v(lon)"]
+# The tight step of make steps (trtol 1, 0.1 ps, reltol 1e-4), under which what is left of the step
+# error between the two forms shows
+TIGHT_STEP, TIGHT_OPTIONS, TIGHT_RELTOL = "0.1p", ".option trtol=1", 1e-4
 
 
 def harmonic(t, signal, f0, order):
@@ -45,15 +48,17 @@ def main(argv=None):
     parser.add_argument("segments", type=Path, help="the route tree with one R and L for each segment")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--tight", action="store_true", help="read at the tight step instead of the benches' own")
     arguments = parser.parse_args(argv)
+    if arguments.tight:
+        tester.STEP = TIGHT_STEP
 
-    trees = {"folded": ROOT / sim.ROUTES, "segments": arguments.segments.resolve()}
+    trees = {"folded": ROOT / sim.ROUTES, "segments": arguments.segments}
     corners = {}
     for form, tree in trees.items():
-        if not tree.is_file():
-            raise SystemExit(f"route_forms: no route tree {tree}")
-        corners[form] = run_corner(arguments.run, arguments.folder / form)
-        corners[form].harness = tuple(str(tree) if path == sim.ROUTES else path for path in sim.HARNESS)
+        corners[form] = corner_on_tree(arguments.run, arguments.folder / form, tree)
+        if arguments.tight:
+            corners[form].text = corners[form].header_at(reltol=TIGHT_RELTOL) + f"\n{TIGHT_OPTIONS}\n"
 
     def one(job):
         form, (band, cur, vtune) = job

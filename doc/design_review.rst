@@ -404,3 +404,39 @@ Review of the drawn core
        line readings and one trim for each die across benches, the ``.ci/run`` of commit c7e9ba5
        took 229.9 minutes of user CPU and 47.9 minutes on 8 cores, its longest run 27.9 minutes;
        listed (doc/run_time.rst).
+
+Review of the routed core and the band plan
+-------------------------------------------
+
+The findings of "Review of the routed core and the band plan" are taken one issue at a time. E6
+is mended here; the others are open and wait for the issues that follow (the routes'
+capacitance and the kit's RF models, then a core on them, then the rows the drawn core misses).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E6
+     - The trimmed and pn benches shared one trim per die through a store outside their run
+       folders, keyed by a hash and held under a file lock.
+     - medium
+     - The store, its key and its lock are removed, and each bench trims its die in its own run
+       folder. The CPU that this adds is found elsewhere: the route tree is folded into one
+       inductor for each port and loop, the pn bench reads its injections as copies in one deck
+       over half a period and its bias lines one-sided, and the varactor lines are no longer
+       counted twice.
+     - every command bench's run folder; doc/run_time.rst
+     - Mended in commit ae680bb. The run time against the budget in units of the reference
+       reading is in doc/run_time.rst, and what is over it is listed in signoff/pending.
+   * - E1 to E5, E7 to E10
+     - As the review states them.
+     - high or medium
+     - Not taken yet.
+     -
+     - Open. The README's figures do not carry the routes' capacitance or the kit's RF models.

@@ -333,15 +333,11 @@ way.
 Injection phases of the pn bench
 --------------------------------
 
-The pn bench estimates the impulse sensitivity from one reference run and ten charge injections
-36 degrees apart, each a run of 1.6 ns from the operating point whose phase is read from 1.2 ns
-on. Together they are about two thirds of the bench. ``make isfphases`` runs the same
-injections at typical (band 4, vtune 0.6 V, the trimmed current code 2) and asks whether fewer
-or shorter runs give the same estimate. A differential charge half a period later meets the
-other half of a symmetric pair, so s(theta + pi) should equal -s(theta), and five phases 72
-degrees apart would then sample s squared as well as ten.
+The pn bench estimates the impulse sensitivity from charge injections into copies of the tank
+after the trim. Up to commit 78dc36a it read ten injections 36 degrees apart, each a run of 1.6
+ns from the operating point, against one unperturbed run, reading the phase from 1.2 ns on.
 
-.. list-table:: Injection subsets against the pn bench's ten (make isfphases on commit 18ada61, extracted core, tt)
+.. list-table:: Injection subsets against the ten separate runs (make isfphases on commit 18ada61, extracted core, tt)
    :header-rows: 1
 
    * - Injections read
@@ -359,13 +355,168 @@ degrees apart would then sample s squared as well as ten.
    * - phase read 1.4 to 1.6 ns
      - +0.16 dB
 
-The symmetry does not hold sample by sample (at 72 degrees s is -0.9e12 rad/C, and +6.3e12
-rad/C half a period later), and the five-phase sets sit almost 1 dB either side of the ten. The
-phase also still drifts by up to 5 mrad between 1.0 and 1.6 ns, about half of the shift that a
-1 fC injection makes. Each injection run takes its own time steps after the injection, so part
-of that drift is numerical, and it sets a floor of a few tenths of a dB under the estimate
-itself. Neither fewer phases nor shorter runs hold the estimate, and the pn bench keeps ten
-injections of 1.6 ns.
+A differential charge half a period later meets the other half of a symmetric pair, so
+s(theta + pi) should equal -s(theta). In separate runs it did not hold sample by sample (at 72
+degrees s read -0.9e12 rad/C, and +6.3e12 rad/C half a period later), because each run took its
+own time steps after the injection and the step error did not cancel against the unperturbed run.
+
+``make isfphases`` now runs the injections as copies of the tank in one deck, copy 0 left
+unperturbed, so that every copy shares one time base: ten copies over a whole period, run to
+1.6 ns, against which the pn bench's five copies over half a period, read from 0.8 to 1.0 ns,
+are compared (pn bench's run folder at fast, vtune 0.6 V, trimmed current code 3, extracted core
+of commit ae680bb; design run, not repeated in CI).
+
+.. list-table:: Copies in one deck (make isfphases, fast, commit ae680bb)
+   :header-rows: 1
+
+   * - Injections read
+     - Device share against ten copies read from 0.8 ns to 1.6 ns
+   * - 5 phases over the first half period
+     - +0.021 dB
+   * - phase read 0.6 to 0.8 ns
+     - -0.25 dB
+   * - phase read 0.8 to 1.0 ns
+     - -0.08 dB
+   * - phase read 1.0 to 1.2 ns
+     - -0.02 dB
+   * - phase read 1.2 to 1.6 ns
+     - +0.04 dB
+
+In one deck the largest magnitude of s(theta) + s(theta + pi) is 2.07% of the rms of s, so five phases over
+half a period sample s squared as ten do, and a window from 0.8 to 1.0 ns reads within 0.1 dB of
+the long one. The pn bench therefore reads five copies over half a period and stops them at
+1.0 ns. At fast its two sets of injections fell from 327.4 and 296.3 s to 155.4 and 128.4 s of
+CPU, and the device term at mid vtune read -95.671 against -96.046 dBc/Hz (design runs of the pn
+bench at fast on the folded tree, the bench code of commits 78dc36a and ae680bb).
+
+Route tree forms
+----------------
+
+``make route-forms`` runs kicked readings at typical with the route tree in its two forms: one R
+and L for each segment with every coupling between segments, and the folded tree that the benches
+run (one inductor for each port and each loop-closing segment, coupled by the folded matrix).
+Both come from the same drawn geometry (``make layout``). Each reading is read from 0.6 to 0.8 ns
+for the frequency, the differential tank and LO amplitudes, the tank's third harmonic over its
+fundamental (H3) and its common-mode second harmonic over the differential fundamental (H2 cm),
+at the benches' step (reltol 3e-4, trtol 7, 0.5 ps) and at a tight one (``--tight``: reltol 1e-4,
+trtol 1, 0.1 ps). Extracted core and header of the pushing bench's run folder at tt in the
+``.ci/run`` clone of commit 83d2036; design run, not part of CI.
+
+.. list-table:: Folded tree against the segment tree (make route-forms, tt, commit 83d2036)
+   :header-rows: 1
+
+   * - Band, current code, vtune
+     - Step
+     - Frequency, folded (GHz)
+     - Frequency difference
+     - Tank difference
+     - LO difference
+     - H3, folded against segments
+     - H2 cm, folded against segments
+   * - 0, 4, 0 V
+     - benches
+     - 58.6261
+     - -103 ppm
+     - -0.022%
+     - +0.009%
+     - 0.05307, 0.05312
+     - 0.00735, 0.00735
+   * - 0, 4, 1.2 V
+     - benches
+     - 64.8627
+     - +88 ppm
+     - +0.002%
+     - +0.013%
+     - 0.00898, 0.00887
+     - 0.00665, 0.00666
+   * - 4, 4, 0.6 V
+     - benches
+     - 62.3220
+     - +69 ppm
+     - -0.005%
+     - +0.040%
+     - 0.01683, 0.01661
+     - 0.00795, 0.00789
+   * - 4, 7, 0.6 V
+     - benches
+     - 62.0765
+     - -25 ppm
+     - -0.044%
+     - -0.018%
+     - 0.02660, 0.02668
+     - 0.00947, 0.00948
+   * - 7, 4, 0 V
+     - benches
+     - 56.6181
+     - +468 ppm
+     - +0.212%
+     - +0.189%
+     - 0.01630, 0.01615
+     - 0.00402, 0.00390
+   * - 7, 4, 1.2 V
+     - benches
+     - 62.0166
+     - +644 ppm
+     - +0.189%
+     - +0.197%
+     - 0.00309, 0.00293
+     - 0.00355, 0.00357
+   * - 0, 4, 0 V
+     - tight
+     - 58.6975
+     - -127 ppm
+     - -0.021%
+     - -0.008%
+     - 0.05194, 0.05214
+     - 0.00739, 0.00741
+   * - 0, 4, 1.2 V
+     - tight
+     - 64.9637
+     - +20 ppm
+     - -0.013%
+     - -0.002%
+     - 0.01194, 0.01186
+     - 0.00637, 0.00637
+   * - 4, 4, 0.6 V
+     - tight
+     - 62.4850
+     - -100 ppm
+     - -0.021%
+     - -0.019%
+     - 0.01953, 0.01964
+     - 0.00766, 0.00763
+   * - 4, 7, 0.6 V
+     - tight
+     - 62.1691
+     - -108 ppm
+     - -0.009%
+     - -0.019%
+     - 0.02562, 0.02564
+     - 0.00926, 0.00924
+   * - 7, 4, 0 V
+     - tight
+     - 56.7870
+     - -95 ppm
+     - 0.000%
+     - -0.019%
+     - 0.01944, 0.01983
+     - 0.00450, 0.00452
+   * - 7, 4, 1.2 V
+     - tight
+     - 62.1904
+     - +25 ppm
+     - +0.001%
+     - 0.000%
+     - 0.00351, 0.00351
+     - 0.00326, 0.00326
+
+The two forms are the same network (their port impedances agree to 1e-7 in the route generator's
+tests), so what is left is the step, which follows the different matrix. At the benches' step band
+7 differs by up to 644 ppm and 0.21%; at the tight step every point is within 127 ppm and 0.021%,
+and the harmonics within 0.0004 of the fundamental. The benches' step itself reads the frequency
+0.1 to 0.3% low against the tight one (62.32 against 62.49 GHz at band 4, current code 4). The
+reference reading took 9.4 to 9.9 s of CPU on the segment tree and 6.0 to 6.1 s on the folded
+one, alone on this machine at one time.
 
 Skewed films
 ------------

@@ -650,9 +650,9 @@ inductor for each port and one for each loop-closing segment, coupled by the fol
 BᵀLB of the segments' L over the current paths (48 inductors, 1128 couplings, the largest k 0.85).
 Its port impedances equal the segment form's to 1e-7 (tests of the route generator), and the
 reference reading takes 6.0 to 6.1 s with it. Kicked readings of the two forms at the benches'
-step differ by at most 644 ppm in frequency and 0.21% in amplitude (band 7 at tt), and by 25 ppm
-and 0.001% at a tight step, where the benches' step itself reads about 0.3% low in frequency
-(``make route-forms``, doc/design_runs.rst).
+step differ by at most 644 ppm in frequency and 0.21% in amplitude (band 7 at tt), and by at most
+127 ppm and 0.021% at a tight step, where the benches' step itself reads 0.1 to 0.3% low in
+frequency (``make route-forms``, doc/design_runs.rst).
 
 Injections read in separate runs
 --------------------------------

@@ -1,6 +1,160 @@
 Run time
 ========
 
+The run-time budget is counted in units of one reference reading, so that it holds on a slower
+machine of this kind and on 2 cores: the whole ``.ci/run`` within 365 units, and each command
+bench's longest run within half of its ``minutes``, which is never past 45.
+
+The reference reading
+---------------------
+
+The unit is the CPU of one reading: the pn bench's tuning-curve reading at vtune 0 at typical, as
+commit 78dc36a ran it, on the route tree with one R and L for each segment (band 4, current code
+2, reltol 1e-4, 0.4 ns from the operating point, under the benches' KLU options).
+``make reference-reading`` runs it three times alone and prints the median. On the 8-core Intel
+Xeon at 2.00 GHz on which issue 18 was seen it took 32.8 s of CPU. On this machine, right after
+the ``.ci/run`` of commit 83d2036 in the same clone, it read 57.4463 GHz each time in 9.50, 9.55
+and 9.50 s of CPU, so the unit here is 9.50 s. Run eight at once, the same reading took 9.36 to
+10.61 s (median 9.69 s over 16 readings), so a full machine costs each one about 2% here.
+
+The unit does not scale like the whole run between the two machines. The reading is 3.45 times
+dearer there than here (32.8 against 9.50 s), while the ``.ci/run`` of commit c7e9ba5 took 229.9
+CPU-minutes here and that of commit 78dc36a, whose benches run the same, 423 there, 1.84 times.
+The reading was chosen for a tree whose factorisation dominates each step, and that part runs
+relatively slower there. Counted in this machine's unit, the run of commit c7e9ba5 was 1452 units.
+
+Run of commit 83d2036
+---------------------
+
+The ``.ci/run`` of commit 83d2036 ran on a clean clone with an empty HOME, alone on this machine
+(8 cores of an AMD EPYC): the Python tests, the layout, the core's configuration (SIGNOFF PASS)
+and the macro's (SIGNOFF OPEN). It took 21.5 minutes of wall time and 6971.3 s of user and 40.7 s
+of system CPU, 7012 s or 116.9 CPU-minutes, which is 738 units against the 365 of the budget. The
+macro's spec check took 1202 s. The table gives each bench from its run folders
+(``design/run_times.py --unit 9.5``): the span from the first file to the last of each run folder,
+which is the CPU of its one ngspice thread, because no more simulations ran than there are cores
+(the pn bench prints its own CPU, 532.9, 496.5 and 647.3 s at tt, slow and fast, against spans of
+534.6, 497.4 and 648.0 s).
+
+.. list-table:: CPU per bench, .ci/run of commit 83d2036, extracted core, unit 9.50 s
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Longest in units
+     - Half of minutes, in units
+     - Sum
+     - Sum in units
+   * - trimmed
+     - 9
+     - 486 s (tt, sample 3)
+     - 51.1
+     - 41.2 (45 minutes)
+     - 68.5 min
+     - 432.8
+   * - pn
+     - 3
+     - 647 s (fast)
+     - 68.1
+     - 41.2 (45 minutes)
+     - 27.9 min
+     - 176.5
+   * - volts
+     - 3
+     - 196 s (fast)
+     - 20.7
+     - 22.9 (25 minutes)
+     - 7.8 min
+     - 49.4
+   * - band
+     - 3
+     - 114 s (fast)
+     - 12.0
+     - 13.7 (15 minutes)
+     - 4.4 min
+     - 28.1
+   * - pushing
+     - 1
+     - 29 s (tt)
+     - 3.0
+     - 4.6 (5 minutes)
+     - 0.5 min
+     - 3.0
+   * - osc (deck)
+     - 3
+     - 66 s (fast)
+     - 6.9
+     - signoff's own limit
+     - 2.6 min
+     - 16.7
+   * - startup (deck)
+     - 1
+     - 158 s (slow)
+     - 16.7
+     - signoff's own limit
+     - 2.6 min
+     - 16.7
+   * - core (deck, the core's configuration)
+     - 3
+     - 24 s
+     - 2.5
+     - signoff's own limit
+     - 1.1 min
+     - 6.7
+
+Half of a bench's minutes in units is minutes x 60 / 2 / 32.8 s, the time limit on the slower
+machine. The trimmed and pn benches' longest runs are over half of the 45 minutes allowed: at 32.8
+s a unit the pn bench at fast would take 37 minutes there and a trimmed die 28 minutes. volts,
+band and pushing are within half of theirs. The run folders add up to 115.7 minutes, 731 units;
+the rest is the tests, the layout, DRC, LVS and extraction, and the planted fault's osc run (56 s).
+
+On 2 cores of this machine the same CPU would take at least 58 minutes. On the slower machine
+it would take 403 CPU-minutes if it scales like the unit, about 75 minutes on 8 cores and over 200
+on 2, past CI's 120, or 215 CPU-minutes if it scales like the whole run of commit c7e9ba5, about
+40 minutes on 8 cores and 110 on 2 (arithmetic from the figures above). The budget is missed, and
+run_time is listed in signoff/pending.
+
+Levers measured for issue 18
+----------------------------
+
+Against the ``.ci/run`` of commit c7e9ba5 (229.9 CPU-minutes here, with one trim for each die
+shared by the trimmed and pn benches through a store), the run fell to 116.9 CPU-minutes though
+each bench now trims its own die.
+
+- The store removed (E6 of "Review of the routed core and the band plan"). Each of the pn bench's
+  runs trims its die again: 156.3, 202.2 and 222.5 s of CPU at tt, slow and fast, 61 units in all.
+- The route tree folded (design notes, every step paid for the route tree's couplings). The
+  reference reading takes 6.0 to 6.1 s of CPU on the folded tree against 9.4 to 9.9 s on the
+  segment tree (alone, at one time, commit ae680bb). The couplings thinned by a threshold on k
+  were not taken: they move the frequency more than dropping every coupling does (issue 18's
+  readings and the table below). Merging the parts of a straight bar with no device tapped
+  between them was not tried, because the folded tree already carries one inductor for each port
+  and loop whatever the number of segments. The two forms against each other, harmonics
+  included, are in doc/design_runs.rst (route tree forms): at most 644 ppm in frequency and 0.21%
+  in tank amplitude at the benches' step, at most 127 ppm and 0.021% at a tight step.
+- The pn bench's injections as copies in one deck, five over half a period, read from 0.8 to
+  1.0 ns (doc/design_runs.rst, injection phases): at fast its two sets, each with its tuning
+  path's ``.noise`` deck as the bench prints them, fell from 327.4 and 296.3 s to 155.4 and
+  128.4 s of CPU in design runs, and took 127.2 and 115.2 s in this run.
+- The bias lines one-sided against one reading with no line moved, and vvarlow and vvarhigh read
+  in the tuning path alone (design notes, varactor lines counted twice): at fast the line
+  readings fell from 147.1 and 115.6 s to 63.3 and 59.5 s in design runs, 54.8 and 44.2 s in this
+  run.
+- Readings that fail their operating point. In this run nine readings failed under the first
+  KLU setting (four at 85 C and 1.89 V in the trimmed bench, two detector readings and one band
+  reading of the trims of mismatch samples at tt, and two volts readings at fast, 1.89 V, vtune 1.2 V), and eight ran
+  under a retry. Each failed attempt stopped at the operating point within about 2 s, and the
+  trimmed reading at slow, 85 C, 1.89 V, vtune 0.6 V failed all four KLU settings and ran under
+  Sparse 1.3 in 32 s, where its neighbours took 9 to 12 s under KLU. In all about 50 s, 5 units: not a lever of
+  size.
+- The reading windows. The envelope of a kicked reading (tt, band 4, current code 4) reads the
+  amplitude 0.8% higher from 0.6 to 0.8 ns than from 1.6 to 2 ns, a slow bias component that
+  does not depend on the kick (50 to 100 fC), so the amplitude windows were not shortened.
+
+Device cost
+-----------
+
 Every simulation uses one ngspice thread, gear integration and reltol = 1e-4, and most of its
 cost is per time step and per device. A profile of the osc bench at typical put 52.8 s of its
 67.6 s in device evaluation over 65,123 solver iterations. Per device and iteration an sg13_lv
@@ -104,10 +258,10 @@ show (doc/notes.rst), so the bench runs its line readings, tuning curve and ``.n
 1e-4 and its injections at 3e-4.
 
 The pn bench also trimmed its die a second time, because the trimmed bench trims the same die at
-the same corner. The benches of one signoff run now share the tester readings of a die: the
-first bench to reach the trim runs it under a lock, and the other takes its two tester files
-(nincol/tester.py, keyed by the header, the cells with their comments left out, the harness and
-the bench code). The trim runs at the corner's reltol of 3e-4 in both.
+the same corner. From commit c7e9ba5 to commit 78dc36a the two benches of one signoff run shared
+the tester readings of a die through a store under a lock. Benches share no results, so the store
+was removed in commit ae680bb, and each bench now trims its die in its own run folder (design
+notes, two benches shared one trim through a store).
 
 The ``.ci/run`` of commit c7e9ba5 on a clean clone, with these levers and nothing else on the
 machine, took 47.9 minutes on 8 cores and 229.9 minutes of user CPU, and its spec check took
@@ -115,8 +269,8 @@ machine, took 47.9 minutes on 8 cores and 229.9 minutes of user CPU, and its spe
 close to CI's 120. The run folders add up to 225.6 minutes: the trimmed bench 125.8 (9 points of
 11.7 to 16.1 minutes), the pn bench 69.1 (27.9 at fast, the longest run, against the 45 allowed),
 volts 11.9, band 7.8, osc 6.2, startup 4.2 and pushing 0.7. The three levers that were measured
-(thinning the couplings, reltol, one trim for each die across benches) leave the route tree's
-doubled cost per iteration in place, and the run time stays listed in signoff/pending.
+(thinning the couplings, reltol, one trim for each die across benches) left the route tree's
+doubled cost per iteration in place.
 
 Readings from the operating point
 ---------------------------------
@@ -229,9 +383,10 @@ of the iterations add another 0.13 to 0.17% and 0.4 to 0.5% to that. Neither was
 takes the same iterations and moves the frequency by 60 ppm. It breaks ``.noise`` and the osc
 bench's operating point, so it was not taken either.
 
-The pn bench's injections were read at five phases and in shorter windows (``make isfphases``,
-design runs). Each moves the device share by 0.1 to 0.9 dB, so the bench keeps ten injections of
-1.6 ns. Fewer instances where copies never separate was the first lever of the first cut (table
+The pn bench's injections were read at five phases and in shorter windows (``make isfphases`` on
+commit 18ada61, design runs). Each moved the device share by 0.1 to 0.9 dB while the injections
+ran as separate runs, so the bench kept ten injections of 1.6 ns until they became copies in one
+deck (levers measured for issue 18, above). Fewer instances where copies never separate was the first lever of the first cut (table
 above), and no further group of copies was found.
 
 A CPU second is not a fixed amount of work on this machine. In the same ``make steps`` run the

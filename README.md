@@ -30,36 +30,36 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
 route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
-detector on their schematics. The figures come from the `.ci/run` of commit c7e9ba5 on a clean
+detector on their schematics. The figures come from the `.ci/run` of commit 83d2036 on a clean
 clone, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro: every row that it
 missed is in signoff/pending with its cause. The trimmed rows give the corner and the condition
 of the trimmed bench where the worst figure occurs.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.17 GHz | tt | extracted core | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.16 GHz | tt | extracted core | met |
 | main_corners, tank amplitude at code 7 | at least 0.5 V | 0.854 V | slow | extracted core | met |
 | common_mode, cm_ratio | at most 0.2 | 0.0035 | slow | extracted core | met |
 | power at code 7 | at most 80 mW | 71.2 mW | tt | extracted core | met |
-| band_low | at most 57 GHz | 56.66 GHz | tt | extracted core | met |
+| band_low | at most 57 GHz | 56.67 GHz | tt | extracted core | met |
 | band_high | at least 64 GHz | 64.84 GHz | tt | extracted core | met |
-| band_gaps | at least 0 GHz | 5.08 GHz | tt | extracted core | met |
+| band_gaps | at least 0 GHz | 5.11 GHz | tt | extracted core | met |
 | trim_low | at most 60 GHz | 59.07 GHz | fast, 0 C | extracted core | met |
-| trim_high | at least 64 GHz | 62.14 GHz, die rejected | slow, 85 C | extracted core | pending |
-| amp_low | at least 0.9 V | 0.876 V | slow, 85 C, 1.71 V, vtune 0 | extracted core | pending |
+| trim_high | at least 64 GHz | 62.15 GHz, die rejected | slow, 85 C | extracted core | pending |
+| amp_low | at least 0.9 V | 0.875 V | slow, 85 C, 1.71 V, vtune 0 | extracted core | pending |
 | amp_high | at most 1.25 V | 1.094 V | tt, 0 C | extracted core | met |
-| amp_mismatch_low | at least 0.9 V | 0.886 V | tt, sample 6 | extracted core | pending |
+| amp_mismatch_low | at least 0.9 V | 0.885 V | tt, sample 6 | extracted core | pending |
 | amp_mismatch_high | at most 1.25 V | 1.130 V | tt, sample 3 | extracted core | met |
 | lo_swing | at least 0.5 V | 0.530 V | slow, 85 C | extracted core | met |
 | startup, t90 | at most 2 ns | 1.56 ns | slow | extracted core | met |
-| volts_lv | at most 1.32 V | 1.369 V | fast, 1.89 V | extracted core | pending |
-| volts_hbt | at most 1.6 V | 1.558 V | tt, 1.89 V | extracted core | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -87.8 dBc/Hz | fast | extracted core | met |
+| volts_lv | at most 1.32 V | 1.371 V | fast, 1.89 V | extracted core | pending |
+| volts_hbt | at most 1.6 V | 1.559 V | tt, 1.89 V | extracted core | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -87.9 dBc/Hz | fast | extracted core | met |
 | pn_typical, estimate (stretch) | at most -88 dBc/Hz | -90.2 dBc/Hz | tt | extracted core | met |
 | pushing (stretch) | at most 1 GHz/V | 0.59 GHz/V | tt | extracted core | met |
 | model_agreement | at most 1.5% | no model yet | | | pending |
 | core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.892 V | slow | extracted core | met |
-| core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.647 V | slow | extracted core | met |
+| core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.643 V | fast | extracted core | met |
 | core_area (reported) | | 11,829 um2 | | drawn core | |
 
 The phase-noise figures are estimates from impulse sensitivity, `.noise` of the tuning path and
@@ -70,20 +70,36 @@ supply delivers (pn bench, the same run).
 
 | Corner | PN at 1 MHz | Core power | FoM, core | Macro power | FoM, macro |
 |---|---|---|---|---|---|
-| tt | -90.2 dBc/Hz | 38.9 mW | -170.2 dB | 65.4 mW | -168.0 dB |
-| slow | -90.4 dBc/Hz | 38.5 mW | -170.1 dB | 60.7 mW | -168.2 dB |
-| fast | -87.8 dBc/Hz | 48.9 mW | -167.1 dB | 77.7 mW | -165.1 dB |
+| tt | -90.2 dBc/Hz | 38.9 mW | -170.2 dB | 65.4 mW | -167.9 dB |
+| slow | -90.4 dBc/Hz | 38.5 mW | -170.1 dB | 60.7 mW | -168.1 dB |
+| fast | -87.9 dBc/Hz | 48.9 mW | -167.2 dB | 77.7 mW | -165.2 dB |
 
-The tail line is the largest bias-line term, 4.4 dB (tt), 7.6 dB (slow) and 2.7 dB (fast) under
-the total, and the tuning path sits 2.1 to 2.3 dB under it at the vtune of peak Kvco (8.2 to
-8.8 GHz/V). At slow the trim rejects the die, because the highest band code reads only up to
-62.53 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
-rejects the die by 0.3 MHz (band 7 reads 59.2003 GHz at vtune 0 against 59.2 GHz), and at tt
-three of the six mismatch samples are rejected by 39 to 163 MHz at the top of band 0. The benches
+The tail line is the largest bias-line term, 5.0 dB (tt), 5.5 dB (slow) and 2.8 dB (fast) under
+the total at vtune 0.6 V, and the tuning path sits 2.0 to 2.4 dB under it at the vtune of peak
+Kvco (8.2 to 8.8 GHz/V). At slow the trim rejects the die, because the highest band code reads
+only up to 62.55 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
+rejects the die by 2.4 MHz (band 7 reads 59.1976 GHz at vtune 0 against 59.2 GHz), and at tt
+three of the six mismatch samples are rejected by 36 to 160 MHz at the top of band 0. The benches
 go on measuring the chosen codes.
 
-The whole `.ci/run` took 47.9 minutes on 8 cores and 229.9 minutes of user CPU, over the 200 of
-the plan, and its longest run was the pn bench at fast at 27.9 minutes (doc/run_time.rst).
+The run time is counted in units of one reference reading (`make reference-reading`), 9.50 s of
+CPU on this machine and 32.8 s on the slower machine of this kind. The whole `.ci/run` took 21.5
+minutes on 8 cores and 7012 s of CPU, 738 units against the budget of 365, so run_time is listed
+in signoff/pending. Each bench's CPU in that run, in seconds and units (doc/run_time.rst):
+
+| Bench | Runs | Longest run | Longest, units | Half of its minutes, units | Sum, units |
+|---|---|---|---|---|---|
+| trimmed | 9 | 486 s | 51.1 | 41.2 | 432.8 |
+| pn | 3 | 647 s | 68.1 | 41.2 | 176.5 |
+| volts | 3 | 196 s | 20.7 | 22.9 | 49.4 |
+| band | 3 | 114 s | 12.0 | 13.7 | 28.1 |
+| pushing | 1 | 29 s | 3.0 | 4.6 | 3.0 |
+| osc (deck) | 3 | 66 s | 6.9 | | 16.7 |
+| startup (deck) | 1 | 158 s | 16.7 | | 16.7 |
+| core (deck, core alone) | 3 | 24 s | 2.5 | | 6.7 |
+
+The trimmed and pn benches are over half of their 45 minutes. Each bench makes its own readings
+in its own run folder; no bench reads another's results.
 
 ![Band table at typical, extracted core](doc/figures/band.png)
 
@@ -111,7 +127,9 @@ were made on the schematic core before it was drawn.
 | The trimmed bench at typical alone, on the extracted core | `make trimmed-tt` |
 | One condition of the trimmed bench against `signoff sim --at` at that condition | `make conditions` |
 | One reading under looser and tighter step control, and several copies at once | `make steps` |
-| The pn bench's injections at five phases and in shorter windows | `make isfphases` |
+| The pn bench's injections as ten copies over a period, against its five over half a period, and in windows | `make isfphases` |
+| The reference reading that the run-time budget counts in, three times alone | `make reference-reading` |
+| The folded route tree against the one with an R and L for each segment, kicked readings at typical | `make route-forms` |
 | Draw the core into build/gds/nincol_core.gds (KLayout, the kit's PCells) and write its route tree | `make layout` |
 | Check that the committed route tree equals the one of the drawn core | `make routes` |
 | The core bench with the varactors' old source-drain path beside the strap | `make strap` |
