@@ -63,6 +63,7 @@ def trimmed():
 
     print(f"band_code = {band}")
     print(f"current_code = {cur}")
+    print(f"rejected = {int(tester.rejection is not None)}")  # 1 where the trim rejects the die (exit status 4)
     print_worst("f_low", lows, True, "ghz")
     print_worst("f_high", highs, False, "ghz")
     print_worst("tank_min", tanks, False, "vpk")
