@@ -202,8 +202,8 @@ status column gives where this change stands, with the run that shows it.
      - The trim accepts readings in Hz or mV and trims dies that cannot reach 60 to 64 GHz.
      - medium
      - Readings outside 40 to 90 GHz or 0 to 1.2 V stop the trim with exit status 2 and a
-       message naming the likely unit error. A die whose chosen code does not read 59.2 GHz or
-       less and 64.8 GHz or more at its vtune ends is rejected with exit status 4.
+       message naming the likely unit error. A die whose chosen code does not reach past 60 and
+       64 GHz at its vtune ends by the drift allowance is rejected with exit status 4.
      - trim tests (tests/test_trim.py), both orders and both ends
      - Done. The benches print a rejection and go on measuring the chosen codes.
    * - R8
@@ -409,7 +409,7 @@ Review of the routed core and the band plan
 -------------------------------------------
 
 The findings of "Review of the routed core and the band plan" are taken one issue at a time. E6
-is mended here; the others are open and wait for the issues that follow (the routes'
+and E7 are mended here; the others are open and wait for the issues that follow (the routes'
 capacitance and the kit's RF models, then a core on them, then the rows the drawn core misses).
 
 .. list-table::
@@ -434,7 +434,13 @@ capacitance and the kit's RF models, then a core on them, then the rows the draw
      - every command bench's run folder; doc/run_time.rst
      - Mended in commit ae680bb. The run time against the budget in units of the reference
        reading is in doc/run_time.rst, and what is over it is listed in signoff/pending.
-   * - E1 to E5, E7 to E10
+   * - E7
+     - The trim rejected dies that meet the coverage row.
+     - medium
+     - Drift allowance 0.5 GHz, from the measured shift.
+     - trim_accept rows, trim tests
+     - Mended: tt, fast and six samples accepted and covering; slow rejected (design notes).
+   * - E1 to E5, E8 to E10
      - As the review states them.
      - high or medium
      - Not taken yet.

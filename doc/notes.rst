@@ -689,3 +689,24 @@ tt, slow and fast, and at tt it reads 0.9827 V and 63.610 GHz at band 4 and 0.71
 GHz at band 7 under both thresholds, in 23.4 against 24.0 s of CPU (hand-run copies of the core
 bench's decks). The deck benches (core, osc, startup) now run at 1e-1, and the command benches
 keep 1e-2 with 1e-1 as their last KLU retry before Sparse 1.3.
+
+Trim rejected dies that meet the coverage row
+---------------------------------------------
+
+The trim asked the chosen band code to read 59.2 GHz or less at one vtune end and 64.8 GHz or
+more at the other at 25 C, a drift allowance of 0.8 GHz on each side: the plan's budget for the
+one-sided shift, not the shift itself. The trimmed bench printed a rejection and went on
+measuring the held codes, so no row failed. With a row on the trim's verdict (trim_accept, and
+trim_accept_mismatch in the mismatch run), the trimmed bench on the extracted core, before the
+repair (signoff sim at tt, slow, fast and the six mismatch samples), rejected the fast die, whose
+band 7 read 59.198 to 64.700 GHz at 25 C, and samples 3, 4 and 5 at tt, whose band 0 read up to
+64.640, 64.764 and 64.732 GHz. Held, the fast die read 59.07 to 64.59 GHz and those samples at
+worst 64.47 to 64.58 GHz at their top, inside 60 to 64 GHz.
+
+Over the nine dies of that run, the shift from the tester readings to the four conditions at the
+trimmed current code was at most 0.405 GHz down (slow, 85 C, 1.71 V) and 0.226 GHz up (slow,
+0 C, 1.71 V). The allowance is now 0.5 GHz, the larger shift with a margin of 0.095 GHz, three
+times the spread of the downward shift over the six samples (sigma 0.032 GHz). The trim then
+accepts tt, fast and every sample, and still rejects slow, whose band 0 reads only up to
+62.55 GHz. trim_low_mismatch and trim_high_mismatch hold the samples to the coverage row, as
+trim_low and trim_high hold the corners.

@@ -68,27 +68,27 @@ def rejection_of(name):
 @pytest.mark.parametrize("name", [
     "bands_centred.csv", "bands_swapped.csv", "bands_interior.csv", "bands_falling.csv",
     "bands_cover_low_edge.csv", "bands_cover_high_edge.csv", "bands_cover_both_edges.csv",
+    "bands_cover_low_edge_falling.csv", "bands_cover_high_edge_falling.csv", "bands_tie.csv",
 ])
 def test_coverage_accepted(name):
     assert rejection_of(name) is None
 
 
 @pytest.mark.parametrize("name, ends", [
-    ("bands_cover_low_short.csv", "59.21 to 65.5"),
-    ("bands_cover_low_short_falling.csv", "59.21 to 65.5"),
-    ("bands_cover_high_short.csv", "58.5 to 64.79"),
-    ("bands_cover_high_short_falling.csv", "58.5 to 64.79"),
-    ("bands_tie.csv", "58.25 to 64.75"),
+    ("bands_cover_low_short.csv", "59.51 to 65.5"),
+    ("bands_cover_low_short_falling.csv", "59.51 to 65.5"),
+    ("bands_cover_high_short.csv", "58.5 to 64.49"),
+    ("bands_cover_high_short_falling.csv", "58.5 to 64.49"),
 ])
 def test_coverage_rejected(name, ends):
     message = rejection_of(name)
-    assert message.startswith("band code 4 reads " + ends) or message.startswith("band code 2 reads " + ends)
-    assert "59.2 and 64.8 GHz" in message
+    assert message.startswith("band code 4 reads " + ends)
+    assert "59.5 and 64.5 GHz" in message
 
 
 def test_coverage_limits():
-    assert trim.COVER_LOW_GHZ == 59.2
-    assert trim.COVER_HIGH_GHZ == 64.8
+    assert trim.COVER_LOW_GHZ == 59.5
+    assert trim.COVER_HIGH_GHZ == 64.5
 
 
 def test_rejection_keeps_band_choice():
@@ -326,7 +326,8 @@ def test_cli_rejects_die(bands, detector):
     assert len(message) == 1 and message[0].startswith("trim: die rejected: band code 4")
 
 
-@pytest.mark.parametrize("bands", ["bands_cover_low_edge.csv", "bands_cover_high_edge.csv"])
+@pytest.mark.parametrize("bands", ["bands_cover_low_edge.csv", "bands_cover_high_edge.csv",
+                                   "bands_cover_low_edge_falling.csv", "bands_cover_high_edge_falling.csv"])
 def test_cli_accepts_die_at_the_edge(bands):
     result = run_cli(CASES / bands, CASES / "detector_low_last.csv")
     assert result.returncode == 0, result.stderr

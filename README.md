@@ -185,18 +185,27 @@ so far), and the detector file may leave out the codes that were not read. Every
 must have all three readings. A file that leaves the answer open (code 4 reached and code 2 short
 with code 3 missing, say) is unusable, and the message names the code to read next.
 
+The drift allowance covers the shift of the chosen code from its 25 C reading at current code 4
+to 0 or 85 C, either supply end and the trimmed current code. The trimmed bench measures that
+shift on every die it trims (shift_down_ghz and shift_up_ghz): on the extracted core it is at most
+0.405 GHz down and 0.226 GHz up at tt, slow, fast and in the six mismatch samples at tt. The
+allowance adds a margin of 0.095 GHz to the larger, three times the spread of the downward shift
+over the six samples.
+
 | Exit status | Meaning |
 |---|---|
 | 0 | trimmed, band and current codes printed |
 | 2 | unusable input: a missing, empty, garbled or incomplete file, a detector file that leaves the current code open, or a reading outside what the macro produces (a frequency outside 40 to 90 GHz, a detector voltage outside 0 to 1.2 V, as a tester writing Hz or mV would give) |
 | 3 | no current code reaches the threshold; code 7 is printed |
-| 4 | die rejected: the chosen band code does not read 59.2 GHz or less at one vtune end and 64.8 GHz or more at the other (60 to 64 GHz with 0.8 GHz of drift allowance each side), and no codes are printed |
+| 4 | die rejected: the chosen band code does not read 59.5 GHz or less at one vtune end and 64.5 GHz or more at the other (60 to 64 GHz with 0.5 GHz of drift allowance each side), and no codes are printed |
 
 The trimmed bench runs this same code once for each die, at 25 C, 1.8 V and nominal code level,
 and then holds the codes at 0 and 85 C, each at 1.71 and 1.89 V, with the corner's own code level.
 It reads vtune 0, 0.3, 0.6, 0.9 and 1.2 V at each of the four conditions and prints the worst of
-each figure with the temperature and supply where it occurs. A rejection is printed by the bench,
-which still measures the chosen codes so that the rows show their figures.
+each figure with the temperature and supply where it occurs. It prints rejected = 1 where the
+trim rejects the die and 0 where it accepts it, which the project rows trim_accept and
+trim_accept_mismatch hold to 0, and it still measures the chosen codes of a rejected die so that
+the rows show their figures.
 
 ## Layout of the repository
 
