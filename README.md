@@ -30,7 +30,7 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
 route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
-detector on their schematics. The figures come from the `.ci/run` of commit 83d2036 on a clean
+detector on their schematics. The figures come from the `.ci/run` of commit 418c187 on a clean
 clone, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro: every row that it
 missed is in signoff/pending with its cause. The trimmed rows give the corner and the condition
 of the trimmed bench where the worst figure occurs.
@@ -46,6 +46,10 @@ of the trimmed bench where the worst figure occurs.
 | band_gaps | at least 0 GHz | 5.11 GHz | tt | extracted core | met |
 | trim_low | at most 60 GHz | 59.07 GHz | fast, 0 C | extracted core | met |
 | trim_high | at least 64 GHz | 62.15 GHz, die rejected | slow, 85 C | extracted core | pending |
+| trim_accept (project row), the trim accepts the die | 0 (1 rejected) | 1, die rejected | slow | extracted core | pending |
+| trim_accept_mismatch (project row) | 0 (1 rejected) | 0, every sample accepted | tt, samples 1 to 6 | extracted core | met |
+| trim_low_mismatch (project row) | at most 60 GHz | 58.69 GHz | tt, sample 6, 0 C, 1.71 V | extracted core | met |
+| trim_high_mismatch (project row) | at least 64 GHz | 64.47 GHz | tt, sample 3, 85 C, 1.89 V | extracted core | met |
 | amp_low | at least 0.9 V | 0.875 V | slow, 85 C, 1.71 V, vtune 0 | extracted core | pending |
 | amp_high | at most 1.25 V | 1.094 V | tt, 0 C | extracted core | met |
 | amp_mismatch_low | at least 0.9 V | 0.885 V | tt, sample 6 | extracted core | pending |
@@ -76,16 +80,18 @@ supply delivers (pn bench, the same run).
 
 The tail line is the largest bias-line term, 5.0 dB (tt), 5.5 dB (slow) and 2.8 dB (fast) under
 the total at vtune 0.6 V, and the tuning path sits 2.0 to 2.4 dB under it at the vtune of peak
-Kvco (8.2 to 8.8 GHz/V). At slow the trim rejects the die, because the highest band code reads
-only up to 62.55 GHz at 25 C, and it reaches current code 7 without its detector threshold. At fast it
-rejects the die by 2.4 MHz (band 7 reads 59.1976 GHz at vtune 0 against 59.2 GHz), and at tt
-three of the six mismatch samples are rejected by 36 to 160 MHz at the top of band 0. The benches
-go on measuring the chosen codes.
+Kvco (8.2 to 8.8 GHz/V). The trim accepts the die at tt and fast and in all six mismatch samples,
+and their held codes cover 60 to 64 GHz at all four conditions. At slow it rejects the die,
+because band 0, the code centred closest to 62 GHz, reads only up to 62.55 GHz at 25 C against
+64.5 GHz, and it reaches current code 7 without its detector threshold; the benches go on
+measuring the chosen codes there.
 
-The run time is counted in units of one reference reading (`make reference-reading`), 9.50 s of
-CPU on this machine and 32.8 s on the slower machine of this kind. The whole `.ci/run` took 21.5
-minutes on 8 cores and 7012 s of CPU, 738 units against the budget of 365, so run_time is listed
-in signoff/pending. Each bench's CPU in that run, in seconds and units (doc/run_time.rst):
+The run time is counted in units of one reference reading (`make reference-reading`), 32.8 s of CPU
+on the slower machine of this kind. On this machine it took 9.50 s right after the `.ci/run` of
+commit 83d2036, which took 21.5 minutes on 8 cores and 7012 s of CPU, 738 units against the budget
+of 365, so run_time is listed in signoff/pending. The `.ci/run` of commit 418c187 took 23.3 minutes
+and 7340 s of CPU, 723 units of the 10.15 s that the reference reading took right after it. Each
+bench's CPU in the run of commit 83d2036, in seconds and units (doc/run_time.rst):
 
 | Bench | Runs | Longest run | Longest, units | Half of its minutes, units | Sum, units |
 |---|---|---|---|---|---|
@@ -185,12 +191,12 @@ so far), and the detector file may leave out the codes that were not read. Every
 must have all three readings. A file that leaves the answer open (code 4 reached and code 2 short
 with code 3 missing, say) is unusable, and the message names the code to read next.
 
-The drift allowance covers the shift of the chosen code from its 25 C reading at current code 4
-to 0 or 85 C, either supply end and the trimmed current code. The trimmed bench measures that
-shift on every die it trims (shift_down_ghz and shift_up_ghz): on the extracted core it is at most
-0.405 GHz down and 0.226 GHz up at tt, slow, fast and in the six mismatch samples at tt. The
-allowance adds a margin of 0.095 GHz to the larger, three times the spread of the downward shift
-over the six samples.
+The drift allowance covers the shift of the chosen code from its 25 C reading at current code 4 to 0
+or 85 C, either supply end and the trimmed current code. The trimmed bench measures that shift on
+every die it trims (shift_down_ghz and shift_up_ghz): on the extracted core it is at most 0.405 GHz
+down and 0.226 GHz up at tt, slow, fast and in the six mismatch samples at tt (`.ci/run` of commit
+418c187). The allowance adds a margin of 0.095 GHz to the larger, three times the spread of the
+downward shift over the six samples.
 
 | Exit status | Meaning |
 |---|---|
