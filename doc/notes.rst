@@ -704,11 +704,11 @@ band 7 read 59.198 to 64.700 GHz at 25 C, and samples 3, 4 and 5 at tt, whose ba
 worst 64.47 to 64.58 GHz at their top, inside 60 to 64 GHz.
 
 Over the nine dies of that run, the shift from the tester readings to the four conditions at the
-trimmed current code was at most 0.405 GHz down (slow, 85 C, 1.71 V) and 0.226 GHz up (slow,
-0 C, 1.71 V). The allowance is now 0.5 GHz, the larger shift with a margin of 0.095 GHz, three
-times the spread of the downward shift over the six samples (sigma 0.032 GHz). The trim then
-accepts tt, fast and every sample, and still rejects slow, whose band 0 reads only up to
-62.55 GHz. trim_low_mismatch and trim_high_mismatch hold the samples to the coverage row, as
-trim_low and trim_high hold the corners. The ``.ci/run`` of commit 418c187 read the same shifts, accepted
-tt, fast and the six samples, whose held codes read 58.57 to 59.07 GHz at their lowest and 64.47
-to 64.81 GHz at their highest, and rejected slow.
+trimmed current code was at most 0.405 GHz down (slow, 85 C, 1.71 V) and 0.226 GHz up (slow, 0 C,
+1.71 V). The allowance is now 0.5 GHz, the larger shift with a margin of 0.095 GHz, three times
+the spread of the downward shift over the six samples (sigma 0.032 GHz). The trim then accepts tt,
+fast and every sample, and still rejects slow, whose band 0 reads only up to 62.55 GHz.
+trim_low_mismatch and trim_high_mismatch hold the samples to the coverage row, as trim_low and
+trim_high hold the corners. The ``.ci/run`` of commit 418c187 read the same shifts, accepted tt,
+fast and the six samples, whose held codes read 58.57 to 59.07 GHz at their lowest and 64.47 to
+64.81 GHz at their highest, and rejected slow.

@@ -63,7 +63,8 @@ def trimmed():
 
     print(f"band_code = {band}")
     print(f"current_code = {cur}")
-    print(f"rejected = {int(tester.rejection is not None)}")  # 1 where the trim rejects the die (exit status 4)
+    # 1 where the trim rejects the die (exit status 4), 0 where it accepts it
+    print(f"rejected = {int(tester.rejection is not None)}")
     print_worst("f_low", lows, True, "ghz")
     print_worst("f_high", highs, False, "ghz")
     print_worst("tank_min", tanks, False, "vpk")
