@@ -19,7 +19,6 @@ xmnk vbank iref gnd gnd sg13_lv_nmos w=40u l=8u ng=8
 xrnz pz nz gnd rppd w=1u l=11u                        ; keeps the sink under 1.25 V
 xmpz pz pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8
 xmdet idet pz vcc vcc sg13_lv_pmos w=40u l=2u ng=8    ; 100 uA
-xmbuf vbuf pz vcc vcc sg13_lv_pmos w=95u l=2u ng=19   ; 240 uA
 xmw1 w1 pz vcc vcc sg13_lv_pmos w=20u l=2u ng=4       ; 50 uA
 xrfz pz pzt gnd rhigh w=1u l=368u                     ; 500 kohm, as xrfw
 xcfz pzt vcc cap_cmim w=82u l=82u                     ; 10 pF
@@ -46,6 +45,12 @@ xrfw pw pwf gnd rhigh w=1u l=368u                     ; 500 kohm, 3.8 mV of gate
 xcfw pwf vcc cap_cmim w=82u l=82u                     ; 10 pF, a pole near 32 kHz
 xrst vcc st gnd rppd w=36u l=30u                      ; xrsw over 36
 xmwt itail pwf st st sg13_lv_pmos w=576u l=2u ng=144  ; 36 times the Widlar current
+* The LO buffer's reference takes the PTAT current too. Through the buffer's
+* 900 ohm it holds the pair's rest current near 7.9 mA from 0 to 85 C, where a
+* zero-TC reference gave 10.4 mA at 0 C: the LO swing then grew cold and took the
+* cascode past the npn13G2 Vce limit (doc/notes.rst).
+xrsb vcc sb2 gnd rppd w=5u l=30u                      ; xrsw over 5
+xmbuf vbuf pwf sb2 sb2 sg13_lv_pmos w=80u l=2u ng=20  ; five times the Widlar current, 182 to 224 uA from 0 to 85 C
 
 * BASE BIAS
 * A replica sets the shunt PMOS gate so that vb sits one resistor drop
@@ -58,9 +63,9 @@ xrob ob gnd gnd rppd w=1u l=13.2u                     ; holds the drain above 0.
 xcvb vb vcc cap_cmim w=52u l=52u
 
 * CASCODE BIAS
-xrac vcc sc gnd rppd w=2u l=19u                       ; 0.25 V at 100 uA
+xrac vcc sc gnd rppd w=2u l=7.6u                      ; 0.1 V at 100 uA: the cascode emitters high, for Vce
 xmpc gc gc sc sc sg13_lv_pmos w=40u l=2u ng=8
-xrpc vcc vcas gnd rppd w=6u l=19u                     ; a third of xrac
+xrpc vcc vcas gnd rppd w=6u l=7.6u                    ; a third of xrac
 xmoc oc gc vcas vcas sg13_lv_pmos w=120u l=2u ng=24   ; three times the replica, for 100 uA of load
 xroc oc gnd gnd rppd w=1u l=8.7u                      ; holds the drain above 0.4 V
 xcvc vcas vcc cap_cmim w=52u l=52u

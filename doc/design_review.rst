@@ -440,6 +440,12 @@ capacitance and the kit's RF models, then a core on them, then the rows the draw
      - Drift allowance 0.5 GHz, from the measured shift.
      - trim_accept rows, trim tests
      - Mended: tt, fast and six samples accepted and covering; slow rejected (design notes).
+   * - LO Vce
+     - At 0 C and 1.89 V the LO cascode reached 1.757 V (fast) against 1.6 V.
+     - medium
+     - Buffer reference PTAT; vcas 0.10 V under vcc.
+     - volts_hbt_temp
+     - Mended: 1.555 V at fast, 0 C (volts bench, design run; design notes).
    * - E1 to E5, E8 to E10
      - As the review states them.
      - high or medium

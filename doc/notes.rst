@@ -712,3 +712,35 @@ trim_low_mismatch and trim_high_mismatch hold the samples to the coverage row, a
 trim_high hold the corners. The ``.ci/run`` of commit 418c187 read the same shifts, accepted tt,
 fast and the six samples, whose held codes read 58.57 to 59.07 GHz at their lowest and 64.47 to
 64.81 GHz at their highest, and rejected slow.
+
+LO cascode past the npn13G2 Vce limit when cold
+-----------------------------------------------
+
+The volts bench ran each corner at its own temperature (tt at 25 C, slow at 0 C, fast at 85 C), so
+typical and fast transistors were never run cold. A project row, volts_hbt_temp, now holds the
+npn13G2 Vce to 1.6 V at 1.89 V and at both 0 and 85 C at every corner. Before the repair (signoff
+sim of the volts bench on the extracted core at tt, slow and fast, 0 and 85 C, 1.89 V) it read
+1.632 V at tt, 0 C and 1.757 V at fast, 0 C, both on the buffer's common-base xq3 at band 0,
+current code 7, vtune 1.2 V; at 85 C every corner stayed under 1.47 V.
+
+The LO load coils hold lop and lon at vcc, so the cascode collectors swing above vcc by the LO
+amplitude while their emitters sit a Vbe under vcas, 0.25 V under vcc. The pair has no tail
+source: vbuf sets its Vbe through a 900 ohm reference fed a zero-TC 240 uA, so its rest current
+rose from 8.4 mA at 85 C to 10.4 mA at 0 C (tt, operating point), and its gain rose with it and
+with 1/VT. At fast, 0 C, band 7, vtune 1.2 V the LO read 1.43 V differential peak (a kicked
+reading), against 0.53 V at slow, 85 C, 1.71 V (lo_swing). Vce at the LO's peak and the cascode's forward Vbc at its trough add up
+to twice the LO amplitude per side plus a Vbe, so vcas alone cannot hold both.
+
+Two recorded attempts, each on the volts bench at the six points above:
+
+1. The buffer's reference from the PTAT current (five times the Widlar current, 182 to 224 uA
+   from 0 to 85 C at tt), which holds the pair's rest current near 7.9 mA over temperature, and
+   vcas 0.15 V under vcc: 1.5955 V at fast, 0 C, met by 4.5 mV; lo_swing 0.530 V at slow
+   (trimmed bench at slow).
+2. The same reference with vcas 0.10 V under vcc: 1.5552 V at fast, 0 C, 1.416 V at tt, 0 C;
+   lo_swing 0.537 V at slow, amp_low at slow unchanged at 0.875 V. The cascode's forward Vbc
+   at the LO's trough reaches about 0.66 V at fast, 0 C (a kicked reading at band 0, vtune 1.2 V).
+
+The second is kept. An ideal 10 mA tail source in place of the enable switch (a scratch run, not
+kept) read 1.50 V at fast, 0 C and 0.63 V of LO at slow, 85 C, but a real one needs about 0.15 V
+more under the pair and would push the input pair's collector junction further forward.
