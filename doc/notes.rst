@@ -744,3 +744,13 @@ Two recorded attempts, each on the volts bench at the six points above:
 The second is kept. An ideal 10 mA tail source in place of the enable switch (a scratch run, not
 kept) read 1.50 V at fast, 0 C and 0.63 V of LO at slow, 85 C, but a real one needs about 0.15 V
 more under the pair and would push the input pair's collector junction further forward.
+
+The trimmed bench's 0 C conditions ran at the corner's own temperature
+----------------------------------------------------------------------
+
+Corner.header_at wrote a new .temp line only for a true value, so a temperature of 0 C left the
+corner's own line in place: the trimmed bench's two 0 C conditions ran at 25 C at tt and at 85 C
+at fast, and at 0 C only at slow, whose own temperature it is. The log showed it: at fast the
+"0 C" readings equal the "85 C" ones (.ci/run of commit 418c187). The trim and the pushing bench
+pass 25 C and 1.8 V and were not touched. header_at now replaces a line for every value given, 0
+included, and a unit test holds it at 0 C.

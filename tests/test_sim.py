@@ -138,3 +138,10 @@ def test_reltol_is_replaced_in_the_option_line_alone(tmp_path):
     here.text = ".temp 25\n.param vdd=1.8\n"
     with pytest.raises(sim.SimulationError):
         here.header_at(reltol=1e-4)
+
+
+def test_a_temperature_of_0_c_is_written_into_the_header(tmp_path):
+    here = corner(tmp_path)
+    here.text = ".option seed=1 method=gear reltol=3e-4\n.temp 85\n.param vdd=1.89\n.param vcode=1.26\n"
+    assert here.header_at(temp=0.0, vdd=1.71) == (".option seed=1 method=gear reltol=3e-4\n.temp 0\n"
+                                                  ".param vdd=1.71\n.param vcode=1.26\n")
