@@ -445,7 +445,7 @@ capacitance and the kit's RF models, then a core on them, then the rows the draw
      - medium
      - Buffer reference PTAT; vcas 0.10 V under vcc.
      - volts_hbt_temp
-     - Mended: 1.555 V at fast, 0 C (volts bench, design run; design notes).
+     - Mended: 1.555 V at fast, 0 C (``.ci/run`` of commit c522a51; design notes).
    * - E1 to E5, E8 to E10
      - As the review states them.
      - high or medium

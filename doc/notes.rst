@@ -745,6 +745,10 @@ The second is kept. An ideal 10 mA tail source in place of the enable switch (a 
 kept) read 1.50 V at fast, 0 C and 0.63 V of LO at slow, 85 C, but a real one needs about 0.15 V
 more under the pair and would push the input pair's collector junction further forward.
 
+The ``.ci/run`` of commit c522a51 read volts_hbt_temp at 1.555 V (fast, 0 C) and at most 1.443 V
+elsewhere, where the detector's xq1 is now the highest; lo_swing 0.537 V (slow, 85 C, 1.71 V);
+and the macro's power at typical, code 7, vtune 0.6 V fell from 71.2 to 68.2 mW.
+
 The trimmed bench's 0 C conditions ran at the corner's own temperature
 ----------------------------------------------------------------------
 
@@ -754,3 +758,10 @@ at fast, and at 0 C only at slow, whose own temperature it is. The log showed it
 "0 C" readings equal the "85 C" ones (.ci/run of commit 418c187). The trim and the pushing bench
 pass 25 C and 1.8 V and were not touched. header_at now replaces a line for every value given, 0
 included, and a unit test holds it at 0 C.
+
+The shifts that set the trim's drift allowance (above, "Trim rejected dies that meet the coverage
+row") were read with this fault. Read at 0 C, the mismatch samples at tt shift up by as much as
+0.338 GHz (sample 3, 0 C, 1.89 V) against the 0.226 GHz read before; the largest shift is still
+the slow die's 0.407 GHz down at 85 C, 1.71 V, and the 0.5 GHz allowance covers both. The trim's
+verdicts did not change: tt, fast and the six samples accepted, slow rejected (``.ci/run`` of
+commit c522a51).

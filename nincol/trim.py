@@ -24,11 +24,11 @@ DETECTOR_RANGE_V = (0.0, 1.2)
 # The chosen code must reach past 60 and 64 GHz by the drift allowance, so that the
 # one-sided shift to 0 or 85 C, either supply end and the trimmed current code still leaves
 # 60 to 64 GHz. The trimmed bench measures that shift at each vtune end against the tester
-# readings (shift_down_ghz, shift_up_ghz): at most 0.405 GHz down (slow, 85 C, 1.71 V) and
-# 0.226 GHz up over tt, slow, fast and the six mismatch samples at tt, on the extracted core
-# (design notes, "Trim rejected dies that meet the coverage row").
-# The allowance is the larger with a margin of 0.095 GHz, three times the spread of the
-# downward shift over the six samples (sigma 0.032 GHz).
+# readings (shift_down_ghz, shift_up_ghz): at most 0.407 GHz down (slow, 85 C, 1.71 V) and
+# 0.338 GHz up (mismatch sample 3 at tt, 0 C, 1.89 V) over tt, slow, fast and the six mismatch
+# samples at tt, on the extracted core (.ci/run of commit c522a51).
+# The allowance is the larger with a margin of 0.093 GHz. The samples' upward shift, the more
+# spread of the two, reaches 0.471 GHz at its mean plus three sigma (0.260 + 3 x 0.070 GHz).
 COVER_GHZ = (60.0, 64.0)
 DRIFT_ALLOWANCE_GHZ = 0.5
 COVER_LOW_GHZ = round(COVER_GHZ[0] - DRIFT_ALLOWANCE_GHZ, 9)

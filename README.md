@@ -30,37 +30,38 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
 route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
-detector on their schematics. The figures come from the `.ci/run` of commit 418c187 on a clean
+detector on their schematics. The figures come from the `.ci/run` of commit c522a51 on a clean
 clone, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro: every row that it
 missed is in signoff/pending with its cause. The trimmed rows give the corner and the condition
 of the trimmed bench where the worst figure occurs.
 
 | Row | Limit | Figure (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.16 GHz | tt | extracted core | met |
-| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.854 V | slow | extracted core | met |
+| main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.17 GHz | tt | extracted core | met |
+| main_corners, tank amplitude at code 7 | at least 0.5 V | 0.855 V | slow | extracted core | met |
 | common_mode, cm_ratio | at most 0.2 | 0.0035 | slow | extracted core | met |
-| power at code 7 | at most 80 mW | 71.2 mW | tt | extracted core | met |
-| band_low | at most 57 GHz | 56.67 GHz | tt | extracted core | met |
-| band_high | at least 64 GHz | 64.84 GHz | tt | extracted core | met |
+| power at code 7 | at most 80 mW | 68.2 mW | tt | extracted core | met |
+| band_low | at most 57 GHz | 56.68 GHz | tt | extracted core | met |
+| band_high | at least 64 GHz | 64.85 GHz | tt | extracted core | met |
 | band_gaps | at least 0 GHz | 5.11 GHz | tt | extracted core | met |
-| trim_low | at most 60 GHz | 59.07 GHz | fast, 0 C | extracted core | met |
-| trim_high | at least 64 GHz | 62.15 GHz, die rejected | slow, 85 C | extracted core | pending |
+| trim_low | at most 60 GHz | 59.15 GHz | fast, 0 C, 1.71 V | extracted core | met |
+| trim_high | at least 64 GHz | 62.16 GHz, die rejected | slow, 85 C | extracted core | pending |
 | trim_accept (project row), the trim accepts the die | 0 (1 rejected) | 1, die rejected | slow | extracted core | pending |
 | trim_accept_mismatch (project row) | 0 (1 rejected) | 0, every sample accepted | tt, samples 1 to 6 | extracted core | met |
-| trim_low_mismatch (project row) | at most 60 GHz | 58.69 GHz | tt, sample 6, 0 C, 1.71 V | extracted core | met |
-| trim_high_mismatch (project row) | at least 64 GHz | 64.47 GHz | tt, sample 3, 85 C, 1.89 V | extracted core | met |
+| trim_low_mismatch (project row) | at most 60 GHz | 58.83 GHz | tt, sample 6, 0 C, 1.71 V | extracted core | met |
+| trim_high_mismatch (project row) | at least 64 GHz | 64.47 GHz | tt, sample 5, 85 C, 1.71 V | extracted core | met |
 | amp_low | at least 0.9 V | 0.875 V | slow, 85 C, 1.71 V, vtune 0 | extracted core | pending |
-| amp_high | at most 1.25 V | 1.094 V | tt, 0 C | extracted core | met |
-| amp_mismatch_low | at least 0.9 V | 0.885 V | tt, sample 6 | extracted core | pending |
-| amp_mismatch_high | at most 1.25 V | 1.130 V | tt, sample 3 | extracted core | met |
-| lo_swing | at least 0.5 V | 0.530 V | slow, 85 C | extracted core | met |
+| amp_high | at most 1.25 V | 1.119 V | tt, 0 C, 1.89 V | extracted core | met |
+| amp_mismatch_low | at least 0.9 V | 0.896 V | tt, sample 3 | extracted core | pending |
+| amp_mismatch_high | at most 1.25 V | 1.122 V | tt, sample 5 | extracted core | met |
+| lo_swing | at least 0.5 V | 0.537 V | slow, 85 C | extracted core | met |
 | startup, t90 | at most 2 ns | 1.56 ns | slow | extracted core | met |
 | volts_lv | at most 1.32 V | 1.371 V | fast, 1.89 V | extracted core | pending |
-| volts_hbt | at most 1.6 V | 1.559 V | tt, 1.89 V | extracted core | met |
-| pn_worst, estimate | at most -82 dBc/Hz | -87.9 dBc/Hz | fast | extracted core | met |
+| volts_hbt | at most 1.6 V | 1.443 V | fast, 1.89 V | extracted core | met |
+| volts_hbt_temp (project row), volts_hbt at 0 and 85 C | at most 1.6 V | 1.555 V | fast, 0 C, 1.89 V | extracted core | met |
+| pn_worst, estimate | at most -82 dBc/Hz | -88.0 dBc/Hz | fast | extracted core | met |
 | pn_typical, estimate (stretch) | at most -88 dBc/Hz | -90.2 dBc/Hz | tt | extracted core | met |
-| pushing (stretch) | at most 1 GHz/V | 0.59 GHz/V | tt | extracted core | met |
+| pushing (stretch) | at most 1 GHz/V | 0.60 GHz/V | tt | extracted core | met |
 | model_agreement | at most 1.5% | no model yet | | | pending |
 | core_oscillates (core alone, nincol_core.toml) | at least 0.5 V | 0.892 V | slow | extracted core | met |
 | core_band7 (core alone, band 7, vtune 0, project row) | at least 0.5 V | 0.643 V | fast | extracted core | met |
@@ -74,35 +75,35 @@ supply delivers (pn bench, the same run).
 
 | Corner | PN at 1 MHz | Core power | FoM, core | Macro power | FoM, macro |
 |---|---|---|---|---|---|
-| tt | -90.2 dBc/Hz | 38.9 mW | -170.2 dB | 65.4 mW | -167.9 dB |
-| slow | -90.4 dBc/Hz | 38.5 mW | -170.1 dB | 60.7 mW | -168.1 dB |
-| fast | -87.9 dBc/Hz | 48.9 mW | -167.2 dB | 77.7 mW | -165.2 dB |
+| tt | -90.2 dBc/Hz | 38.9 mW | -170.2 dB | 62.3 mW | -168.1 dB |
+| slow | -90.3 dBc/Hz | 38.5 mW | -170.1 dB | 57.2 mW | -168.4 dB |
+| fast | -88.0 dBc/Hz | 48.9 mW | -167.2 dB | 78.0 mW | -165.2 dB |
 
 The tail line is the largest bias-line term, 5.0 dB (tt), 5.5 dB (slow) and 2.8 dB (fast) under
 the total at vtune 0.6 V, and the tuning path sits 2.0 to 2.4 dB under it at the vtune of peak
 Kvco (8.2 to 8.8 GHz/V). The trim accepts the die at tt and fast and in all six mismatch samples,
 and their held codes cover 60 to 64 GHz at all four conditions. At slow it rejects the die,
-because band 0, the code centred closest to 62 GHz, reads only up to 62.55 GHz at 25 C against
+because band 0, the code centred closest to 62 GHz, reads only up to 62.56 GHz at 25 C against
 64.5 GHz, and it reaches current code 7 without its detector threshold; the benches go on
 measuring the chosen codes there.
 
 The run time is counted in units of one reference reading (`make reference-reading`), 32.8 s of CPU
-on the slower machine of this kind. On this machine it took 9.50 s right after the `.ci/run` of
-commit 83d2036, which took 21.5 minutes on 8 cores and 7012 s of CPU, 738 units against the budget
-of 365, so run_time is listed in signoff/pending. The `.ci/run` of commit 418c187 took 23.3 minutes
-and 7340 s of CPU, 723 units of the 10.15 s that the reference reading took right after it. Each
-bench's CPU in the run of commit 83d2036, in seconds and units (doc/run_time.rst):
+on the slower machine of this kind. The `.ci/run` of commit c522a51 took 22.5 minutes on 8 cores
+and 8077 s of CPU, 759 units of the 10.64 s that the reference reading took right after it, against
+the budget of 365, so run_time is listed in signoff/pending. The volts bench runs nine times: its
+three runs for the locked rows and six for volts_hbt_temp. Each bench's CPU in that run, in seconds
+and units (doc/run_time.rst):
 
 | Bench | Runs | Longest run | Longest, units | Half of its minutes, units | Sum, units |
 |---|---|---|---|---|---|
-| trimmed | 9 | 486 s | 51.1 | 41.2 | 432.8 |
-| pn | 3 | 647 s | 68.1 | 41.2 | 176.5 |
-| volts | 3 | 196 s | 20.7 | 22.9 | 49.4 |
-| band | 3 | 114 s | 12.0 | 13.7 | 28.1 |
-| pushing | 1 | 29 s | 3.0 | 4.6 | 3.0 |
-| osc (deck) | 3 | 66 s | 6.9 | | 16.7 |
-| startup (deck) | 1 | 158 s | 16.7 | | 16.7 |
-| core (deck, core alone) | 3 | 24 s | 2.5 | | 6.7 |
+| trimmed | 9 | 501 s | 47.1 | 41.2 | 392.2 |
+| pn | 3 | 697 s | 65.5 | 41.2 | 167.0 |
+| volts | 9 | 209 s | 19.7 | 22.9 | 128.6 |
+| band | 3 | 110 s | 10.3 | 13.7 | 25.0 |
+| pushing | 1 | 30 s | 2.8 | 4.6 | 2.8 |
+| osc (deck) | 3 | 70 s | 6.6 | | 15.3 |
+| startup (deck) | 1 | 157 s | 14.8 | | 14.8 |
+| core (deck, core alone) | 3 | 24 s | 2.3 | | 6.2 |
 
 The trimmed and pn benches are over half of their 45 minutes. Each bench makes its own readings
 in its own run folder; no bench reads another's results.
@@ -193,10 +194,10 @@ with code 3 missing, say) is unusable, and the message names the code to read ne
 
 The drift allowance covers the shift of the chosen code from its 25 C reading at current code 4 to 0
 or 85 C, either supply end and the trimmed current code. The trimmed bench measures that shift on
-every die it trims (shift_down_ghz and shift_up_ghz): on the extracted core it is at most 0.405 GHz
-down and 0.226 GHz up at tt, slow, fast and in the six mismatch samples at tt (`.ci/run` of commit
-418c187). The allowance adds a margin of 0.095 GHz to the larger, three times the spread of the
-downward shift over the six samples.
+every die it trims (shift_down_ghz and shift_up_ghz): on the extracted core it is at most 0.407 GHz
+down (slow, 85 C, 1.71 V) and 0.338 GHz up (mismatch sample 3, 0 C, 1.89 V) at tt, slow, fast and
+in the six mismatch samples at tt (`.ci/run` of commit c522a51). The allowance adds a margin of
+0.093 GHz to the larger; the samples' upward shift reaches 0.471 GHz at its mean plus three sigma.
 
 | Exit status | Meaning |
 |---|---|
