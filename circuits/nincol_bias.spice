@@ -48,7 +48,8 @@ xmwt itail pwf st st sg13_lv_pmos w=576u l=2u ng=144  ; 36 times the Widlar curr
 * The LO buffer's reference takes the PTAT current too. Through the buffer's
 * 900 ohm it holds the pair's rest current near 7.9 mA from 0 to 85 C, where a
 * zero-TC reference gave 10.4 mA at 0 C: the LO swing then grew cold and took the
-* cascode past the npn13G2 Vce limit (doc/notes.rst).
+* cascode past the npn13G2 Vce limit (design notes, "LO cascode past the
+* npn13G2 Vce limit when cold").
 xrsb vcc sb2 gnd rppd w=5u l=30u                      ; xrsw over 5
 xmbuf vbuf pwf sb2 sb2 sg13_lv_pmos w=80u l=2u ng=20  ; five times the Widlar current, 182 to 224 uA from 0 to 85 C
 
