@@ -446,6 +446,12 @@ capacitance and the kit's RF models, then a core on them, then the rows the draw
      - Buffer reference PTAT; vcas 0.10 V under vcc.
      - volts_hbt_temp
      - Mended: 1.555 V at fast, 0 C (``.ci/run`` of commit c522a51; design notes).
+   * - Power at vtune 0
+     - 81.66 mW at tt, code 7, vtune 0; the osc bench read 0.6 V only.
+     - low
+     - The buffer reference change; the boost kept for amplitude.
+     - power_vtune
+     - Met: 78.66 mW (design notes).
    * - E1 to E5, E8 to E10
      - As the review states them.
      - high or medium

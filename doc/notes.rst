@@ -765,3 +765,25 @@ row") were read with this fault. Read at 0 C, the mismatch samples at tt shift u
 the slow die's 0.407 GHz down at 85 C, 1.71 V, and the 0.5 GHz allowance covers both. The trim's
 verdicts did not change: tt, fast and the six samples accepted, slow rejected (``.ci/run`` of
 commit c522a51).
+
+Supply power over 80 mW at vtune 0
+----------------------------------
+
+The locked power row reads the osc bench, which runs at band 4, current code 7 and vtune 0.6 V
+only. The tail's low-vtune boost raises the tail current by about 27% from vtune 1.2 to 0 V, so the
+macro draws the most at vtune 0, where no bench read it. The power bench now reads the supply
+power at typical, 25 C, 1.8 V, band 4, current code 7, at vtune 0, 0.6 and 1.2 V, each reading from
+the operating point with a kick and averaged from 0.8 to 1.6 ns; the project row power_vtune holds
+the worst of the three to 80 mW at typical, the only corner the specification names for power.
+
+Run with ``signoff sim`` at tt on a worktree of commit 7214b49, before the buffer's reference was
+changed, the row failed: 81.656 mW at vtune 0 (72.597 mW at 0.6 V, 71.361 mW at 1.2 V). On commit
+d130ec6 it reads 78.657 mW (69.624 and 68.386 mW) and is met, because the buffer pair's rest
+current at 25 C fell by about 2.5 mA with that change (above, "LO cascode past the npn13G2 Vce
+limit when cold"). The boost itself was not changed, and no attempt on it was run: amp_low at slow
+and amp_mismatch_low, both listed misses, are read at vtune 0 and current code 7, where the boost
+sets the tail current that their amplitude comes from.
+
+The osc bench reads the power before it has settled. In the ``.ci/run`` of commit c522a51 at tt its
+window from 2.5 ns read 68.2 mW, while its last 0.25 ns read 68.57 mW and still rose; the power
+bench reads 69.62 mW at vtune 0.6 V with the same circuits. The locked row is met by both figures.
