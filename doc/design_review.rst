@@ -451,7 +451,7 @@ capacitance and the kit's RF models, then a core on them, then the rows the draw
      - low
      - The buffer reference change; the boost kept for amplitude.
      - power_vtune
-     - Met: 78.66 mW (design notes).
+     - Met: 78.66 mW (``.ci/run`` of commit 38871de; design notes).
    * - E1 to E5, E8 to E10
      - As the review states them.
      - high or medium

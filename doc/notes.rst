@@ -787,3 +787,6 @@ sets the tail current that their amplitude comes from.
 The osc bench reads the power before it has settled. In the ``.ci/run`` of commit c522a51 at tt its
 window from 2.5 ns read 68.2 mW, while its last 0.25 ns read 68.57 mW and still rose; the power
 bench reads 69.62 mW at vtune 0.6 V with the same circuits. The locked row is met by both figures.
+
+The ``.ci/run`` of commit 38871de read power_vtune at 78.657 mW (tt, vtune 0) and the osc bench's
+power at 68.244 mW, and every other row as in the run of commit c522a51.

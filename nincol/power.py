@@ -8,8 +8,8 @@ from .waveform import window
 
 VTUNES = (0.0, 0.6, 1.2)  # both ends of the tuning range and its middle
 # Each reading starts from the operating point, kicked near the final amplitude. The supply power
-# settles within 0.1 mW 0.8 ns after the kick, as the package's 0.5 nH rings out: read in 0.2 ns
-# steps to 2.4 ns at typical, vtune 0, it stays between 78.56 and 78.74 mW from 0.8 ns on.
+# settles within 0.1 mW 0.8 ns after the kick: read in 0.2 ns steps to 2.4 ns at typical, vtune 0,
+# it stays between 78.56 and 78.74 mW from 0.8 ns on, after 80.20 mW at 0.2 to 0.4 ns.
 STOP = 1.6e-9
 SETTLED = 0.8e-9
 VECTORS = ["v(xbench.supply)", "i(v.xbench.vsupply)"]

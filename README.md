@@ -30,7 +30,7 @@ The coils (LB, LE, LEE, LL) are lumped models with a Q of 10 at 62 GHz and sit o
 
 The core is drawn (doc/layout.rst), and every row below runs on its extracted netlist with the
 route tree of its drawn routes (circuits/nincol_routes.spice), with the tail, bias, buffer and
-detector on their schematics. The figures come from the `.ci/run` of commit c522a51 on a clean
+detector on their schematics. The figures come from the `.ci/run` of commit 38871de on a clean
 clone, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro: every row that it
 missed is in signoff/pending with its cause. The trimmed rows give the corner and the condition
 of the trimmed bench where the worst figure occurs.
@@ -40,7 +40,8 @@ of the trimmed bench where the worst figure occurs.
 | main_typical, frequency at band 4, vtune 0.6 V | 57 to 64 GHz | 62.17 GHz | tt | extracted core | met |
 | main_corners, tank amplitude at code 7 | at least 0.5 V | 0.855 V | slow | extracted core | met |
 | common_mode, cm_ratio | at most 0.2 | 0.0035 | slow | extracted core | met |
-| power at code 7 | at most 80 mW | 68.2 mW | tt | extracted core | met |
+| power at code 7 | at most 80 mW | 68.2 mW | tt, band 4, vtune 0.6 V | extracted core | met |
+| power_vtune (project row), power at code 7, worst of vtune 0, 0.6 and 1.2 V | at most 80 mW | 78.66 mW | tt, band 4, vtune 0 | extracted core | met |
 | band_low | at most 57 GHz | 56.68 GHz | tt | extracted core | met |
 | band_high | at least 64 GHz | 64.85 GHz | tt | extracted core | met |
 | band_gaps | at least 0 GHz | 5.11 GHz | tt | extracted core | met |
@@ -88,22 +89,23 @@ because band 0, the code centred closest to 62 GHz, reads only up to 62.56 GHz a
 measuring the chosen codes there.
 
 The run time is counted in units of one reference reading (`make reference-reading`), 32.8 s of CPU
-on the slower machine of this kind. The `.ci/run` of commit c522a51 took 22.5 minutes on 8 cores
-and 8077 s of CPU, 759 units of the 10.64 s that the reference reading took right after it, against
+on the slower machine of this kind. The `.ci/run` of commit 38871de took 22.2 minutes on 8 cores
+and 8117 s of CPU, 766 units of the 10.60 s that the reference reading took right after it, against
 the budget of 365, so run_time is listed in signoff/pending. The volts bench runs nine times: its
 three runs for the locked rows and six for volts_hbt_temp. Each bench's CPU in that run, in seconds
 and units (doc/run_time.rst):
 
 | Bench | Runs | Longest run | Longest, units | Half of its minutes, units | Sum, units |
 |---|---|---|---|---|---|
-| trimmed | 9 | 501 s | 47.1 | 41.2 | 392.2 |
-| pn | 3 | 697 s | 65.5 | 41.2 | 167.0 |
-| volts | 9 | 209 s | 19.7 | 22.9 | 128.6 |
-| band | 3 | 110 s | 10.3 | 13.7 | 25.0 |
-| pushing | 1 | 30 s | 2.8 | 4.6 | 2.8 |
-| osc (deck) | 3 | 70 s | 6.6 | | 15.3 |
-| startup (deck) | 1 | 157 s | 14.8 | | 14.8 |
-| core (deck, core alone) | 3 | 24 s | 2.3 | | 6.2 |
+| trimmed | 9 | 520 s | 49.0 | 41.2 | 406.1 |
+| pn | 3 | 642 s | 60.6 | 41.2 | 155.3 |
+| volts | 9 | 199 s | 18.8 | 22.9 | 124.5 |
+| band | 3 | 110 s | 10.3 | 13.7 | 25.2 |
+| power | 1 | 78 s | 7.4 | 9.1 | 7.4 |
+| pushing | 1 | 28 s | 2.6 | 4.6 | 2.6 |
+| osc (deck) | 3 | 68 s | 6.4 | | 15.8 |
+| startup (deck) | 1 | 141 s | 13.3 | | 13.3 |
+| core (deck, core alone) | 3 | 31 s | 3.0 | | 7.4 |
 
 The trimmed and pn benches are over half of their 45 minutes. Each bench makes its own readings
 in its own run folder; no bench reads another's results.
