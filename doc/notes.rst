@@ -778,9 +778,9 @@ the worst of the three to 80 mW at typical, the only corner the specification na
 
 Run with ``signoff sim`` at tt on a worktree of commit 7214b49, before the buffer's reference was
 changed, the row failed: 81.656 mW at vtune 0 (72.597 mW at 0.6 V, 71.361 mW at 1.2 V). On commit
-d130ec6 it reads 78.657 mW (69.624 and 68.386 mW) and is met, because the buffer pair's rest
-current at 25 C fell by about 2.5 mA with that change (above, "LO cascode past the npn13G2 Vce
-limit when cold"). The boost itself was not changed, and no attempt on it was run: amp_low at slow
+d130ec6 it reads 78.657 mW (69.624 and 68.386 mW) and is met: the supply power fell by 3.0 mW at
+each vtune with that change, which lowered the buffer pair's rest current (above, "LO cascode past
+the npn13G2 Vce limit when cold"). The boost itself was not changed, and no attempt on it was run: amp_low at slow
 and amp_mismatch_low, both listed misses, are read at vtune 0 and current code 7, where the boost
 sets the tail current that their amplitude comes from.
 
