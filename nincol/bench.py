@@ -3,10 +3,8 @@
 import os
 import sys
 
-import numpy as np
-
 from . import measure
-from .waveform import read_wrdata, window
+from .waveform import read_wrdata
 
 SETTLED = 2.5e-9  # start of the steady-state window
 CORE_SETTLED = {"": 1.0e-9, "_band7": 2.4e-9}  # from a small kick, band 7 and vtune 0 grow the slowest
@@ -22,13 +20,12 @@ def osc():
     t, bp, bn = wave["time"], wave["v(bp)"], wave["v(bn)"]
     tank = bp - bn
     lo = wave["v(lop)"] - wave["v(lon)"]
-    power = -wave["v(xbench.supply)"] * wave["i(v.xbench.vsupply)"]
-    ts, power = window(t, power, t_from=SETTLED)
     print(f"f_ghz = {measure.frequency(t, tank, t_from=SETTLED) / 1e9:.4f}")
     print(f"tank_vpk = {measure.amplitude(t, tank, t_from=SETTLED):.4f}")
     print(f"cm_ratio = {measure.cm_ratio(t, bp, bn, t_from=SETTLED):.4f}")
     print(f"lo_vpk = {measure.amplitude(t, lo, t_from=SETTLED):.4f}")
-    print(f"power_mw = {np.trapezoid(power, ts) / (ts[-1] - ts[0]) * 1e3:.3f}")
+    power = measure.mean_power(t, wave["v(xbench.supply)"], wave["i(v.xbench.vsupply)"], SETTLED, None)
+    print(f"power_mw = {power * 1e3:.3f}")
 
 
 def startup():

@@ -1,10 +1,8 @@
 """Supply power of the macro at band 4 and current code 7, at vtune 0, 0.6 and 1.2 V."""
 
-import numpy as np
-
+from . import measure
 from .sim import Corner, run_bench
 from .tester import reading
-from .waveform import window
 
 VTUNES = (0.0, 0.6, 1.2)  # both ends of the tuning range and its middle
 # Each reading starts from the operating point, kicked near the final amplitude. The supply power
@@ -20,8 +18,8 @@ def power():
     powers = []
     for vtune in VTUNES:
         wave = reading(corner, f"power_vtune{vtune:g}", "supply power", 4, 7, vtune, VECTORS, STOP)
-        t, p = window(wave["time"], -wave["v(xbench.supply)"] * wave["i(v.xbench.vsupply)"], t_from=SETTLED)
-        powers.append(np.trapezoid(p, t) / (t[-1] - t[0]) * 1e3)
+        powers.append(measure.mean_power(wave["time"], wave["v(xbench.supply)"], wave["i(v.xbench.vsupply)"],
+                                         SETTLED, None) * 1e3)
         print(f"vtune {vtune:.1f} V: {powers[-1]:.3f} mW")
     print(f"power_mw = {max(powers):.3f}")
 
