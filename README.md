@@ -56,7 +56,7 @@ of the trimmed bench where the worst figure occurs.
 | amp_mismatch_low | at least 0.9 V | 0.896 V | tt, sample 3 | extracted core | pending |
 | amp_mismatch_high | at most 1.25 V | 1.122 V | tt, sample 5 | extracted core | met |
 | lo_swing | at least 0.5 V | 0.537 V | slow, 85 C | extracted core | met |
-| startup, t90 | at most 2 ns | 1.56 ns | slow | extracted core | met |
+| startup, t90 | at most 2 ns | 1.56 ns | slow, band 4, current code 7, vtune 0.6 V | extracted core | met |
 | volts_lv | at most 1.32 V | 1.371 V | fast, 1.89 V | extracted core | pending |
 | volts_hbt | at most 1.6 V | 1.443 V | fast, 1.89 V | extracted core | met |
 | volts_hbt_temp (project row), volts_hbt at 0 and 85 C | at most 1.6 V | 1.555 V | fast, 0 C, 1.89 V | extracted core | met |
@@ -169,7 +169,7 @@ pending list.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vcc, gnd | supply | 1.71 to 1.89 V | |
-| iref | input | 100 uA into the pin | bias reference |
+| iref | input | 100 uA from a source with 100 kohm in parallel, as in every bench | bias reference |
 | en | input | 0 / 1.2 V | enables the tail and the buffer |
 | band[2:0] | input | 0 / 1.2 V | band code, binary |
 | cur[2:0] | input | 0 / 1.2 V | tail current code, binary |
