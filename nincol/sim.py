@@ -85,13 +85,12 @@ class Corner:
         """The header, with temperature, supply, code level and reltol replaced where given."""
         text = self.text
         # A value of 0 is a value (0 C): only None leaves a line as it is.
-        for pattern, value in ((r"^\.temp .*$", None if temp is None else f".temp {temp:g}"),
-                               (r"^\.param vdd=.*$", None if vdd is None else f".param vdd={vdd:g}"),
-                               (r"^\.param vcode=.*$", None if vcode is None else f".param vcode={vcode:g}"),
-                               (r"^(\.option .*)\breltol=\S+",
-                                None if reltol is None else (lambda match: f"{match[1]}reltol={reltol:g}"))):
+        for pattern, value, line in ((r"^\.temp .*$", temp, ".temp {:g}"),
+                                     (r"^\.param vdd=.*$", vdd, ".param vdd={:g}"),
+                                     (r"^\.param vcode=.*$", vcode, ".param vcode={:g}"),
+                                     (r"^(\.option .*)\breltol=\S+", reltol, r"\g<1>reltol={:g}")):
             if value is not None:
-                text, count = re.subn(pattern, value, text, flags=re.M)
+                text, count = re.subn(pattern, line.format(value), text, flags=re.M)
                 if count != 1:
                     raise SimulationError(f"{self.header}: no single line matches {pattern}")
         return text
